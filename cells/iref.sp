@@ -1,0 +1,54 @@
+*------------------------------------------------------------------------------
+* iref.sp  -  beta-multiplier current reference and bias divider
+*------------------------------------------------------------------------------
+.subckt iref vdd vss pd ib1 ib2 vicm vocm
+
+*---- power-down inverter -------------------------------------------------------
+xmpdp   pdb   pd    vdd   vdd   sg13_lv_pmos  w=0.3u   l=0.13u
+xmpdn   pdb   pd    vss   vss   sg13_lv_nmos  w=0.15u  l=0.13u
+
+*---- beta multiplier -----------------------------------------------------------
+* Weak-inversion core: I = n UT ln(K) / R, K = 4, about 2 uA a branch.
+xmswa   sa    pd    vdd   vdd   sg13_lv_pmos  w=2u     l=0.13u            $ series pd switch
+xmpa    vp    vp    sa    vdd   sg13_lv_pmos  w=2u     l=2u               $ long L for mirror match
+xmnb    vp    vn    vr    vss   sg13_lv_nmos  w=16u    l=2u    ng=4       $ K = 4
+xrcore  vr    vss   vss         rppd          w=0.5u   l=8u    b=10       $ sets the core current
+
+xmswb   sb    pd    vdd   vdd   sg13_lv_pmos  w=2u     l=0.13u            $ series pd switch
+xmpb    vn    vp    sb    vdd   sg13_lv_pmos  w=2u     l=2u
+xmna    vn    vn    vss   vss   sg13_lv_nmos  w=4u     l=2u
+
+*---- start-up ------------------------------------------------------------------
+* The weak pull-up lifts kick while the core is dead. Once vn rises, xmsu2 pulls
+* kick to ground and xmsu3 turns off. In power-down kick is held low.
+xmsu1   kick  pd    vdd   vdd   sg13_lv_pmos  w=0.15u  l=10u              $ about 50 nA pull-up
+xmsu2   kick  vn    vss   vss   sg13_lv_nmos  w=2u     l=0.5u             $ outweighs xmsu1 once running
+xmsu3   vp    kick  vn    vss   sg13_lv_nmos  w=0.5u   l=0.5u             $ injects start current
+xmsu4   kick  pd    vss   vss   sg13_lv_nmos  w=0.3u   l=0.13u
+
+*---- power-down clamps ---------------------------------------------------------
+xmclp   vp    pdb   vdd   vdd   sg13_lv_pmos  w=0.3u   l=0.13u
+xmcln   vn    pd    vss   vss   sg13_lv_nmos  w=0.3u   l=0.13u
+
+*---- outputs, 5 uA sinks -------------------------------------------------------
+xmout1  ib1   vn    so1   vss   sg13_lv_nmos  w=10u    l=2u               $ 2.5 x the core branch
+xmso1   so1   pdb   vss   vss   sg13_lv_nmos  w=2u     l=0.13u            $ series pd switch
+xmout2  ib2   vn    so2   vss   sg13_lv_nmos  w=10u    l=2u
+xmso2   so2   pdb   vss   vss   sg13_lv_nmos  w=2u     l=0.13u
+
+*---- common-mode divider -------------------------------------------------------
+* Stays alive in power-down, so vicm and vocm never have to recover at wake-up.
+* Taps at 0.25 and 0.53 of vdd, below 0.5 uA at the fast corner.
+xrtop   vdd   vocm  vss         rhigh         w=0.5u   l=39.5u  b=14      $ 0.47 of the string
+xrmid   vocm  vicm  vss         rhigh         w=0.5u   l=39.5u  b=8       $ 0.28
+xrbot   vicm  vss   vss         rhigh         w=0.5u   l=35u    b=8       $ 0.25
+xcicm   vicm  vss               cap_cmim      w=36u    l=36u              $ 2 pF against switch kicks
+xcocm   vocm  vss               cap_cmim      w=36u    l=36u
+
+*---- wire estimate -------------------------------------------------------------
+cw1     vp    vss   5f
+cw2     vn    vss   10f
+cw3     vicm  vss   20f
+cw4     vocm  vss   20f
+
+.ends iref
