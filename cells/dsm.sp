@@ -31,5 +31,9 @@ cw6     rn    vss   15f
 cw7     bs    vss   5f
 cw8     vicm  vss   20f
 cw9     vocm  vss   20f
+cw10    vrefp vss   50f
+cw11    vrefn vss   50f
+cw12    inp   vss   30f
+cw13    inn   vss   30f
 
 .ends dsm

@@ -1,0 +1,46 @@
+#------------------------------------------------------------------------------
+# settle.py  -  integrator settling to 0.1% in the integrating phase
+#------------------------------------------------------------------------------
+import numpy as np
+
+from wavedata import (BenchError, column, crossings, main_guard, print_figure,
+                      read_table, run_file)
+
+ACCURACY   = 1e-3
+PHASES     = 4           # last integrating phases judged
+LEAST_STEP = 0.05        # V, a smaller step means the bench is not stepping
+FINAL_LEAD = 2e-9        # final value taken this long before p2 falls
+
+
+def settle_time(time, signal, start, stop):
+    initial = np.interp(start, time, signal)
+    final = np.interp(stop - FINAL_LEAD, time, signal)
+    step = final - initial
+    if abs(step) < LEAST_STEP:
+        raise BenchError(f"step of {step * 1e3:.1f} mV at {start * 1e6:.2f} us is too small")
+    inside = (time >= start) & (time <= stop - FINAL_LEAD)
+    away = np.nonzero(np.abs(signal[inside] - final) > ACCURACY * abs(step))[0]
+    if len(away) == 0:
+        return 0.0
+    last = np.nonzero(inside)[0][away[-1]]
+    if last + 1 >= len(time):
+        raise BenchError("output never settles")
+    return time[last + 1] - start
+
+
+def main():
+    table = read_table(run_file("settle.dat"))
+    time = table["time"]
+    phase = column(table, "p2") - column(table, "vdd") / 2
+    rises = crossings(time, phase, 0.0, rising=True)
+    falls = crossings(time, phase, 0.0, rising=False)
+    pulses = [(a, falls[falls > a][0]) for a in rises if np.any(falls > a)]
+    if len(pulses) < PHASES:
+        raise BenchError(f"only {len(pulses)} integrating phases in the run")
+    output = column(table, "outp") - column(table, "outn")
+    worst = max(settle_time(time, output, a, b) for a, b in pulses[-PHASES:])
+    print_figure("settle_ns", worst * 1e9)
+
+
+if __name__ == "__main__":
+    main_guard(main)

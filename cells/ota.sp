@@ -1,0 +1,96 @@
+*------------------------------------------------------------------------------
+* ota.sp  -  folded-cascode two-stage opamp with SC common-mode feedback
+*------------------------------------------------------------------------------
+.subckt ota vdd vss pd ib inp inn outp outn vocm p1 p1b p2 p2b
+
+*---- power-down --------------------------------------------------------------
+* One switch feeds the source of every PMOS, so it opens every bias branch. The
+* drop is common to all mirror devices and does not upset their ratios.
+xmsw     vdds  pd    vdd   vdd   sg13_lv_pmos  w=20u   l=0.13u  ng=4   $ 45 uA for a few mV of drop
+xmpdi    pdb   pd    vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u
+xmpdip   pdb   pd    vdd   vdd   sg13_lv_pmos  w=0.3u  l=0.13u
+xmpuib   ib    pdb   vdd   vdd   sg13_lv_pmos  w=0.3u  l=0.13u
+xmputp   vtp   pdb   vdd   vdd   sg13_lv_pmos  w=0.3u  l=0.13u
+xmpdbn   vbn   pd    vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u
+
+* Hold the sense capacitors at zero volts in power-down, so that the CMFB charge
+* at wake-up is the same however long power-down lasted.
+xmpdct   ctrl  pd    vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u
+xmpdop   outp  pd    vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u
+xmpdon   outn  pd    vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u
+
+*---- bias ----------------------------------------------------------------------
+xmbias   ib    ib    vdds  vdd   sg13_lv_pmos  w=10u   l=1u     ng=5   $ 1 uA per 2 um finger
+xmpbn    vbn   ib    vdds  vdd   sg13_lv_pmos  w=2u    l=1u
+xmbn     vbn   vbn   vss   vss   sg13_lv_nmos  w=2u    l=2u            $ density of the folded sinks
+xmpcn    vcn   ib    vdds  vdd   sg13_lv_pmos  w=2u    l=1u
+xmdcn    vcn   vcn   vss   vss   sg13_lv_nmos  w=0.4u  l=2u            $ vgs of cascode plus 130 mV
+xmncp    vcp   vbn   vss   vss   sg13_lv_nmos  w=2u    l=2u
+xmdcp    vcp   vcp   vdds  vdd   sg13_lv_pmos  w=0.5u  l=1u            $ 150 mV across the top sources
+
+*---- input pair and tail -------------------------------------------------------
+xmtail   tail  ib    vdds  vdd   sg13_lv_pmos  w=14u   l=1u     ng=7   $ 7 uA, slew over compensation
+xmip     xp    inp   tail  tail  sg13_lv_pmos  w=40u   l=0.5u   ng=8   $ 20 um2 for flicker, weak inversion
+xmin     xn    inn   tail  tail  sg13_lv_pmos  w=40u   l=0.5u   ng=8
+
+*---- folded cascode ------------------------------------------------------------
+xmfoldp  xp    vbn   vss   vss   sg13_lv_nmos  w=11u   l=2u     ng=2   $ 5.5 uA, pair plus cascode
+xmfoldn  xn    vbn   vss   vss   sg13_lv_nmos  w=11u   l=2u     ng=2
+xmcasnp  yp    vcn   xp    vss   sg13_lv_nmos  w=4u    l=0.5u
+xmcasnn  yn    vcn   xn    vss   sg13_lv_nmos  w=4u    l=0.5u
+xmcaspp  yp    vcp   tp    vdd   sg13_lv_pmos  w=4u    l=0.5u
+xmcaspn  yn    vcp   tn    vdd   sg13_lv_pmos  w=4u    l=0.5u
+xmtopp   tp    vtp   vdds  vdd   sg13_lv_pmos  w=4u    l=1u     ng=2   $ 2 uA, set by the CMFB
+xmtopn   tn    vtp   vdds  vdd   sg13_lv_pmos  w=4u    l=1u     ng=2
+
+*---- output stage --------------------------------------------------------------
+xmoutp   outp  yp    vss   vss   sg13_lv_nmos  w=2u    l=0.5u           $ vgs clears the cascode headroom
+xmoutn   outn  yn    vss   vss   sg13_lv_nmos  w=2u    l=0.5u
+xmloadp  outp  ib    vdds  vdd   sg13_lv_pmos  w=16u   l=1u     ng=8   $ 8 uA for 5 V/us into 1.1 pF
+xmloadn  outn  ib    vdds  vdd   sg13_lv_pmos  w=16u   l=1u     ng=8
+
+*---- cascode compensation ------------------------------------------------------
+xccp     outp  xp    cap_cmim      w=22.5u  l=22.5u                     $ 0.8 pF
+xccn     outn  xn    cap_cmim      w=22.5u  l=22.5u
+
+*---- common-mode feedback --------------------------------------------------------
+* The control node drives the PMOS tops through an NMOS and a diode. The extra
+* inversion is needed because the output stage inverts.
+xmcm     vtp   ctrl  vss   vss   sg13_lv_nmos  w=2u    l=2u            $ copy of the vbn diode
+xmcmd    vtp   vtp   vdds  vdd   sg13_lv_pmos  w=2u    l=1u
+
+xcsp     outp  ctrl  cap_cmim      w=8.9u   l=8.9u
+xcsn     outn  ctrl  cap_cmim      w=8.9u   l=8.9u
+xcrp     rtp   rb    cap_cmim      w=8.9u   l=8.9u
+xcrn     rtn   rb    cap_cmim      w=8.9u   l=8.9u
+
+xmr1n    rtp   p1    vocm  vss   sg13_lv_nmos  w=0.3u  l=0.13u
+xmr1p    rtp   p1b   vocm  vdd   sg13_lv_pmos  w=0.3u  l=0.13u
+xmr2n    rtn   p1    vocm  vss   sg13_lv_nmos  w=0.3u  l=0.13u
+xmr2p    rtn   p1b   vocm  vdd   sg13_lv_pmos  w=0.3u  l=0.13u
+xmr3n    rb    p1    vbn   vss   sg13_lv_nmos  w=0.3u  l=0.13u
+xmr3p    rb    p1b   vbn   vdd   sg13_lv_pmos  w=0.3u  l=0.13u
+xms1n    rtp   p2    outp  vss   sg13_lv_nmos  w=0.3u  l=0.13u
+xms1p    rtp   p2b   outp  vdd   sg13_lv_pmos  w=0.3u  l=0.13u
+xms2n    rtn   p2    outn  vss   sg13_lv_nmos  w=0.3u  l=0.13u
+xms2p    rtn   p2b   outn  vdd   sg13_lv_pmos  w=0.3u  l=0.13u
+xms3n    rb    p2    ctrl  vss   sg13_lv_nmos  w=0.3u  l=0.13u
+xms3p    rb    p2b   ctrl  vdd   sg13_lv_pmos  w=0.3u  l=0.13u
+
+*---- wire estimate ---------------------------------------------------------------
+cwtail   tail  vss  3f
+cwxp     xp    vss  3f
+cwxn     xn    vss  3f
+cwyp     yp    vss  3f
+cwyn     yn    vss  3f
+cwtp     tp    vss  2f
+cwtn     tn    vss  2f
+cwoutp   outp  vss  5f
+cwoutn   outn  vss  5f
+cwctrl   ctrl  vss  2f
+cwvtp    vtp   vss  2f
+cwrb     rb    vss  2f
+cwrtp    rtp   vss  2f
+cwrtn    rtn   vss  2f
+
+.ends ota
