@@ -7,22 +7,25 @@ PYTHON  ?= python3
 CORNER  ?= typ
 BENCH   ?= wake
 
-.PHONY: all check test signoff pending demo sim clean
+.PHONY: all check test signoff pending demo probe sim clean
 
 all: check
 
 #---- tests and sign-off --------------------------------------------------------
-check: test signoff pending
+check: test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 # Only SIGNOFF PASS is signed off. SIGNOFF OPEN passes here while every open item
 # stands in signoff/pending.
+# The pending list is printed whatever the verdict.
 signoff:
 	mkdir -p build
-	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \
+	status=$${PIPESTATUS[0]}; \
+	$(MAKE) --no-print-directory pending; \
+	test $$status -eq 0 && tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 pending:
 	@echo "---- open items (signoff/pending) ----"
@@ -30,7 +33,10 @@ pending:
 
 #---- design runs ---------------------------------------------------------------
 demo:
-	signoff sim $(CONFIG) wake --corner typ --at xin=0.25
+	signoff sim $(CONFIG) wake --corner typ --samples 0 --at xin=0.25
+
+probe:
+	signoff sim $(CONFIG) probe --corner typ,slow,fast
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

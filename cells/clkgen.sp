@@ -14,7 +14,11 @@ xclkn   clkn   clk    run1   vdd  vss             sg13g2_nand2_1
 xrun2   run2n  run2n  clkn   pd   vdd  vss        sg13g2_a21o_1
 
 *---- non-overlap delay ---------------------------------------------------------
-xrdly   clkn   slow   vss                         rhigh         w=0.5u  l=5u     $ 15 kohm, tau 2 ns with the cap
+* The delay resistor is a pair of long MOS with static gates. An rhigh resistor
+* here, whose voltage steps away from zero at every clock edge, left ngspice
+* with no Newton solution at some edges of whole-modulator runs.
+xrdn    clkn   vdd    slow   vss                  sg13_lv_nmos  w=0.15u l=0.4u   $ passes the fall
+xrdp    clkn   vss    slow   vdd                  sg13_lv_pmos  w=0.3u  l=0.4u   $ passes the rise; with the cap, gaps near 2.5 ns at typ
 xcdly   slow   vss                                cap_cmim      w=8.9u  l=8.9u   $ one 125 fF unit
 xslowb  slowb  slow   vdd    vss                  sg13g2_inv_1
 

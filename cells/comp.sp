@@ -30,9 +30,12 @@ xbm    setq  outm  vdd   vss                 sg13g2_inv_1
 xbp    setqb outp  vdd   vss                 sg13g2_inv_1
 
 *---- set-reset latch -----------------------------------------------------------
-* outm falls when inp is above inn, which sets q.
-xsq    qb    setq  q     vdd   vss           sg13g2_nor2_1
-xsqb   q     setqb qb    vdd   vss           sg13g2_nor2_1
+* outm falls when inp is above inn, which sets q. The set inputs go to pin B,
+* whose PMOS sits at the output end of the stack: on pin A, a set pulse that
+* repeated the last decision lifted the floating stack node 0.2 V above vdd.
+* On pin B the node still rises, 0.15 to 0.18 V, when the feedback input rises.
+xsq    qb    q     setq  vdd   vss           sg13g2_nor2_1
+xsqb   q     qb    setqb vdd   vss           sg13g2_nor2_1
 
 *---- wire estimate -------------------------------------------------------------
 cw1   tail  vss  2f

@@ -35,5 +35,7 @@ cw10    vrefp vss   50f
 cw11    vrefn vss   50f
 cw12    inp   vss   30f
 cw13    inn   vss   30f
+cw14    clk   vss   10f
+cw15    pd    vss   10f
 
 .ends dsm

@@ -20,8 +20,11 @@ xmna    vn    vn    vss   vss   sg13_lv_nmos  w=4u     l=2u
 
 *---- start-up ------------------------------------------------------------------
 * The weak pull-up lifts kick while the core is dead. Once vn rises, xmsu2 pulls
-* kick to ground and xmsu3 turns off. In power-down kick is held low.
-xmsu1   kick  pd    vdd   vdd   sg13_lv_pmos  w=0.15u  l=10u              $ about 50 nA pull-up
+* kick to ground and xmsu3 turns off. In power-down xmsu4 holds kick low against
+* the pull-up, which costs its 50 nA. The pull-up's gate is tied to vss rather
+* than to pd: a gate on pd coupled the falling pd edge into kick and took it
+* 0.28 V below vss at release.
+xmsu1   kick  vss   vdd   vdd   sg13_lv_pmos  w=0.15u  l=10u              $ about 50 nA pull-up, gate static
 xmsu2   kick  vn    vss   vss   sg13_lv_nmos  w=2u     l=0.5u             $ outweighs xmsu1 once running
 xmsu3   vp    kick  vn    vss   sg13_lv_nmos  w=0.5u   l=0.5u             $ injects start current
 xmsu4   kick  pd    vss   vss   sg13_lv_nmos  w=0.3u   l=0.13u

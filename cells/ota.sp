@@ -13,23 +13,25 @@ xmpuib   ib    pdb   vdd   vdd   sg13_lv_pmos  w=0.3u  l=0.13u
 xmputp   vtp   pdb   vdd   vdd   sg13_lv_pmos  w=0.3u  l=0.13u
 xmpdbn   vbn   pd    vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u
 
-* Hold the sense capacitors at zero volts in power-down, so that the CMFB charge
-* at wake-up is the same however long power-down lasted.
+* Hold the CMFB control node at vss in power-down, so that the CMFB device
+* under it carries no current. The integrator around the opamp ties both
+* outputs to vocm, so the sense capacitors hold vocm at wake-up however long
+* power-down lasted. Output clamps to vss here fought those ties and pulled
+* vocm down through the divider. A control node held at vocm instead drew
+* 7 uA a opamp through the CMFB device in power-down.
 xmpdct   ctrl  pd    vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u
-xmpdop   outp  pd    vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u
-xmpdon   outn  pd    vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u
 
 *---- bias ----------------------------------------------------------------------
-xmbias   ib    ib    vdds  vdd   sg13_lv_pmos  w=10u   l=1u     ng=5   $ 1 uA per 2 um finger
-xmpbn    vbn   ib    vdds  vdd   sg13_lv_pmos  w=2u    l=1u
+xmbias   ib    ib    vdds  vdd   sg13_lv_pmos  w=20u   l=2u     ng=10  $ 0.5 uA per 2 um finger; every ib mirror at L = 2 um
+xmpbn    vbn   ib    vdds  vdd   sg13_lv_pmos  w=4u    l=2u     ng=2
 xmbn     vbn   vbn   vss   vss   sg13_lv_nmos  w=2u    l=2u            $ density of the folded sinks
-xmpcn    vcn   ib    vdds  vdd   sg13_lv_pmos  w=2u    l=1u
+xmpcn    vcn   ib    vdds  vdd   sg13_lv_pmos  w=4u    l=2u     ng=2
 xmdcn    vcn   vcn   vss   vss   sg13_lv_nmos  w=0.4u  l=2u            $ vgs of cascode plus 130 mV
 xmncp    vcp   vbn   vss   vss   sg13_lv_nmos  w=2u    l=2u
 xmdcp    vcp   vcp   vdds  vdd   sg13_lv_pmos  w=0.5u  l=1u            $ 150 mV across the top sources
 
 *---- input pair and tail -------------------------------------------------------
-xmtail   tail  ib    vdds  vdd   sg13_lv_pmos  w=14u   l=1u     ng=7   $ 7 uA, slew over compensation
+xmtail   tail  ib    vdds  vdd   sg13_lv_pmos  w=28u   l=2u     ng=14  $ 7 uA, slew over compensation; L for a tail current that ignores the input common mode
 xmip     xp    inp   tail  tail  sg13_lv_pmos  w=40u   l=0.5u   ng=8   $ 20 um2 for flicker, weak inversion
 xmin     xn    inn   tail  tail  sg13_lv_pmos  w=40u   l=0.5u   ng=8
 
@@ -46,8 +48,8 @@ xmtopn   tn    vtp   vdds  vdd   sg13_lv_pmos  w=4u    l=1u     ng=2
 *---- output stage --------------------------------------------------------------
 xmoutp   outp  yp    vss   vss   sg13_lv_nmos  w=2u    l=0.5u           $ vgs clears the cascode headroom
 xmoutn   outn  yn    vss   vss   sg13_lv_nmos  w=2u    l=0.5u
-xmloadp  outp  ib    vdds  vdd   sg13_lv_pmos  w=16u   l=1u     ng=8   $ 8 uA for 5 V/us into 1.1 pF
-xmloadn  outn  ib    vdds  vdd   sg13_lv_pmos  w=16u   l=1u     ng=8
+xmloadp  outp  ib    vdds  vdd   sg13_lv_pmos  w=32u   l=2u     ng=16  $ 8 uA for 5 V/us into 1.1 pF; L so the current ignores the output swing
+xmloadn  outn  ib    vdds  vdd   sg13_lv_pmos  w=32u   l=2u     ng=16
 
 *---- cascode compensation ------------------------------------------------------
 xccp     outp  xp    cap_cmim      w=22.5u  l=22.5u                     $ 0.8 pF

@@ -237,3 +237,30 @@ def test_stress_missing_supply(tmp_path):
     stress_case(tmp_path, 0.9, 0.7)
     code, figures = run("stress.py", tmp_path)
     assert code != 0 and not figures
+
+
+#---- probe -------------------------------------------------------------------
+PROBE_LOG = """Circuit: dsm CPU time probe over 10 clock cycles
+probe_cycles = 10
+Transient analysis time = 44.0
+Transient timepoints = 4800
+"""
+
+
+def test_probe_known_answer(tmp_path):
+    (tmp_path / "run.log").write_text(PROBE_LOG)
+    code, figures = run("probe.py", tmp_path)
+    assert code == 0
+    assert figures["cpu_s_cycle"] == [pytest.approx(4.4)]
+    assert figures["points_cycle"] == [pytest.approx(480)]
+
+
+def test_probe_missing_time_fails(tmp_path):
+    (tmp_path / "run.log").write_text(PROBE_LOG.replace("Transient analysis time", "Analysis"))
+    code, figures = run("probe.py", tmp_path)
+    assert code != 0 and not figures
+
+
+def test_probe_missing_log_fails(tmp_path):
+    code, figures = run("probe.py", tmp_path)
+    assert code != 0 and not figures

@@ -1,0 +1,131 @@
+=============================
+shudsm design review findings
+=============================
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. The table below keeps each finding with its failing
+case, its severity, the fix and the test or run that covers it. Findings whose
+part is not built yet name the open item in the pending list instead.
+
+1. Serious findings
+===================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A reference switch closes with 0.9 V on one side and 0.3 V on the other.
+       A gate boosted at once overstresses gate-drain and the pull-down cascode.
+     - serious
+     - The boosted gate rises over more than 10 ns through a resistive feed, and
+       the middle node of the pull-down stack is held at vdd while on.
+     - stress bench (switch_stress), whole modulator through power-down, wake
+       and an input that swaps between plus and minus full scale
+   * - 2
+     - Phase margin checked only where it is largest, while the first
+       integrator in p1 drives Cs2 with a higher feedback factor.
+     - serious
+     - Margin is designed at typical with headroom, and every configuration is
+       printed.
+     - loop bench (loop_pm, cmfb_pm), both integrators in both phases
+   * - 3
+     - Non-overlap gaps from delay cells break the CPU budget.
+     - serious
+     - Gaps come from one rhigh and cap_cmim RC and a few gates.
+     - CPU per cycle recorded in the design notes, CI time of each landing
+   * - 4
+     - A large flicker budget inflates the input pair and breaks settling.
+     - serious
+     - Pair of about 20 um^2 per device, flicker share 1.5e-10 V^2.
+     - settle bench (settle); the model's sndr_peak is not built yet
+   * - 5
+     - The settling budget left out the phase-2 kick and slewing.
+     - serious
+     - Slew rate of at least 5 V/us, and the settle bench steps vin 0.9 V
+       against vref 0.3 V every cycle, alternately up and down.
+     - settle bench (settle)
+   * - 6
+     - Power-down with the clock running pumps the unbiased integrators below
+       ground.
+     - serious
+     - pd forces every phase low and the phases restart with a whole p1 at the
+       first rising clock edge after the release.
+     - stress bench through power-down, clkgen bench (runts)
+   * - 7
+     - The CMFB charge is lost in power-down and recovers one step a clock.
+     - serious
+     - Phases stop in power-down, vicm and vocm stay alive on the divider, and
+       bias settling is judged on per-cycle averages of every bias branch.
+     - wake bench (wake_bias)
+
+2. Minor findings
+=================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - Power-down current depends on the held clock level.
+     - minor
+     - Both levels are judged, and pd opens each bias branch with a series
+       switch.
+     - pd bench (pd_current), two figures
+   * - 9
+     - vocm at vdd/2 sat off-centre in the output window.
+     - minor
+     - vocm is 0.53 vdd from the divider.
+     - iref bench (vocm_ratio); the model's swing limits are not built yet
+   * - 10
+     - The second opamp's input common mode is highest at the lowest supply.
+     - minor
+     - None needed inside the budget.
+     - wake bench (wake_density at the slow corner)
+
+3. Second review of the plan
+============================
+
+A later reading of the plan and the specification raised three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The SNDR tone at 1999 Hz puts every harmonic above the 3400 Hz band
+       edge, so the row measures SNR rather than SNDR.
+     - serious
+     - The model bench must use a coherent tone whose harmonics up to the fifth
+       stay in band (bin 41 of 65536, 626 Hz) and count them as distortion.
+     - not built yet, open item model_tone in the pending list
+   * - 12
+     - Wake-up can pass from a charge state that a real power-down does not
+       keep, because floating integrator and CMFB nodes drift in a long
+       power-down.
+     - serious
+     - In power-down every virtual ground is tied to vicm and every integrator
+       output to vocm. The wake bench starts the floating sampling plates and
+       CMFB refresh capacitors at opposite rails.
+     - wake bench (wake_bias, wake_density)
+   * - 13
+     - The extracted first integrator is never put back into the modulator.
+     - serious
+     - A modulator run with the extracted integ1 in place, at least the
+       quarter-scale density at each corner, counted in the CPU budget.
+     - not built yet, open item integ1_in_dsm in the pending list

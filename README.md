@@ -1,0 +1,136 @@
+# shudsm
+
+shudsm is a second-order switched-capacitor delta-sigma modulator IP on IHP
+SG13G2 for the 300 to 3400 Hz voice channel of a duty-cycled wearable chip. It
+runs from one 1.2 V rail (1.14 to 1.26 V) at a 1 MHz clock, 0 to 70 C, with an
+oversampling ratio of 147 and a one-bit output. Every switch that passes the
+input or the reference is a single sg13_lv NMOS with a bootstrapped gate driver,
+because a transmission gate barely conducts near mid-rail at 1.2 V.
+
+## 1 Block diagram
+
+The loop is the Boser-Wooley cascade of two delaying integrators with one-bit
+feedback to both (a1 = 1/3, a2 = 1/4).
+
+```
+            vrefp vrefn               vrefp vrefn
+               |   |                     |   |
+ inp  ---+  [bootsw x6]   +------+    [bootsw x6]   +------+
+         +--> Cs 0.5p --->| ota  |-o1-> Cs 0.25p -->| ota  |-o2--> comp --+--> bs
+ inn  ---+   (integ1)     | Ci   |     (integ2)     | Ci   |       (StrongARM)
+                          +------+                  +------+              |
+                 ^  rp rn                   ^  rp rn                      |
+                 +-----------+--------------+                             |
+                          clkgen <----------------------------------------+ q
+ clk ----------------------^   p1 p1d p2 p2d rp rn, pd restart
+ pd  ---> iref (beta multiplier, ib1 ib2, vicm 0.25 vdd, vocm 0.53 vdd)
+```
+
+## 2 Blocks
+
+Each block is one hand-written SPICE subcircuit under `cells/`.
+
+| Cell   | Contents |
+|--------|----------|
+| iref   | Beta multiplier with rppd resistor, start-up, power-down switches, rhigh divider for vicm and vocm |
+| ota    | PMOS-input folded cascode, class-A output stage, cascode compensation, switched-capacitor CMFB |
+| bootsw | Bootstrapped NMOS switch with a slow gate rise and a held pull-down stack |
+| comp   | StrongARM latch with a NOR set-reset latch |
+| clkgen | Non-overlapping phases from kit standard cells and one RC of a MOS pair and cap_cmim, restart after power-down |
+| integ1 | First integrator, Cs 0.5 pF, Ci 1.5 pF, six bootsw |
+| integ2 | Second integrator, Cs 0.25 pF, Ci 1.0 pF, six bootsw |
+| dsm    | Top level |
+
+The top-level ports of dsm are listed below.
+
+| Port  | Direction | Function |
+|-------|-----------|----------|
+| vdd, vss | supply | 1.14 to 1.26 V |
+| inp, inn | input | differential input, 0.3 to 0.9 V each side |
+| vrefp, vrefn | input | reference, 0.9 V and 0.3 V |
+| clk   | input | 1 MHz clock |
+| pd    | input | power-down, active high |
+| bs    | output | bit stream, sampled on the falling edge of clk |
+
+## 3 Results
+
+The table below is copied from `build/signoff/shudsm/spec/table.md` of the run
+`signoff run signoff/shudsm.toml` (the sign-off step of `make check`) on
+2026-12-22. Every measured figure comes from the schematic: kit devices with
+estimated wire capacitors. Nothing is extracted yet, and the model, the
+decimator and the layout are not built.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Peak SNDR, 300 to 3400 Hz, model with block figures of the same corner | at least 72 |  | dB |  |  |  | not measured |
+| Peak SNDR stretch goal, model | at least 78 |  | dB |  |  |  | not measured (stretch) |
+| Ones-density over 200 cycles, DC at +1/4 full scale: model against transistors | at most 0.02 |  |  |  |  |  | not measured |
+| Bias currents within 1% of final after power-down release, clock running | at most 20 |  | us |  |  |  | not measured |
+| Ones-density over the 100 cycles after the bias settles, DC at +1/4 full scale | at least 0.595, at most 0.655 |  |  |  |  |  | not measured |
+| Ones-density as above, mismatch samples at the typical corner | at least 0.595, at most 0.655 |  |  |  |  |  | not measured |
+| Ones-density error against (1 + xin)/2 at DC inputs across the range | at most 0.03 |  |  |  |  |  | not measured |
+| Modulator power with drivers and clock generator, without decimator | at most 350 |  | uW |  |  |  | not measured |
+| Power-down supply current, clock held | at most 2 | 1.4307 | uA | fast | 1.4255 | 1.4307 | met on the schematic |
+| First integrator settles to 0.1% of its step, extracted layout | at most 400 |  | ns |  |  |  | not measured |
+| Opamp DC gain, each opamp | at least 60 | 68.395 | dB | fast temp=70 | 68.395 | 71.604 | met on the schematic |
+| Differential loop phase margin of each integrator in both phases | at least 60 | 78.796 | deg | fast temp=70 | 78.796 | 85.97 | met on the schematic |
+| Common-mode loop phase margin of each opamp | at least 45 | 93.201 | deg | fast temp=0 | 93.201 | 98.791 | met on the schematic |
+| Current reference within 1% of final after a supply ramp | at most 20 | 2.0198 | us | slow temp=70 | 1.9902 | 2.0198 | met on the schematic |
+| Bootstrapped switch resistance, input from ground to the supply | at most 10 | 1.4413 | kOhm | slow | 1.4413 | 1.4413 | met on the schematic |
+| Supply minus the largest gate-source, gate-drain or drain-source voltage of any MOS, through power-down, wake and full-scale input | at least 0 | -297.15 | mV | typ | -297.15 | -152.16 | missed on the schematic |
+| Self-checking decimator bench around the modulator model | at most 0 |  |  |  |  |  | not measured |
+| Decimator droop at 3.4 kHz | at least 0.5, at most 0.52 |  | dB |  |  |  | not measured |
+| Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing and DRC violations of the decimator | at most 0 |  |  |  |  |  | not measured |
+| Setup slack, slow library, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack, slow library, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Setup slack, fast library, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack, fast library, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+
+A row reads 'not measured' when any of its runs gave no value. Most of those
+are whole-modulator transients that stop with 'timestep too small' a few
+nanoseconds after a clock edge; the runs that completed met their rows (at the
+typical corner: bias settling 2.75 us, ones-density 0.63 at +1/4 full scale,
+density error 0 at -1/2 full scale). `signoff/pending` lists every open item
+with its figures and corners, and every CI run prints it.
+
+## 4 Use
+
+Two commands set everything up on a fresh machine that has the tools below.
+The first runs the main job, the whole modulator on transistors at the typical
+corner with a DC input at +1/4 full scale, and prints the ones-density and the
+bias settling time after power-down. The second passes the tests.
+
+```
+make demo
+make check
+```
+
+`make check` runs the unit tests of the bench scripts, then `signoff run
+signoff/shudsm.toml` whole, then prints `signoff/pending`. `make sim BENCH=ota
+CORNER=slow` runs one bench at one corner while designing.
+
+## 5 Simulation
+
+Every bench is a plain ngspice deck under `benches/`, and `signoff/shudsm.toml`
+lists them. The simulator options in its `[spice]` table add 1 Tohm from every
+node to ground (rshunt), so that nodes that float in power-down have a DC
+operating point. Whole-modulator transients still stop now and then with
+'timestep too small' a few nanoseconds after a clock edge; the design notes
+record what was tried, and the pending list names the rows whose runs stop.
+
+`make probe` runs the 10-cycle CPU probe of the whole modulator at each corner.
+
+## 6 Tools
+
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
+with NumPy and pytest, and `signoff`, the project's sign-off command. Only a last
+line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending`.
+
+## 7 References
+
+- D. Strle, "Design considerations of low power mixed signal front-end for voice
+  applications", Informacije MIDEM, 1999. Sections 3.2.1 to 3.2.4.
+- H.-L. Chen, Y.-S. Lee, J.-S. Chiang, "Low power sigma delta modulator with
+  dynamic biasing for audio applications", Tamkang University. Sections II and III.
