@@ -15,7 +15,9 @@ rpd     pds   pd    50
 
 .control
 tran 5n 10u
-echo "probe_cycles = 10"
+* Clock periods simulated, taken from the last time point.
+let probe_cycles = time[length(time) - 1] / 1u
+echo "probe_cycles = $&probe_cycles"
 rusage trantime tranpoints
 .endc
 .end

@@ -18,7 +18,7 @@ xmpdbn   vbn   pd    vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u
 * outputs to vocm, so the sense capacitors hold vocm at wake-up however long
 * power-down lasted. Output clamps to vss here fought those ties and pulled
 * vocm down through the divider. A control node held at vocm instead drew
-* 7 uA a opamp through the CMFB device in power-down.
+* 7 uA an opamp through the CMFB device in power-down.
 xmpdct   ctrl  pd    vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u
 
 *---- bias ----------------------------------------------------------------------
