@@ -4,7 +4,9 @@ shudsm design notes
 
 Each note records a failure met during design, with its cause and fix, or a
 budget figure with the run that measured it. Figures come from schematic
-simulations (kit devices with estimated wire capacitors) unless stated.
+simulations (kit devices with estimated wire capacitors). Where a note names
+only a bench and a corner, the run is ``signoff sim signoff/shudsm.toml BENCH
+--corner CORNER`` on 2026-12-22.
 
 1. Budgets
 ==========
@@ -92,7 +94,8 @@ node at vocm instead, so that the sense capacitors would hold zero volts, drew
 14.7 uA) and was undone. Open: with the outputs at vocm and the control node
 at vss, the sense capacitors hold vocm, and at release they take the control
 node 0.3 V below vss, where the stress bench finds 1.50 V gate-source on the
-CMFB switch xms3p of the first opamp (typical corner).
+CMFB switch xms3p of the first opamp (typical corner, in the whole
+``signoff run signoff/shudsm.toml`` of 2026-12-22).
 
 2.3 Gate boost too fast for the turn-on from the opposite extreme
 -----------------------------------------------------------------
@@ -140,7 +143,7 @@ its best figure.
 Cause: at the slow corner the per-cycle average of the first opamp's output
 load current wandered by up to 1.15% with the output swing, and the second
 opamp's tail current drifted by 3% while the input common mode recovered after
-wake-up, so wake_bias read 114 us. Both are channel-length modulation of 1 um
+wake-up, so the wake bench read 114 us for wake_bias. Both are channel-length modulation of 1 um
 PMOS current sources. Fix: every device of the ib mirror in the opamp is 2 um
 long, with twice the width.
 
