@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CORNER  ?= typ
 BENCH   ?= wake
 
-.PHONY: all check test signoff pending demo probe sim clean
+.PHONY: all check test signoff pending demo probe robust sim clean
 
 all: check
 
@@ -37,6 +37,18 @@ demo:
 
 probe:
 	signoff sim $(CONFIG) probe --corner typ,slow,fast
+
+# Eight wake runs at the slow corner, 127 cycles each, with the input moved in
+# steps of 3e-4. A stop is deterministic but chaotic, so one passing run shows
+# nothing; this counts the runs that stop with 'timestep too small'.
+ROBUST_XIN  := 0.25,0.2503,0.2506,0.2509,0.2512,0.2515,0.2518,0.2521
+ROBUST_JOBS ?= $(shell nproc)
+
+robust:
+	mkdir -p build
+	signoff sim $(CONFIG) wake --corner slow --samples 0 --at xin=$(ROBUST_XIN) \
+		-j $(ROBUST_JOBS) --out build/robust > build/robust.log 2>&1 || true
+	$(PYTHON) tools/robust.py build/robust/spec/wake 8
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
