@@ -16,5 +16,21 @@ let supply = -v(vdd) * i(vdd) - v(vrp) * i(vrp) - v(vrn) * i(vrn)
 meas tran power_w avg supply from=21u to=41u
 let power_uw = power_w * 1e6
 echo "power_uw = $&power_uw"
+
+* Common-mode levels and their ripple
+meas tran vicm_mean avg v(xdut.vicm) from=21u to=41u
+meas tran vicm_max max v(xdut.vicm) from=21u to=41u
+meas tran vicm_min min v(xdut.vicm) from=21u to=41u
+meas tran vocm_mean avg v(xdut.vocm) from=21u to=41u
+meas tran vocm_max max v(xdut.vocm) from=21u to=41u
+meas tran vocm_min min v(xdut.vocm) from=21u to=41u
+let vicm_pp_mv = (vicm_max - vicm_min) * 1e3
+let vocm_pp_mv = (vocm_max - vocm_min) * 1e3
+let vicm_ratio = vicm_mean / {vdd}
+let vocm_ratio = vocm_mean / {vdd}
+echo "vicm_pp_mv = $&vicm_pp_mv"
+echo "vocm_pp_mv = $&vocm_pp_mv"
+echo "vicm_ratio = $&vicm_ratio"
+echo "vocm_ratio = $&vocm_ratio"
 .endc
 .end
