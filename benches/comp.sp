@@ -98,6 +98,6 @@ cwq   q     0  5f
 .meas tran kick_mv   param='1e3*(kick_max - (vcm - 0.0005))'
 .meas tran idd_avg   avg i(vdd) from=1u to=15u
 .meas tran power_uw  param='-1e6*idd_avg*vdd'
-.meas tran transistors param='11 + 2*2 + 2*4'
+.meas tran transistors param='12 + 2*2 + 8'
 
 .end

@@ -1,10 +1,10 @@
 *------------------------------------------------------------------------------
-* comp.sp  -  StrongARM comparator with NAND set-reset latch
+* comp.sp  -  StrongARM comparator with set-reset latch
 *------------------------------------------------------------------------------
 .subckt comp vdd vss clk inp inn q qb
 
 *---- tail and input pair -------------------------------------------------------
-xtail  tail  clk   vss   vss   sg13_lv_nmos  w=2u    l=0.13u  ng=1
+xtail  tail  clk   vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u  ng=1   $ slow enough edges to keep coupling bumps small, resolves in 1.5 ns
 xinp   dp    inp   tail  vss   sg13_lv_nmos  w=4u    l=0.5u   ng=2   $ 2 um2 each for a few mV of offset
 xinn   dn    inn   tail  vss   sg13_lv_nmos  w=4u    l=0.5u   ng=2
 
@@ -17,10 +17,14 @@ xlpp   outp  outm  vdd   vdd   sg13_lv_pmos  w=1u    l=0.26u  ng=1
 *---- reset ---------------------------------------------------------------------
 * The pair drains are reset as well, so no charge from the last decision is
 * left to bias the next one.
-xrom   outm  clk   vdd   vdd   sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
-xrop   outp  clk   vdd   vdd   sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
-xrdm   dp    clk   vdd   vdd   sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
-xrdp   dn    clk   vdd   vdd   sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
+xrom   outm  clk   vdd   vdd   sg13_lv_pmos  w=0.3u  l=0.13u  ng=1   $ small, to limit clock feedthrough above vdd
+xrop   outp  clk   vdd   vdd   sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+xrdm   dp    clk   vdd   vdd   sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+xrdp   dn    clk   vdd   vdd   sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+
+* The low output rises fast at reset and couples the high one 60 mV above vdd
+* through the latch gates. The equaliser shares that charge between the two.
+xeq    outm  clk   outp  vdd   sg13_lv_pmos  w=0.2u  l=0.13u  ng=1
 
 *---- output buffers ------------------------------------------------------------
 * Inverters isolate outm and outp from the latch gates. Driven straight from the
@@ -30,12 +34,22 @@ xbm    setq  outm  vdd   vss                 sg13g2_inv_1
 xbp    setqb outp  vdd   vss                 sg13g2_inv_1
 
 *---- set-reset latch -----------------------------------------------------------
-* outm falls when inp is above inn, which sets q. The set inputs go to pin B,
-* whose PMOS sits at the output end of the stack: on pin A, a set pulse that
-* repeated the last decision lifted the floating stack node 0.2 V above vdd.
-* On pin B the node still rises, 0.15 to 0.18 V, when the feedback input rises.
-xsq    qb    q     setq  vdd   vss           sg13g2_nor2_1
-xsqb   q     qb    setqb vdd   vss           sg13g2_nor2_1
+* Written as transistors with no series stack. In a kit NOR or NAND latch the
+* node between the series devices floats while the output-side device is off,
+* and an edge on the other input lifts it 0.15 to 0.2 V beyond the rail.
+* Each set signal pulls one side down and the other up at once. With the pull
+* down alone, the low side floated while the keeper flipped and dipped 40 mV
+* below vss.
+xsq    qb    setq  vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u  ng=1   $ about twice the keeper PMOS
+xsqb   q     setqb vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xuq    vdd   setq  q     vss   sg13_lv_nmos  w=0.3u  l=0.13u  ng=1   $ follower, lifts the low side to about vdd - vt
+xuqb   vdd   setqb qb    vss   sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+
+*---- keeper --------------------------------------------------------------------
+xkpq   q     qb    vdd   vdd   sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
+xknq   q     qb    vss   vss   sg13_lv_nmos  w=1u    l=0.13u  ng=1   $ holds the low side against the reset edge of the set signals
+xkpqb  qb    q     vdd   vdd   sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
+xknqb  qb    q     vss   vss   sg13_lv_nmos  w=1u    l=0.13u  ng=1
 
 *---- wire estimate -------------------------------------------------------------
 cw1   tail  vss  2f
