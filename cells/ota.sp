@@ -13,13 +13,19 @@ xmpuib   ib    pdb   vdd   vdd   sg13_lv_pmos  w=0.3u  l=0.13u
 xmputp   vtp   pdb   vdd   vdd   sg13_lv_pmos  w=0.3u  l=0.13u
 xmpdbn   vbn   pd    vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u
 
-* Hold the CMFB control node at vss in power-down, so that the CMFB device
-* under it carries no current. The integrator around the opamp ties both
-* outputs to vocm, so the sense capacitors hold vocm at wake-up however long
-* power-down lasted. Output clamps to vss here fought those ties and pulled
-* vocm down through the divider. A control node held at vocm instead drew
-* 7 uA an opamp through the CMFB device in power-down.
-xmpdct   ctrl  pd    vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u
+* In power-down the control node sits at the inputs, which the integrator ties
+* to vicm, while it ties both outputs to vocm. The sense capacitors then hold
+* close to their working charge, so the common-mode loop does not ring through
+* the rails at release. xmcm would conduct with its gate at vicm, so its source
+* opens in power-down, while vtp is held at vdd to keep the top devices off.
+xmpdcp   ctrl  pd    inp   vss   sg13_lv_nmos  w=0.3u  l=0.13u
+xmpdcn   ctrl  pd    inn   vss   sg13_lv_nmos  w=0.3u  l=0.13u
+
+* The output stage gates are grounded in power-down. Left floating they rose
+* to about 0.15 V, and the output devices pulled vocm 0.16 V low through the
+* integrator's output ties.
+xmpdyp   yp    pd    vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u
+xmpdyn   yn    pd    vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u
 
 *---- bias ----------------------------------------------------------------------
 xmbias   ib    ib    vdds  vdd   sg13_lv_pmos  w=20u   l=2u     ng=10  $ 0.5 uA per 2 um finger; every ib mirror at L = 2 um
@@ -58,7 +64,8 @@ xccn     outn  xn    cap_cmim      w=22.5u  l=22.5u
 *---- common-mode feedback --------------------------------------------------------
 * The control node drives the PMOS tops through an NMOS and a diode. The extra
 * inversion is needed because the output stage inverts.
-xmcm     vtp   ctrl  vss   vss   sg13_lv_nmos  w=2u    l=2u            $ copy of the vbn diode
+xmcm     vtp   ctrl  cms   vss   sg13_lv_nmos  w=2u    l=2u            $ copy of the vbn diode
+xmcms    cms   pdb   vss   vss   sg13_lv_nmos  w=2u    l=0.13u          $ series pd switch, a few mV
 xmcmd    vtp   vtp   vdds  vdd   sg13_lv_pmos  w=2u    l=1u
 
 xcsp     outp  ctrl  cap_cmim      w=8.9u   l=8.9u
