@@ -45,8 +45,21 @@ xmso2   so2   pdb   vss   vss   sg13_lv_nmos  w=2u     l=0.13u
 xrtop   vdd   vocm  vss         rhigh         w=0.5u   l=39.5u  b=14      $ 0.47 of the string
 xrmid   vocm  vicm  vss         rhigh         w=0.5u   l=39.5u  b=8       $ 0.28
 xrbot   vicm  vss   vss         rhigh         w=0.5u   l=35u    b=8       $ 0.25
-xcicm   vicm  vss               cap_cmim      w=36u    l=36u              $ 2 pF against switch kicks
+xcicm   vicm  vss               cap_cmim      w=72u    l=72u              $ 8 pF, the top plates of both integrators dump into it at each p1
 xcocm   vocm  vss               cap_cmim      w=36u    l=36u
+
+*---- running divider -----------------------------------------------------------
+* A string of the same ratios and about 1/14 of the resistance runs in parallel
+* while pd is low, so the charge that the top-plate and CMFB switches pump into
+* vicm and vocm each cycle moves them little. Three switches cut it into pieces
+* that each hang from one tap in power-down and load neither.
+xmrtop  rtop  pd    vdd   vdd   sg13_lv_pmos  w=2u     l=0.13u
+xrrtop  rtop  vocm  vss         rhigh         w=0.5u   l=21.7u  b=1       $ 0.47, about 117 kOhm
+xrrmia  vocm  rmida vss         rhigh         w=0.5u   l=12.9u  b=0       $ 0.28 in two halves
+xmrmid  rmida pdb   rmidb vss   sg13_lv_nmos  w=2u     l=0.13u
+xrrmib  rmidb vicm  vss         rhigh         w=0.5u   l=12.9u  b=0
+xrrbot  vicm  rbot  vss         rhigh         w=0.5u   l=23.0u  b=0       $ 0.25
+xmrbot  rbot  pdb   vss   vss   sg13_lv_nmos  w=2u     l=0.13u
 
 *---- wire estimate -------------------------------------------------------------
 cw1     vp    vss   5f
