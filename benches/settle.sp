@@ -13,14 +13,30 @@ rrn     vrn   vrefn 50
 
 *---- stimulus ------------------------------------------------------------------
 * Each cycle samples one full-scale extreme and subtracts the opposite reference,
-* so the output steps by 0.4 V differential, alternately up and down.
-vclk    clks  0     pulse(0 {vdd} 0 2n 2n 498n 1u)
+* so the output steps by 0.4 V differential, alternately up and down. The
+* integrating phases of the cycles starting at 6 us and 10 us are held for
+* 3.5 us, one step in each direction, so that each is judged against its true
+* final value rather than against the end of a normal phase.
+vclk    clks  0     pwl(0 0  1n 0  3n {vdd}  501n {vdd}  503n 0
++                   1001n 0  1003n {vdd}  1501n {vdd}  1503n 0  2001n 0  2003n {vdd}  2501n {vdd}  2503n 0
++                   3001n 0  3003n {vdd}  3501n {vdd}  3503n 0  4001n 0  4003n {vdd}  4501n {vdd}  4503n 0
++                   5001n 0  5003n {vdd}  5501n {vdd}  5503n 0  6001n 0  6003n {vdd}  6501n {vdd}  6503n 0
++                   10001n 0  10003n {vdd}  10501n {vdd}  10503n 0  14001n 0  14003n {vdd}  14200n {vdd})
 rclk    clks  clk   50
-vinp    xinp  0     pulse({vrefp} {vrefn} 0.75u 2n 2n 998n 2u)
+
+* The input changes in the middle of each integrating phase, q in the middle of
+* each sampling phase, as in the modulator.
+vinp    xinp  0     pwl(0 {vrefp}  750n {vrefp}  752n {vrefn}  1750n {vrefn}  1752n {vrefp}
++                   2750n {vrefp}  2752n {vrefn}  3750n {vrefn}  3752n {vrefp}  4750n {vrefp}  4752n {vrefn}
++                   5750n {vrefn}  5752n {vrefp}  9750n {vrefp}  9752n {vrefn}  14200n {vrefn})
 rinp    xinp  inp   50
-vinn    xinn  0     pulse({vrefn} {vrefp} 0.75u 2n 2n 998n 2u)
+vinn    xinn  0     pwl(0 {vrefn}  750n {vrefn}  752n {vrefp}  1750n {vrefp}  1752n {vrefn}
++                   2750n {vrefn}  2752n {vrefp}  3750n {vrefp}  3752n {vrefn}  4750n {vrefn}  4752n {vrefp}
++                   5750n {vrefp}  5752n {vrefn}  9750n {vrefn}  9752n {vrefp}  14200n {vrefp})
 rinn    xinn  inn   50
-vq      qs    0     pulse(0 {vdd} 1.25u 2n 2n 998n 2u)
+vq      qs    0     pwl(0 0  1250n 0  1252n {vdd}  2250n {vdd}  2252n 0  3250n 0  3252n {vdd}
++                   4250n {vdd}  4252n 0  5250n 0  5252n {vdd}  6250n {vdd}  6252n 0  10250n 0
++                   10252n {vdd}  14200n {vdd})
 rq      qs    q     50
 vpd     pd    0     0
 
@@ -36,7 +52,7 @@ xcomp   vdd   0     p1    o2p   o2n   cq    cqb   comp
 .save v(p2) v(vdd) v(outp) v(outn)
 
 .control
-tran 2n 12u
+tran 2n 14.2u
 let p2 = v(p2)
 let vdd = v(vdd)
 let outp = v(outp)

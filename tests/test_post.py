@@ -126,14 +126,23 @@ def test_wake_short_run(tmp_path):
 
 
 #---- settle ------------------------------------------------------------------
-def settle_columns(tau, step):
-    time = np.arange(0, 12e-6, 1e-9)
-    p2 = np.where((time % 1e-6) >= 0.5e-6, 1.2, 0.0)
-    start = np.floor(time / 1e-6) * 1e-6 + 0.5e-6
-    since = np.clip(time - start, 0, None)
-    sign = np.where(np.floor(time / 1e-6) % 2 == 0, 1.0, -1.0)
-    level = sign * step / 2 * (1 - 2 * np.exp(-since / tau))
-    level = np.where(time < start, -sign * step / 2 * (1 - 2 * np.exp(-0.5e-6 / tau)), level)
+# Cycle starts of the settle bench: the phases after 6 us and 10 us are held.
+STARTS = [0, 1, 2, 3, 4, 5, 6, 10, 14]
+END    = 14.2e-6
+
+
+def settle_columns(tau, step, tail_tau=None, tail=0.0):
+    time = np.arange(0, END, 1e-9)
+    starts = np.array(STARTS) * 1e-6
+    index = np.searchsorted(starts, time, side="right") - 1
+    start = starts[index]
+    p2 = np.where(time - start >= 0.5e-6, 1.2, 0.0)
+    since = np.clip(time - start - 0.5e-6, 0, None)
+    sign = np.where(index % 2 == 0, 1.0, -1.0)
+    approach = (1 - tail) * np.exp(-since / tau)
+    if tail_tau is not None:
+        approach = approach + tail * np.exp(-since / tail_tau)
+    level = np.where(p2 > 0, sign * step / 2 * (1 - 2 * approach), -sign * step / 2)
     return {"time": time, "p2": p2, "vdd": np.full_like(time, 1.2),
             "outp": 0.6 + level / 2, "outn": 0.6 - level / 2}
 
@@ -152,6 +161,18 @@ def test_settle_factor_two(tmp_path):
     assert figures["settle_ns"][0] == pytest.approx(55 * np.log(1000), rel=0.03)
 
 
+def test_settle_slow_tail_beyond_a_normal_phase(tmp_path):
+    # 1% of the step left on a 300 ns tail: settled only after 300 ln(10) ns
+    # more than the fast part needs, past the end of a normal phase
+    columns = settle_columns(20e-9, 0.4, tail_tau=300e-9, tail=0.01)
+    write_table(tmp_path / "settle.dat", columns)
+    code, figures = run("settle.py", tmp_path)
+    assert code == 0
+    expected = 300 * np.log(0.01 / 1e-3)
+    assert figures["settle_ns"][0] == pytest.approx(expected, rel=0.03)
+    assert figures["settle_ns"][0] > 500
+
+
 def test_settle_swapped_outputs(tmp_path):
     columns = settle_columns(40e-9, 0.4)
     columns["outp"], columns["outn"] = columns["outn"], columns["outp"]
@@ -163,6 +184,14 @@ def test_settle_swapped_outputs(tmp_path):
 
 def test_settle_no_step(tmp_path):
     write_table(tmp_path / "settle.dat", settle_columns(40e-9, 0.01))
+    code, figures = run("settle.py", tmp_path)
+    assert code != 0 and not figures
+
+
+def test_settle_no_held_phase(tmp_path):
+    columns = settle_columns(40e-9, 0.4)
+    keep = columns["time"] < 9e-6
+    write_table(tmp_path / "settle.dat", {name: value[keep] for name, value in columns.items()})
     code, figures = run("settle.py", tmp_path)
     assert code != 0 and not figures
 

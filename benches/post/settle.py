@@ -1,15 +1,16 @@
 #------------------------------------------------------------------------------
-# settle.py  -  integrator settling to 0.1% in the integrating phase
+# settle.py  -  integrator settling to 0.1% in held integrating phases
 #------------------------------------------------------------------------------
 import numpy as np
 
 from wavedata import (BenchError, column, crossings, main_guard, print_figure,
                       read_table, run_file)
 
-ACCURACY   = 1e-3
-PHASES     = 4           # last integrating phases judged
-LEAST_STEP = 0.05        # V, a smaller step means the bench is not stepping
-FINAL_LEAD = 2e-9        # final value taken this long before p2 falls
+ACCURACY    = 1e-3
+HELD_PHASES = 2           # held integrating phases, one step each way
+HELD_LEAST  = 2e-6        # an integrating phase at least this long is held
+LEAST_STEP  = 0.05        # V, a smaller step means the bench is not stepping
+FINAL_LEAD  = 2e-9        # final value taken this long before p2 falls
 
 
 def settle_time(time, signal, start, stop):
@@ -21,11 +22,11 @@ def settle_time(time, signal, start, stop):
     inside = (time >= start) & (time <= stop - FINAL_LEAD)
     away = np.nonzero(np.abs(signal[inside] - final) > ACCURACY * abs(step))[0]
     if len(away) == 0:
-        return 0.0
+        return 0.0, step
     last = np.nonzero(inside)[0][away[-1]]
     if last + 1 >= len(time):
         raise BenchError("output never settles")
-    return time[last + 1] - start
+    return time[last + 1] - start, step
 
 
 def main():
@@ -35,11 +36,14 @@ def main():
     rises = crossings(time, phase, 0.0, rising=True)
     falls = crossings(time, phase, 0.0, rising=False)
     pulses = [(a, falls[falls > a][0]) for a in rises if np.any(falls > a)]
-    if len(pulses) < PHASES:
-        raise BenchError(f"only {len(pulses)} integrating phases in the run")
+    held = [(a, b) for a, b in pulses if b - a >= HELD_LEAST]
+    if len(held) != HELD_PHASES:
+        raise BenchError(f"{len(held)} held integrating phases, {HELD_PHASES} expected")
     output = column(table, "outp") - column(table, "outn")
-    worst = max(settle_time(time, output, a, b) for a, b in pulses[-PHASES:])
-    print_figure("settle_ns", worst * 1e9)
+    results = [settle_time(time, output, a, b) for a, b in held]
+    if np.sign(results[0][1]) == np.sign(results[1][1]):
+        raise BenchError("both held phases step the same way")
+    print_figure("settle_ns", max(seconds for seconds, _ in results) * 1e9)
 
 
 if __name__ == "__main__":
