@@ -26,6 +26,8 @@ rpd     pds   pd    50
 .save @n.xdut.xint2.xota.xmfoldp.nsg13_lv_nmos[ids] @n.xdut.xint2.xota.xmfoldn.nsg13_lv_nmos[ids]
 .save @n.xdut.xint1.xota.xmloadp.nsg13_lv_pmos[ids] @n.xdut.xint1.xota.xmloadn.nsg13_lv_pmos[ids]
 .save @n.xdut.xint2.xota.xmloadp.nsg13_lv_pmos[ids] @n.xdut.xint2.xota.xmloadn.nsg13_lv_pmos[ids]
+.save @n.xdut.xint1.xota.xmtopp.nsg13_lv_pmos[ids] @n.xdut.xint1.xota.xmtopn.nsg13_lv_pmos[ids]
+.save @n.xdut.xint2.xota.xmtopp.nsg13_lv_pmos[ids] @n.xdut.xint2.xota.xmtopn.nsg13_lv_pmos[ids]
 
 .control
 tran 5n 127u
@@ -49,8 +51,12 @@ let i_loadp1 = @n.xdut.xint1.xota.xmloadp.nsg13_lv_pmos[ids]
 let i_loadn1 = @n.xdut.xint1.xota.xmloadn.nsg13_lv_pmos[ids]
 let i_loadp2 = @n.xdut.xint2.xota.xmloadp.nsg13_lv_pmos[ids]
 let i_loadn2 = @n.xdut.xint2.xota.xmloadn.nsg13_lv_pmos[ids]
+let i_topp1 = @n.xdut.xint1.xota.xmtopp.nsg13_lv_pmos[ids]
+let i_topn1 = @n.xdut.xint1.xota.xmtopn.nsg13_lv_pmos[ids]
+let i_topp2 = @n.xdut.xint2.xota.xmtopp.nsg13_lv_pmos[ids]
+let i_topn2 = @n.xdut.xint2.xota.xmtopn.nsg13_lv_pmos[ids]
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat clk pd bs vdd xinp xinn vrp vrn i_iref1 i_iref2 i_tail1 i_tail2 i_foldp1 i_foldn1 i_foldp2 i_foldn2 i_loadp1 i_loadn1 i_loadp2 i_loadn2
+wrdata wake.dat clk pd bs vdd xinp xinn vrp vrn i_iref1 i_iref2 i_tail1 i_tail2 i_foldp1 i_foldn1 i_foldp2 i_foldn2 i_loadp1 i_loadn1 i_loadp2 i_loadn2 i_topp1 i_topn1 i_topp2 i_topn2
 .endc
 .end
