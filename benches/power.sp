@@ -26,8 +26,9 @@ meas tran vocm_max max v(xdut.vocm) from=21u to=41u
 meas tran vocm_min min v(xdut.vocm) from=21u to=41u
 let vicm_pp_mv = (vicm_max - vicm_min) * 1e3
 let vocm_pp_mv = (vocm_max - vocm_min) * 1e3
-let vicm_ratio = vicm_mean / {vdd}
-let vocm_ratio = vocm_mean / {vdd}
+meas tran vdd_mean avg v(vdd) from=21u to=41u
+let vicm_ratio = vicm_mean / vdd_mean
+let vocm_ratio = vocm_mean / vdd_mean
 echo "vicm_pp_mv = $&vicm_pp_mv"
 echo "vocm_pp_mv = $&vocm_pp_mv"
 echo "vicm_ratio = $&vicm_ratio"
