@@ -30,6 +30,26 @@ meas tran vdd_mean avg v(vdd) from=21u to=41u
 let vicm_ratio = vicm_mean / vdd_mean
 let vocm_ratio = vocm_mean / vdd_mean
 echo "vicm_pp_mv = $&vicm_pp_mv"
+
+* vicm as the top plates leave it, 10 ns before each p1 falls. The spread
+* above includes a spike of a few ns at each p1 rise, while the two input
+* switches of an integrator close at slightly different times.
+let sample_lo = 10
+let sample_hi = -10
+let cycle = 21
+while cycle < 41
+  let sample_at = cycle * 1e-6 + 0.49e-6
+  meas tran vicm_sample find v(xdut.vicm) at=$&sample_at
+  if vicm_sample < sample_lo
+    let sample_lo = vicm_sample
+  end
+  if vicm_sample > sample_hi
+    let sample_hi = vicm_sample
+  end
+  let cycle = cycle + 1
+end
+let vicm_sampled_pp_mv = (sample_hi - sample_lo) * 1e3
+echo "vicm_sampled_pp_mv = $&vicm_sampled_pp_mv"
 echo "vocm_pp_mv = $&vocm_pp_mv"
 echo "vicm_ratio = $&vicm_ratio"
 echo "vocm_ratio = $&vocm_ratio"
