@@ -106,7 +106,8 @@ crn   rn   0  30f
 .meas tran power_uw        param='-1e6*idd_run*vdd'
 
 *---- transistor count ----------------------------------------------------------
-* Kit cells: a21oi 6, a21o 8, nand2 4, nor3 6, three nor2 of 4, seven inverters of 2.
-.meas tran transistors param='6 + 8 + 4 + 6 + 3*4 + 7*2'
+* Eight kit inverters of 2, delay pair 2, run latch 5, phase gates 5 each, rp
+* and rn 3 each.
+.meas tran transistors param='8*2 + 2 + 5 + 2*5 + 2*3'
 
 .end

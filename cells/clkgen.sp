@@ -3,48 +3,71 @@
 *------------------------------------------------------------------------------
 .subckt clkgen vdd vss clk pd q p1 p1b p1d p2 p2b p2d rp rn
 
-*---- restart latches -----------------------------------------------------------
-* run1 can only rise while clk is low and run2 only while clk is high, so the
-* first phase after pd falls is a whole p1 whatever the clock level at release.
-* run1 keeps its own inverter. Closing the loop through clkn instead races clk
-* against clkn at every rising edge and clears the latch.
-xrun1   run1   run1n  clk    pd   vdd  vss        sg13g2_a21oi_1
-xrun1n  run1n  run1   vdd    vss                  sg13g2_inv_1
-xclkn   clkn   clk    run1   vdd  vss             sg13g2_nand2_1
-xrun2   run2n  run2n  clkn   pd   vdd  vss        sg13g2_a21o_1
-
-*---- non-overlap delay ---------------------------------------------------------
+*---- delayed clock -------------------------------------------------------------
 * The delay resistor is a pair of long MOS with static gates. An rhigh resistor
 * here, whose voltage steps away from zero at every clock edge, left ngspice
 * with no Newton solution at some edges of whole-modulator runs.
-xrdn    clkn   vdd    slow   vss                  sg13_lv_nmos  w=0.15u l=0.4u   $ passes the fall
-xrdp    clkn   vss    slow   vdd                  sg13_lv_pmos  w=0.3u  l=0.4u   $ passes the rise; with the cap, gaps near 2.5 ns at typ
-xcdly   slow   vss                                cap_cmim      w=8.9u  l=8.9u   $ one 125 fF unit
-xslowb  slowb  slow   vdd    vss                  sg13g2_inv_1
+xrdn    clk    vdd    cd     vss    sg13_lv_nmos  w=0.15u  l=0.4u   $ passes the fall
+xrdp    clk    vss    cd     vdd    sg13_lv_pmos  w=0.3u   l=0.4u   $ passes the rise
+xcdly   cd     vss                  cap_cmim      w=8.9u   l=8.9u   $ one 125 fF unit
+xcdn    cdn    cd     vdd    vss                  sg13g2_inv_4
+xclkb   clkb   clk    vdd    vss                  sg13g2_inv_1
+
+*---- run latch -----------------------------------------------------------------
+* run is set only while clk is high and cd still low, in the 2 ns after each
+* rising edge, so the first phase after a release is a whole p1 whatever the
+* clock level at the release. The set stack and the keeper NMOS return to pd
+* instead of vss, so while pd is high neither can pull runb down and the keeper
+* lifts runb as a source follower while xclear pulls run low. No gate then
+* stacks pd with clk, whose edges kicked such stack nodes beyond the rails.
+xrun    run    runb   vdd    vss                  sg13g2_inv_2
+xcrun   run    vss                  cap_cmim      w=8.9u   l=8.9u
+xkeepp  runb   run    vdd    vdd    sg13_lv_pmos  w=0.15u  l=1u     $ weak, the set stack overrides it
+xkeepn  runb   run    pd     vss    sg13_lv_nmos  w=0.5u   l=0.13u
+xclear  run    pd     vss    vss    sg13_lv_nmos  w=1u     l=0.13u
+xsetc   runb   clk    arm    vss    sg13_lv_nmos  w=0.3u   l=0.3u
+xsetd   arm    cdn    pd     vss    sg13_lv_nmos  w=0.3u   l=0.3u  $ falls only while clk is high
 
 *---- phase 1 -------------------------------------------------------------------
-xp1     p1     clkn   slow   vdd  vss             sg13g2_nor2_2
-xp1b    p1b    p1     vdd    vss                  sg13g2_inv_2
+* Both phase gates take their supply from run. A stack node can then float only
+* near a rail it has just left, never at vdd while the gate above it rises.
+xp1u1   p1top  clkb   run    vdd    sg13_lv_pmos  w=3u     l=0.13u
+xp1u2   p1     cdn    p1top  vdd    sg13_lv_pmos  w=2u     l=0.13u
+xp1d1   p1     clkb   vss    vss    sg13_lv_nmos  w=1u     l=0.13u  $ sets the fall at clk low
+xp1d2   p1     cdn    vss    vss    sg13_lv_nmos  w=1u     l=0.13u
+xp1d3   p1     runb   vss    vss    sg13_lv_nmos  w=1u     l=0.13u
+xp1b    p1b    p1     vdd    vss                  sg13g2_inv_1
 xp1d    p1d    p1b    vdd    vss                  sg13g2_inv_2
 
 *---- phase 2 -------------------------------------------------------------------
-xp2     p2     clk    slowb  run2n vdd  vss       sg13g2_nor3_2
-xp2b    p2b    p2     vdd    vss                  sg13g2_inv_2
+xp2u1   p2top  clk    run    vdd    sg13_lv_pmos  w=3u     l=0.13u
+xp2u2   p2     cd     p2top  vdd    sg13_lv_pmos  w=1.5u   l=0.13u
+xp2d1   p2     clk    vss    vss    sg13_lv_nmos  w=1.5u   l=0.13u  $ sets the fall at clk high
+xp2d2   p2     cd     vss    vss    sg13_lv_nmos  w=0.3u   l=0.13u  $ small, cd falls slowly
+xp2d3   p2     runb   vss    vss    sg13_lv_nmos  w=1u     l=0.13u
+xp2b    p2b    p2     vdd    vss                  sg13g2_inv_1
 xp2d    p2d    p2b    vdd    vss                  sg13g2_inv_2
 
 *---- reference select ----------------------------------------------------------
-* rp and rn are gated by p2b, so they switch with p2d, one gate after p2.
+* rp and rn are inverters of qn and q supplied from p2d, so they rise with p2d
+* and are pulled down by p2b as p2d falls. rp takes its own inverter of q: gated
+* by rn, it rose 0.2 V with p2d whenever q was low, because rn lags p2d.
 xqn     qn     q      vdd    vss                  sg13g2_inv_1
-xrp     rp     p2b    qn     vdd  vss             sg13g2_nor2_1
-xrn     rn     p2b    q      vdd  vss             sg13g2_nor2_1
+xrnu    rn     q      p2d    vdd    sg13_lv_pmos  w=0.5u   l=0.13u
+xrnd1   rn     q      vss    vss    sg13_lv_nmos  w=0.3u   l=0.13u
+xrnd2   rn     p2b    vss    vss    sg13_lv_nmos  w=1u     l=0.13u
+xrpu    rp     qn     p2d    vdd    sg13_lv_pmos  w=0.5u   l=0.13u
+xrpd1   rp     qn     vss    vss    sg13_lv_nmos  w=0.3u   l=0.13u
+xrpd2   rp     p2b    vss    vss    sg13_lv_nmos  w=1u     l=0.13u
 
 *---- wire estimate -------------------------------------------------------------
-cw1   clkn   vss  3f
-cw2   run1   vss  2f
-cw7   run1n  vss  2f
-cw3   run2n  vss  2f
-cw4   slow   vss  2f
-cw5   slowb  vss  2f
-cw6   qn     vss  2f
+cw1   cdn    vss  2f
+cw2   clkb   vss  2f
+cw3   run    vss  3f
+cw4   runb   vss  2f
+cw5   arm    vss  1f
+cw6   p1top  vss  1f
+cw7   p2top  vss  1f
+cw8   qn     vss  2f
 
 .ends clkgen
