@@ -8,45 +8,42 @@ xsw     a     gate  b     vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1   $ 10 kOhm
 
 *---- boost capacitor -------------------------------------------------------------
 xcb     top   bot               cap_cmim      w=8.9u   l=8.9u          $ one unit, Cb/(Cb + Cpar) near 0.9
+xchg    vdd   gate  top   top   sg13_lv_pmos  w=1u     l=0.13u  ng=1
+xbot    bot   enb   vss   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
 
-*---- charge and boost ------------------------------------------------------------
-xchg    vdd   gate  top   top   sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
-xon     gate  ctl   top   top   sg13_lv_pmos  w=0.3u   l=0.13u  ng=1   $ weaker than the pull-down stack
-xoff    ctl   gate  top   top   sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
-xtrack  ctl   gate  bot   vss   sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
-xkick   ctl   mid   bot   vss   sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
+* A second unit holds the bottom plate. Without it the plate is pulled below
+* vss when the gate takes its charge from the boost capacitor at turn-on.
+xcbot   bot   vss               cap_cmim      w=8.9u   l=8.9u
 
-* The bottom plate follows a through a deliberately weak device, so the full
-* boost arrives over more than 10 ns and b can follow a before the gate is high.
-xin     feed  gate  a     vss   sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
-xfeed   feed  bot   vss         rhigh         w=0.5u   l=10u    b=7         $ bottom plate rise time above 10 ns
+*---- bottom plate feed -----------------------------------------------------------
+* The plate follows a through about 85 kOhm, so the boost arrives over more than
+* 10 ns and b can follow a before the gate is high.
+xfeed   a     feed  vss             rhigh         w=0.5u   l=14u    b=1
+xin     feed  gate  bot   vss   sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 
-*---- bottom plate reset ----------------------------------------------------------
-xbot    bot   reset vss   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
+*---- gate driver -----------------------------------------------------------------
+* The gate is pulled down to the bottom plate, not to vss, so no device holds
+* more than the capacitor voltage.
+xon     gate  ctl   top   top   sg13_lv_pmos  w=1u     l=0.13u  ng=1
+xgd     gate  ctl   bot   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
 
-*---- gate pull-down stack --------------------------------------------------------
-xcas    gate  vdd   mid   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
-xpd     mid   late vss   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
-xhold   mid   late vdd   vdd   sg13_lv_pmos  w=0.3u   l=0.13u  ng=1
+*---- control node ----------------------------------------------------------------
+* xup and xkick are strong, so ctl follows en rather than the loop through
+* xtrack. With weaker devices the turn-off solve failed in long transients.
+xup     ctl   en    vdd   vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1
+xkick   ctl   en    bot   vss   sg13_lv_nmos  w=2u     l=0.13u  ng=1
+xtrack  ctl   gate  bot   vss   sg13_lv_nmos  w=0.15u  l=2u     ng=1   $ ctl on the plate above vdd - Vt, loses to xup
 
-*---- enable inverters ------------------------------------------------------------
-xrstp   reset en    vdd   vdd   sg13_lv_pmos  w=0.15u  l=0.5u   ng=1
-xrstn   reset en    rret  vss   sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
-xrstr   rret  vdd   vss   vss   sg13_lv_nmos  w=0.15u  l=6u     ng=1
-
-* The stack must release only after the bottom plate is at vss, otherwise the
-* cascode sees the whole boosted gate. Its enable therefore rises slowly.
-xdlyp   late  en    lsup  vdd   sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-xdlyr   lsup  vss   vdd   vdd   sg13_lv_pmos  w=0.15u  l=5u     ng=1
-xdlyn   late en    vss   vss   sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
+*---- enable inverter -------------------------------------------------------------
+xenp    enb   en    vdd   vdd   sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
+xenn    enb   en    vss   vss   sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
 
 *---- wire estimate ---------------------------------------------------------------
-cwtop   top   0    3f
-cwbot   bot   0    3f
-cwgate  gate  0    2f
-cwctl   ctl   0    1f
-cwmid   mid   0    1f
-cwrst   reset  0    1f
-cwdly   late 0    1f
+cwtop   top   0     3f
+cwbot   bot   0     3f
+cwgate  gate  0     2f
+cwctl   ctl   0     1f
+cwenb   enb   0     1f
+cwfeed  feed  0     1f
 
 .ends bootsw
