@@ -129,3 +129,69 @@ A later reading of the plan and the specification raised three more cases.
      - A modulator run with the extracted integ1 in place, at least the
        quarter-scale density at each corner, counted in the CPU budget.
      - not built yet, open item integ1_in_dsm in the pending list
+
+4. Review of the first landing
+==============================
+
+A reading of every cell, bench and run of the first landing raised six more
+cases, listed below with the repair made for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Long whole-modulator transients stop with 'timestep too small' a few
+       ns after a clock edge, when a Newton solve inside a switch driver runs
+       away and the compact model returns NaN. Four of six perturbed wake runs
+       stopped at the slow corner.
+     - serious
+     - A bootstrapped switch driver of 11 devices whose nodes are driven in
+       both phases, and trtol=3 in the simulator options.
+     - ``make robust`` (eight perturbed wake runs at the slow corner), and
+       every run of the sign-off completing
+   * - 15
+     - The CPU of one clock cycle is twice the 2 s budget before the cure
+       for the stops, and three times after it.
+     - serious
+     - A leaner switch driver (17 to 11 devices) and clock generator (52 to
+       39), and a maximum time step of 20 ns in the modulator benches.
+     - the probe bench at every corner, and the summed CPU of a sign-off run
+       in the design notes
+   * - 16
+     - Devices overstressed at wake and in kit gates: the CMFB control node
+       goes 0.3 V below vss after the release, and stack nodes of kit NOR and
+       AND-OR gates float 0.15 to 0.2 V beyond a rail.
+     - serious
+     - The control node is held at the inputs in power-down, so the sense
+       capacitors keep their working charge. The comparator latch and the
+       clock generator's gates are written as transistors with no floating
+       stack node.
+     - stress bench (switch_stress), still missed by coupling of a few tens
+       of mV at clock edges, on the pending list
+   * - 17
+     - vicm rides on the switching, 0.318 to 0.376 V around 0.332 V at a
+       quarter of full scale.
+     - serious
+     - A divider of the same ratios and about 1/14 of the resistance runs in
+       parallel while pd is low, and vicm has 8 pF.
+     - power bench (vicm_pp_mv, vicm_sampled_pp_mv, vicm_ratio)
+   * - 18
+     - Bias settling leaves out the top currents of each opamp, which the
+       CMFB sets and which recover last.
+     - minor
+     - The wake bench averages the top currents of both opamps too.
+     - wake bench (wake_bias)
+   * - 19
+     - Settling is judged against the end of its own phase, so a slow tail
+       still moving at the end is judged against itself.
+     - minor
+     - Two integrating phases of the settle bench, one step in each
+       direction, are held for 3.5 us and judged against their true final
+       values.
+     - settle bench (settle), and a unit test with a slow tail

@@ -34,9 +34,9 @@ Each block is one hand-written SPICE subcircuit under `cells/`.
 |--------|----------|
 | iref   | Beta multiplier with rppd resistor, start-up, power-down switches, rhigh divider for vicm and vocm |
 | ota    | PMOS-input folded cascode, class-A output stage, cascode compensation, switched-capacitor CMFB |
-| bootsw | Bootstrapped NMOS switch with a slow gate rise and a held pull-down stack |
-| comp   | StrongARM latch with a NOR set-reset latch |
-| clkgen | Non-overlapping phases from kit standard cells and one RC of a MOS pair and cap_cmim, restart after power-down |
+| bootsw | Bootstrapped NMOS switch, 11 MOS, gate pulled down to the boost capacitor's bottom plate, slow gate rise through an rhigh feed |
+| comp   | StrongARM latch with a set-reset latch written as transistors, no series stack |
+| clkgen | Non-overlapping phases from kit inverters and transistor gates, one run latch, one RC of a MOS pair and cap_cmim, 39 MOS, restart after power-down |
 | integ1 | First integrator, Cs 0.5 pF, Ci 1.5 pF, six bootsw |
 | integ2 | Second integrator, Cs 0.25 pF, Ci 1.0 pF, six bootsw |
 | dsm    | Top level |
@@ -113,11 +113,15 @@ CORNER=slow` runs one bench at one corner while designing.
 ## 5 Simulation
 
 Every bench is a plain ngspice deck under `benches/`, and `signoff/shudsm.toml`
-lists them. The simulator options in its `[spice]` table add 1 Tohm from every
-node to ground (rshunt), so that nodes that float in power-down have a DC
-operating point. Whole-modulator transients still stop now and then with
-'timestep too small' a few nanoseconds after a clock edge; the design notes
-record what was tried, and the pending list names the rows whose runs stop.
+lists them. The simulator options in its `[spice]` table add 100 GOhm from
+every node to ground (rshunt), so that the DC operating point converges with
+nodes that float in power-down, and set trtol=3, so that long whole-modulator
+transients do not stop with 'timestep too small'. The modulator benches take a
+maximum time step of 20 ns.
+
+`make robust` runs eight wake decks at the slow corner with the input moved in
+steps of 3e-4 and prints how many stopped. A stop is deterministic but chaotic,
+so one passing run shows nothing.
 
 `make probe` runs the 10-cycle CPU probe of the whole modulator at each corner.
 
