@@ -106,8 +106,8 @@ crn   rn   0  30f
 .meas tran power_uw        param='-1e6*idd_run*vdd'
 
 *---- transistor count ----------------------------------------------------------
-* Eight inverters of 2, delay pair 2, run latch 5, phase gates 5 each, rp
+* Eight inverters of 2, delay pair 2, run latch 5, phase gates 6 and 5, rp
 * and rn 3 each.
-.meas tran transistors param='8*2 + 2 + 5 + 2*5 + 2*3'
+.meas tran transistors param='8*2 + 2 + 5 + 6 + 5 + 2*3'
 
 .end
