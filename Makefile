@@ -19,11 +19,13 @@ test:
 
 # Only SIGNOFF PASS is signed off. SIGNOFF OPEN passes here while every open item
 # stands in signoff/pending.
-# The pending list is printed whatever the verdict.
+# The pending list is printed whatever the verdict. The second line of times
+# is the CPU of every simulation of the run (user and system, children).
 signoff:
 	mkdir -p build
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \
 	status=$${PIPESTATUS[0]}; \
+	echo "---- CPU of the sign-off run ----"; times; \
 	$(MAKE) --no-print-directory pending; \
 	test $$status -eq 0 && tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
