@@ -6,7 +6,7 @@ Each note records a failure met during design, with its cause and fix, or a
 budget figure with the run that measured it. Figures come from schematic
 simulations (kit devices with estimated wire capacitors). Where a note names
 only a bench and a corner, the run is ``signoff sim signoff/shudsm.toml BENCH
---corner CORNER`` on 2026-12-22.
+--corner CORNER`` on the date given.
 
 1. Budgets
 ==========
@@ -14,104 +14,148 @@ only a bench and a corner, the run is ``signoff sim signoff/shudsm.toml BENCH
 1.1 CPU time per clock cycle
 ----------------------------
 
-The whole modulator has 399 MOS devices: iref 18, clkgen 52, comp 23 and 153 in
-each integrator (ota 43, six bootsw of 17, four plain switches and four
-power-down clamps). The 10-cycle probe of dsm (the probe bench, 0.25 us of
-power-down and then 9.75 cycles running, one ngspice thread each, three runs at
-once) measured:
+The whole modulator has 326 MOS devices: iref 21, clkgen 39, comp 24 and 121 in
+each integrator (ota 47, six bootsw of 11, four plain switches and four
+power-down clamps). The first landing had 399, with bootsw of 17 and clkgen of
+52. The 10-cycle probe of dsm (0.25 us of power-down, then 9.75 cycles
+running, one ngspice thread each, three runs at once) measured the following.
 
-=======  ===============  ===============
-corner   CPU s a cycle    points a cycle
-=======  ===============  ===============
-typ      3.98             610
-slow     4.40             629
-fast     3.97             596
-=======  ===============  ===============
+=======  ==============  ===============  ==============  ===============
+corner   first landing   first landing    this design     this design
+         CPU s a cycle   points a cycle   CPU s a cycle   points a cycle
+=======  ==============  ===============  ==============  ===============
+typ      3.98            610              3.12            636
+slow     4.40            629              3.36            654
+fast     3.97            596              3.02            602
+=======  ==============  ===============  ==============  ===============
 
-Run: ``make probe`` (``signoff sim signoff/shudsm.toml probe --corner
-typ,slow,fast``), 2026-12-22, schematic. Every corner misses the 2 s budget by
-about a factor of two. The plan assumed about 250 transistors and 500 points a
-cycle; each bootsw has 17 devices where the plan assumed about 8, and the clock
-generator has 52 where the plan allows 40. The item stays open in the pending
-list. At this cost a wake run of 127 us takes about 9 minutes of one core.
+Runs: ``make probe`` on 2026-12-22 for the first landing, and ``signoff sim
+signoff/shudsm.toml probe --corner typ,slow,fast -j 3`` on 2026-12-23 for this
+design, both schematic, with the simulator options of each (this design:
+``method=gear reltol=1e-4 rshunt=1e11``, 5 ns maximum step). The same probe at
+typ varied by about a quarter between runs on this machine (2.36 s a cycle in
+one run with three other simulations beside it, 3.12 s in another). Every
+corner still misses the 2 s budget, so the item stays open in the pending
+list. The cost of a time point fell from about 6.5 ms to about 4.9 ms with the
+smaller device count; the points a cycle did not fall, because about 440 of
+them sit in the 5 ns after each of the two clock edges.
 
-1.2 CI time
------------
+Two cheaper settings were measured at typ on 2026-12-22 and not kept. A
+maximum step of 20 ns gave 1.88 s and 503 points a cycle, but the runs then
+stopped at clock edges (note 2.11). trtol=1, the cure that the first landing's
+review found, gave 3.40 s and 937 points a cycle with the 20 ns step.
 
-The whole ``signoff run signoff/shudsm.toml`` on 8 cores took 698 s for its
-spec check on 2026-12-22 (schematic), well inside the 30 minutes, but only
-because the runs that stop (failure 2.1) end early. Eleven wake runs of about
-9 minutes each on 8 cores take two rounds, so a run in which every transient
-completes would need about 20 minutes for the wake bench alone. The CI script
-prints its own time at the end of every run.
+1.2 CI time and summed CPU
+--------------------------
+
+``.ci/run`` on a clean clone of main with an empty HOME and the shared folder
+beside it, on 8 cores on 2026-12-23, took 779 s for ``make check``, with every
+transient of the sign-off run complete. The CPU summed over the simulations of
+its ``signoff run`` was 82 min 16 s of user and 14 s of system time (the
+children's line of ``times``, which ``make check`` prints after the run), about
+82.5 core-minutes against the budget of 180, so CI fits its 120 minutes on a
+machine with two cores. A whole ``signoff run`` of the design before the last
+clock generator change, on the same machine, took 788 s of wall time and
+5019 s of user time (GNU time, 2026-12-23).
+
+1.3 Robustness of long transients
+---------------------------------
+
+``make robust`` runs eight wake decks at the slow corner, 127 cycles each, with
+xin from 0.25 to 0.2521 in steps of 3e-4, and counts the runs that stop with
+'timestep too small'.
+
+==============================================  ===========  ==================
+design and options                              stopped      where
+==============================================  ===========  ==================
+first landing, reltol=1e-4, 5 ns step           5 of 8       4.5 to 4.7 ns after
+                                                             a clock edge
+this design, reltol=1e-4, 20 ns step            1 of 8       at a rising clock
+                                                             edge (53.0 us)
+this design, reltol=1e-4 trtol=3, 20 ns step    1 of the     at a rising clock
+                                                first 4      edge (92.0 us)
+this design, reltol=1e-4, 5 ns step (kept)      0 of 8
+==============================================  ===========  ==================
+
+Runs: ``make robust`` (the first landing with the same ``signoff sim`` line in a
+checkout of its commit), 2026-12-22 and 2026-12-23, schematic. The trtol=3 run
+was stopped by hand after its first four decks. Zero stops in 1016 cycles
+bounds the rate only below about one in 340 cycles, so the stops of every
+sign-off run are watched as well: a stopped run leaves its row unmeasured and
+fails the run.
+
+1.4 Common-mode levels
+----------------------
+
+The power bench prints vicm and vocm over 20 us at a quarter of full scale at
+typ. With the running divider of note 2.12 and 8 pF on vicm, vicm averaged
+0.2961 V (0.2468 of vdd), spanned 16.8 mV peak to peak and moved 0.12 mV at
+the end of the sampling phases, where the top plates leave it. The span is a
+spike of a few ns at each rise of p1, while the two input switches of an
+integrator close at slightly different times. vocm spanned 1.5 mV. Run: the
+power bench of the CI run of 1.2. The first
+landing's review measured 0.318 to 0.376 V (58 mV) around 0.332 V, and the
+running divider with 2 pF still gave 52 mV (power bench, typ, 2026-12-22).
 
 2. Design failures
 ==================
 
-2.1 Whole-modulator transients stop with 'timestep too small'
--------------------------------------------------------------
+2.1 Whole-modulator transients stopped with 'timestep too small'
+----------------------------------------------------------------
 
-Symptom: wake runs stop a few nanoseconds after a clock edge, either as clk
-starts to move or as p1 or p2 starts to rise, with 'timestep too small;
-trouble with node vrefp'. At the slow corner three to five of nine wake runs
-stopped in each try; at the typical corner two of nine did in one CI run.
+Symptom: wake runs of the first landing stopped a few nanoseconds after a clock
+edge with 'timestep too small; trouble with node vrefp', five of eight at the
+slow corner (note 1.3).
 
-What was found: the named node is not the cause. With the top-level sources
-moved behind the modulator in the netlist, the same run stopped at the same
-time on the first node of iref, so the Newton iteration fails on every node at
-once and ngspice names the first. Pin capacitance of 1 pF on vrefp, 10 aF or
-1 fF from every node to ground, looser abstol and vntol, the KLU solver, a
-larger pivrel, ten times the Newton iterations, trapezoidal integration, and
-ideal resistors or capacitors in place of the kit's (for diagnosis only) each
-moved the failures to other runs and other edges without removing them; the
-kit's compact models carry no limiting functions. The cause is not found.
+Cause: as a bootstrapped switch turned off, a Newton solve inside its driver
+ran away (ctl, gate, then the reset nodes of the enable inverters), the compact
+model returned NaN, and ngspice retried each smaller step from that iterate.
+Several driver nodes were left floating at turn-off, and the reset inverter and
+the delayed stack enable had long devices with little capacitance.
 
-Two more findings narrow it. With every kit resistor replaced by an ideal one,
-seven of eight runs that had stopped went past their stopping time; with the
-rhigh of the clock generator's delay alone replaced, one of nine slow-corner
-runs stopped instead of three to five. And ngspice, after a failed Newton
-iteration, retries a smaller step from the last iterate rather than from the
-last accepted solution, which the kit's compact models (compiled Verilog-A
-without limiting) do not recover from.
+Fix: bootsw is rebuilt with 11 devices (note 2.13). Its gate is pulled down to
+the bottom plate of the boost capacitor, so there is no cascode stack, and its
+control node is driven from en through strong devices in both phases. The
+named node vrefp was never the cause: with the sources moved in the netlist,
+the same run stopped on another node.
 
-What stays: 1 Tohm from every node to ground (rshunt), which also fixes the
-operating point of note 2.8 at the fast corner, and the delay of the clock
-generator as a pair of MOS with static gates in place of the rhigh resistor.
-Runs: the wake decks of ``signoff sim signoff/shudsm.toml wake --corner slow``
-and of ``signoff run signoff/shudsm.toml``, 2026-12-22, rerun by hand with one
-change at a time, schematic. Open: the rows whose runs still stop stand in the
-pending list with this reason.
+2.2 CMFB control node below vss at release
+------------------------------------------
 
-2.2 Power-down clamps of the opamp and the integrator disagreed
----------------------------------------------------------------
+Cause: in power-down the opamp held its CMFB control node at vss while the
+integrator tied both outputs to vocm, so the sense capacitors held vocm. At
+release the outputs swung as the biases came up and took the control node
+0.3 V below vss, where the CMFB switch xms3p saw 1.50 V gate-source. Holding
+the node at vocm instead drew 7 uA an opamp in power-down and was undone.
 
-Cause: the opamp pulled its outputs to vss in power-down, while the integrators
-tie the same outputs to vocm so that the state at wake-up is defined. The two
-clamps fought and loaded the vocm divider. Fix: the opamp's output clamps are
-removed; it keeps only the clamp of its CMFB control node, at vss. Holding that
-node at vocm instead, so that the sense capacitors would hold zero volts, drew
-7 uA an opamp through the CMFB device in power-down (pd bench, typical corner,
-14.7 uA) and was undone. Open: with the outputs at vocm and the control node
-at vss, the sense capacitors hold vocm, and at release they take the control
-node 0.3 V below vss, where the stress bench finds 1.50 V gate-source on the
-CMFB switch xms3p of the first opamp (typical corner, in the whole
-``signoff run signoff/shudsm.toml`` of 2026-12-22).
+Fix: in power-down the control node is tied to the opamp inputs, which the
+integrator ties to vicm, close to its working level. The source of the CMFB
+device opens with pd, so the node draws nothing there, and vtp is still held
+at vdd to keep the top devices off. The dip fell from 0.30 V to about 0.08 V
+(stress bench, typ, 2026-12-22). What is left comes from the output common mode
+swinging while the biases ramp up.
+
+Tried and undone: keeping the integrator's output and virtual-ground ties on
+until the first p1 after the release. The opamps fought the ties as they woke
+and dragged vocm from 0.60 to 0.45 V, and the tie gates added their own
+overstress (stress bench, typ, 2026-12-22).
 
 2.3 Gate boost too fast for the turn-on from the opposite extreme
 -----------------------------------------------------------------
 
 Cause: a reference switch that closes with 0.9 V on one side and 0.3 V on the
 other sees the full boosted gate against the low side if the gate rises at
-once. Fix: the bottom plate of the boost capacitor follows the input through an
-rhigh feed, so the gate takes more than 10 ns to reach its full boost, and the
-release of the pull-down stack is delayed until the bottom plate is at vss.
+once. Fix: the bottom plate of the boost capacitor follows the input through
+an rhigh feed of about 85 kOhm, so the gate takes 12 to 29 ns to reach 90% of
+its boost with a at 0.9 V (bootsw bench, fast to slow, 2026-12-22).
 
 2.4 Restart latch of the clock generator cleared by its own clock
 -----------------------------------------------------------------
 
 Cause: closing the restart latch through the inverted clock raced clk against
-clkn at every rising edge and cleared the latch. Fix: the latch keeps its own
-inverter.
+clkn at every rising edge and cleared the latch. Fix (first landing): the latch
+kept its own inverter. The clock generator is now built around one run latch
+that can be set only in the 2 ns after a rising clk edge (note 2.15).
 
 2.5 Start-up pull-up of the reference coupled the power-down edge
 ------------------------------------------------------------------
@@ -129,13 +173,12 @@ about 50 nA.
 Cause: in a NOR or AND-OR gate whose two inputs switch at different times, the
 node between two series devices floats while the device nearer the output is
 off, and the edge of the other gate lifts it 0.15 to 0.2 V beyond the rail.
-The stress bench finds this in the comparator's set-reset latch and in the
-clock generator's restart latches and reference select gates. Tries: the set
-inputs of the comparator latch were moved to the pin whose device sits at the
-output end of the stack, which lowered that latch's excess from 0.20 to 0.18 V;
-the same swap in the clock generator moved the excess to the other input of
-each gate and was undone. Open: switch_stress stays on the pending list with
-its best figure.
+The stress bench found this in the comparator's set-reset latch and in the
+clock generator's restart latches and reference select gates. Pin swaps moved
+the excess from one input to the other. Fix: the comparator latch and the
+clock generator's phase and select gates are written as transistors with no
+floating series node (notes 2.14 and 2.15). The excess fell from about 0.2 V to
+a few mV in each block's own bench.
 
 2.7 Bias branch currents followed the signal
 --------------------------------------------
@@ -143,13 +186,149 @@ its best figure.
 Cause: at the slow corner the per-cycle average of the first opamp's output
 load current wandered by up to 1.15% with the output swing, and the second
 opamp's tail current drifted by 3% while the input common mode recovered after
-wake-up, so the wake bench read 114 us for wake_bias. Both are channel-length modulation of 1 um
-PMOS current sources. Fix: every device of the ib mirror in the opamp is 2 um
-long, with twice the width.
+wake-up, so the wake bench read 114 us for wake_bias. Both are channel-length
+modulation of 1 um PMOS current sources. Fix: every device of the ib mirror in
+the opamp is 2 um long, with twice the width.
 
 2.8 Operating point fails at the fast corner and 0 C
 ----------------------------------------------------
 
 Cause: the settle bench's operating point ended in NaN on every node at the
-fast corner and 0 C; gmin and source stepping failed. Fix: the rshunt option of
-note 2.1. The operating point then converges by gmin stepping.
+fast corner and 0 C; gmin and source stepping failed. Fix (first landing): a
+shunt resistance from every node to ground, now 100 GOhm (note 2.10).
+
+2.9 vocm low in power-down
+--------------------------
+
+Cause: the gates of the opamp's output devices floated in power-down and rose
+to about 0.15 V, so the output devices pulled the integrator outputs, and
+through their ties vocm, 0.16 V low. Fix: both output-stage gates are grounded
+in power-down. The remaining offset seen in power-down at the start of the
+modulator benches came from the transient operating point of note 2.10.
+
+2.10 DC operating point of the modulator did not converge
+---------------------------------------------------------
+
+Cause: with reltol=1e-4 and 1 Tohm shunts, Newton could not settle the nodes
+that float in power-down between switched-off devices (the opamps' switched
+supply and their folded nodes, the series nodes of the reference's switches).
+The iref with two opamps was enough to fail. ngspice then fell back to a
+transient operating point, which left vocm and vicm about 60 mV low with a
+time constant of about 10 us, so every bench started from a state that a real
+power-down does not give. Fix: the shunts are 100 GOhm. The operating point
+then converges by gmin stepping in every modulator bench at typ and in every
+run of ``make robust`` at slow (op-only copies of the bench decks and the
+robust runs, 2026-12-22 and 2026-12-23). A 100 GOhm shunt on a virtual ground
+at 0.3 V moves it by about 2 uV a cycle.
+
+2.11 Stops at clock edges with a 20 ns maximum step
+---------------------------------------------------
+
+Cause: with a maximum step of 20 ns the simulator crossed each quiet half
+cycle in a few steps, and in about one run of eight the first step after a
+rising clock breakpoint never converged (note 1.3). The stop was exactly at the
+edge and repeated when the run was made again. trtol=3 did not remove it. Fix:
+the modulator benches keep a 5 ns maximum step, at about a quarter more CPU.
+
+2.12 vicm rode on the switching
+-------------------------------
+
+Cause: the divider of about 0.7 MOhm and 2 pF, which must stay below 0.5 uA
+because it stays alive in power-down, could not absorb the charge that the top
+plates of both integrators dump into vicm at each rise of p1, and it held its
+level only to within 30 mV. Fix: a divider of the same ratios and about 1/14 of
+the resistance runs in parallel while pd is low, cut by three switches into
+pieces that each hang from one tap in power-down, and vicm has 8 pF.
+
+2.13 Bootstrapped switch driver
+-------------------------------
+
+Met while the driver was rebuilt (bootsw bench and scratch decks, 2026-12-22):
+
+- A long feed device (0.15/12 um) put about 15 fF on the gate, which at
+  turn-on dragged the released bottom plate to -0.23 V. Fix: a minimum device
+  behind an rhigh feed.
+- A long-channel NMOS in the enable inverter, meant to release the plate late,
+  coupled en into enb by 0.25 to 0.30 V. Fix: short devices.
+- With the plate switch on, the bottom plate still dipped to -0.06 V, because
+  charging the gate took about 150 uA through it. Fix: a second 125 fF unit
+  from the bottom plate to vss.
+- The gate lagged the top plate at turn-off, with 1.43 V from gate to bottom
+  plate. Fix: the gate pull-up and pull-down devices are 1 um wide.
+- The turn-off solve failed in 5 of 200 short perturbed decks while ctl
+  depended on the tracking loop. Fix: strong devices from en to ctl, so ctl
+  follows en.
+
+2.14 Comparator latch
+---------------------
+
+Met while the latch was rebuilt (comp bench and scratch stress decks,
+2026-12-22):
+
+- Every pin order of a kit NOR or NAND latch lifted a stack node 0.15 to 0.2 V
+  beyond a rail, on a repeated decision or on every toggle. Fix: a latch of
+  pull-down devices and NMOS followers with a cross-coupled keeper, and no
+  series stack.
+- At reset the low StrongARM output rose in 0.3 ns and coupled the high one
+  63 mV above vdd. Fix: a PMOS equaliser between the outputs, clocked with the
+  reset devices.
+- A latch written with pull-downs alone let the low side float while the
+  keeper flipped, 40 to 52 mV below vss. Fix: the followers lift that side
+  during the write.
+
+2.15 Clock generator
+--------------------
+
+Met while the clock generator was rebuilt (clkgen bench and scratch stress
+decks, 2026-12-22):
+
+- Every pin order of the kit NAND, NOR and NOR3 failed the stress rule,
+  because clk runs in power-down and pd moves at either clock level. Fix: no
+  gate stacks pd with clk. The set stack and keeper of the run latch return to
+  pd, and the phase gates take their supply from run.
+- At the slow corner the keeper lifted runb only to 0.55 V, so the phases kept
+  running in power-down. Fix: an NMOS on run gated by pd.
+- rp gated by rn rose 0.2 V whenever q was low, because rn lags p2d. Fix: rp
+  has its own inverter of q.
+- Fast p1b and p2b edges pushed p1d and p2d above vdd. Fix: weak p1b and p2b
+  inverters, with the delay pair rebalanced.
+
+2.16 Settling judged against the end of its own phase
+-----------------------------------------------------
+
+Cause: the settle script took the final value 2 ns before p2 fell, so a slow
+tail still moving at the end of a 500 ns phase was judged against itself. Fix:
+two integrating phases of the settle bench, one step each way, are held for
+3.5 us and judged against their ends. The first integrator settles in 99.5 ns
+at typ and 0 C and 98.6 ns at 70 C (settle bench, typ, 2026-12-22).
+
+3. Device stress
+================
+
+The row switch_stress judges the supply less the largest gate-source,
+gate-drain or drain-source voltage of any MOS of dsm at any time point, so a
+few mV of edge coupling beyond a rail fails it. Three designs were measured on
+the stress bench, each after a change aimed at its largest terms.
+
+=====================================================  ==================  ======================
+design                                                 worst margin        largest term
+=====================================================  ==================  ======================
+first landing, stack pins of the comparator latch      -297 mV (typ),      CMFB control node at
+swapped                                                -212 (slow),        release, kit NOR and
+                                                       -152 (fast)         AND-OR stack nodes
+CMFB control node held at the inputs in power-down,    -185 mV (typ)       clock generator's kit
+output-stage gates grounded                                                NOR stack nodes
+comparator latch and clock generator gates written     -62.7 mV (slow),    CMFB device at release
+as transistors, bootsw rebuilt, p1 stack node held     -63.1 (typ),        (slow), virtual-ground
+in power-down                                          -53.5 (fast)        switches at full scale
+=====================================================  ==================  ======================
+
+Runs: the stress bench at typ on 2026-12-22 for the first two, and the CI run
+of 1.2 for the third, schematic. What is left is coupling at clock
+edges of a few tens of mV, the CMFB control node and the reference bias branch
+as the biases come up at release, and the top plates of the second integrator
+while the first saturates at full-scale input. A chain of two kit inverters
+driven by the bench's 2 ns edges already reads -13 mV under this measure at typ
+(a scratch deck of the comparator bench, 2026-12-22), so no circuit with CMOS
+logic meets a limit of 0 mV as measured. The row stays in the pending list
+with its best figure.
