@@ -54,30 +54,30 @@ The top-level ports of dsm are listed below.
 
 ## 3 Results
 
-The table below is copied from `build/signoff/shudsm/spec/table.md` of the run
-`signoff run signoff/shudsm.toml` (the sign-off step of `make check`) on
-2026-12-22. Every measured figure comes from the schematic: kit devices with
-estimated wire capacitors. Nothing is extracted yet, and the model, the
-decimator and the layout are not built.
+The table below is copied from `build/signoff/shudsm/spec/table.md` of the CI
+run (`bash .ci/run` on a clean clone, whose `make check` runs `signoff run
+signoff/shudsm.toml`) on 2026-12-23. Every measured figure comes from the
+schematic: kit devices with estimated wire capacitors. Nothing is extracted
+yet, and the model, the decimator and the layout are not built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Peak SNDR, 300 to 3400 Hz, model with block figures of the same corner | at least 72 |  | dB |  |  |  | not measured |
 | Peak SNDR stretch goal, model | at least 78 |  | dB |  |  |  | not measured (stretch) |
 | Ones-density over 200 cycles, DC at +1/4 full scale: model against transistors | at most 0.02 |  |  |  |  |  | not measured |
-| Bias currents within 1% of final after power-down release, clock running | at most 20 |  | us |  |  |  | not measured |
-| Ones-density over the 100 cycles after the bias settles, DC at +1/4 full scale | at least 0.595, at most 0.655 |  |  |  |  |  | not measured |
-| Ones-density as above, mismatch samples at the typical corner | at least 0.595, at most 0.655 |  |  |  |  |  | not measured |
-| Ones-density error against (1 + xin)/2 at DC inputs across the range | at most 0.03 |  |  |  |  |  | not measured |
-| Modulator power with drivers and clock generator, without decimator | at most 350 |  | uW |  |  |  | not measured |
-| Power-down supply current, clock held | at most 2 | 1.4307 | uA | fast | 1.4255 | 1.4307 | met on the schematic |
-| First integrator settles to 0.1% of its step, extracted layout | at most 400 |  | ns |  |  |  | not measured |
-| Opamp DC gain, each opamp | at least 60 | 68.395 | dB | fast temp=70 | 68.395 | 71.604 | met on the schematic |
-| Differential loop phase margin of each integrator in both phases | at least 60 | 78.796 | deg | fast temp=70 | 78.796 | 85.97 | met on the schematic |
-| Common-mode loop phase margin of each opamp | at least 45 | 93.201 | deg | fast temp=0 | 93.201 | 98.791 | met on the schematic |
+| Bias currents within 1% of final after power-down release, clock running | at most 20 | 2.75 | us | fast | 1.75 | 2.75 | met on the schematic |
+| Ones-density over the 100 cycles after the bias settles, DC at +1/4 full scale | at least 0.595, at most 0.655 | 0.63 |  | typ | 0.63 | 0.63 | met on the schematic |
+| Ones-density as above, mismatch samples at the typical corner | at least 0.595, at most 0.655 | 0.63 |  | typ sample 1 | 0.62 | 0.63 | met on the schematic |
+| Ones-density error against (1 + xin)/2 at DC inputs across the range | at most 0.03 | 1.1102e-16 |  | typ xin=-0.5 | 0 | 1.1102e-16 | met on the schematic |
+| Modulator power with drivers and clock generator, without decimator | at most 350 | 117.33 | uW | typ | 117.33 | 117.33 | met on the schematic |
+| Power-down supply current, clock held | at most 2 | 1.4102 | uA | fast | 1.4018 | 1.4102 | met on the schematic |
+| First integrator settles to 0.1% of its step, extracted layout | at most 400 | 121.35 | ns | slow temp=70 | 70.473 | 121.35 | met on the schematic |
+| Opamp DC gain, each opamp | at least 60 | 68.395 | dB | fast temp=70 | 68.395 | 71.607 | met on the schematic |
+| Differential loop phase margin of each integrator in both phases | at least 60 | 78.731 | deg | fast temp=70 | 78.731 | 85.929 | met on the schematic |
+| Common-mode loop phase margin of each opamp | at least 45 | 93.199 | deg | fast temp=0 | 93.199 | 98.695 | met on the schematic |
 | Current reference within 1% of final after a supply ramp | at most 20 | 2.0198 | us | slow temp=70 | 1.9902 | 2.0198 | met on the schematic |
-| Bootstrapped switch resistance, input from ground to the supply | at most 10 | 1.4413 | kOhm | slow | 1.4413 | 1.4413 | met on the schematic |
-| Supply minus the largest gate-source, gate-drain or drain-source voltage of any MOS, through power-down, wake and full-scale input | at least 0 | -297.15 | mV | typ | -297.15 | -152.16 | missed on the schematic |
+| Bootstrapped switch resistance, input from ground to the supply | at most 10 | 1.673 | kOhm | slow | 1.6729 | 1.673 | met on the schematic |
+| Supply minus the largest gate-source, gate-drain or drain-source voltage of any MOS, through power-down, wake and full-scale input | at least 0 | -63.053 | mV | typ | -63.053 | -53.509 | missed on the schematic |
 | Self-checking decimator bench around the modulator model | at most 0 |  |  |  |  |  | not measured |
 | Decimator droop at 3.4 kHz | at least 0.5, at most 0.52 |  | dB |  |  |  | not measured |
 | Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -87,12 +87,11 @@ decimator and the layout are not built.
 | Setup slack, fast library, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack, fast library, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-A row reads 'not measured' when any of its runs gave no value. Most of those
-are whole-modulator transients that stop with 'timestep too small' a few
-nanoseconds after a clock edge; the runs that completed met their rows (at the
-typical corner: bias settling 2.75 us, ones-density 0.63 at +1/4 full scale,
-density error 0 at -1/2 full scale). `signoff/pending` lists every open item
-with its figures and corners, and every CI run prints it.
+Every transistor row is met at every corner but the device stress row, which
+edge coupling of a few tens of mV beyond a rail misses (design notes, section
+3). The run ended in SIGNOFF OPEN, with every transient complete, in 779 s on
+8 cores and about 82.5 core-minutes of simulation. `signoff/pending` lists
+every open item with its figures and corners, and every CI run prints it.
 
 ## 4 Use
 
