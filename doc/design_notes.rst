@@ -37,8 +37,9 @@ typ varied by about a quarter between runs on this machine (2.36 s a cycle in
 one run with three other simulations beside it, 3.12 s in another). Every
 corner still misses the 2 s budget, so the item stays open in the pending
 list. The cost of a time point fell from about 6.5 ms to about 4.9 ms with the
-smaller device count; the points a cycle did not fall, because about 440 of
-them sit in the 5 ns after each of the two clock edges.
+smaller device count; the points a cycle did not fall. In a power run with
+trtol=1 at typ (2026-12-22), 440 of 787 points a cycle fell in the 5 ns after
+the two clock edges.
 
 Two cheaper settings were measured at typ on 2026-12-22 and not kept. A
 maximum step of 20 ns gave 1.88 s and 503 points a cycle, but the runs then
