@@ -14,10 +14,11 @@ only a bench and a corner, the run is ``signoff sim signoff/shudsm.toml BENCH
 1.1 CPU time per clock cycle
 ----------------------------
 
-The whole modulator has 326 MOS devices: iref 21, clkgen 39, comp 24 and 121 in
+The whole modulator has 327 MOS devices: iref 21, clkgen 40, comp 24 and 121 in
 each integrator (ota 47, six bootsw of 11, four plain switches and four
 power-down clamps). The first landing had 399, with bootsw of 17 and clkgen of
-52. The 10-cycle probe of dsm (0.25 us of power-down, then 9.75 cycles
+52. The probe below ran before the power-down hold of the clock generator's p1
+stack node was added, with one device fewer. The 10-cycle probe of dsm (0.25 us of power-down, then 9.75 cycles
 running, one ngspice thread each, three runs at once) measured the following.
 
 =======  ==============  ===============  ==============  ===============

@@ -152,7 +152,8 @@ cases, listed below with the repair made for each.
        stopped at the slow corner.
      - serious
      - A bootstrapped switch driver of 11 devices whose nodes are driven in
-       both phases, and trtol=3 in the simulator options.
+       both phases, and a 5 ns maximum step in the modulator benches, after
+       a 20 ns step and trtol=3 both still stopped at clock edges.
      - ``make robust`` (eight perturbed wake runs at the slow corner), and
        every run of the sign-off completing
    * - 15
@@ -160,7 +161,8 @@ cases, listed below with the repair made for each.
        for the stops, and three times after it.
      - serious
      - A leaner switch driver (17 to 11 devices) and clock generator (52 to
-       39), and a maximum time step of 20 ns in the modulator benches.
+       40). The budget is still missed at 3.0 to 3.4 s a cycle and stands in
+       the pending list.
      - the probe bench at every corner, and the summed CPU of a sign-off run
        in the design notes
    * - 16

@@ -36,7 +36,7 @@ Each block is one hand-written SPICE subcircuit under `cells/`.
 | ota    | PMOS-input folded cascode, class-A output stage, cascode compensation, switched-capacitor CMFB |
 | bootsw | Bootstrapped NMOS switch, 11 MOS, gate pulled down to the boost capacitor's bottom plate, slow gate rise through an rhigh feed |
 | comp   | StrongARM latch with a set-reset latch written as transistors, no series stack |
-| clkgen | Non-overlapping phases from kit inverters and transistor gates, one run latch, one RC of a MOS pair and cap_cmim, 39 MOS, restart after power-down |
+| clkgen | Non-overlapping phases from kit inverters and transistor gates, one run latch, one RC of a MOS pair and cap_cmim, 40 MOS, restart after power-down |
 | integ1 | First integrator, Cs 0.5 pF, Ci 1.5 pF, six bootsw |
 | integ2 | Second integrator, Cs 0.25 pF, Ci 1.0 pF, six bootsw |
 | dsm    | Top level |
