@@ -112,11 +112,11 @@ CORNER=slow` runs one bench at one corner while designing.
 ## 5 Simulation
 
 Every bench is a plain ngspice deck under `benches/`, and `signoff/shudsm.toml`
-lists them. The simulator options in its `[spice]` table add 100 GOhm from
-every node to ground (rshunt), so that the DC operating point converges with
-nodes that float in power-down, and set trtol=3, so that long whole-modulator
-transients do not stop with 'timestep too small'. The modulator benches take a
-maximum time step of 20 ns.
+lists them. The simulator options in its `[spice]` table (gear integration,
+reltol 1e-4) add 100 GOhm from every node to ground (rshunt), so that the DC
+operating point converges with nodes that float in power-down. The modulator
+benches take a maximum time step of 5 ns. With a 20 ns step, long runs stopped
+with 'timestep too small' at clock edges (design notes, note 2.11).
 
 `make robust` runs eight wake decks at the slow corner with the input moved in
 steps of 3e-4 and prints how many stopped. A stop is deterministic but chaotic,
