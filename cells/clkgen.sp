@@ -36,13 +36,13 @@ xp1u2   p1     cdn    p1top  vdd    sg13_lv_pmos  w=1.5u   l=0.13u
 xp1d1   p1     clkb   vss    vss    sg13_lv_nmos  w=1u     l=0.13u  $ sets the fall at clk low
 xp1d2   p1     cdn    vss    vss    sg13_lv_nmos  w=1u     l=0.13u
 xp1d3   p1     runb   vss    vss    sg13_lv_nmos  w=1u     l=0.13u
+xp1bu   p1b    p1     vdd    vdd    sg13_lv_pmos  w=0.5u   l=0.13u  $ slow p1b edge, less overshoot on p1d
+xp1bd   p1b    p1     vss    vss    sg13_lv_nmos  w=0.3u   l=0.13u
+xp1d    p1d    p1b    vdd    vss                  sg13g2_inv_2
 
 * In power-down run is low and p1top floats, and the falling clkb and cdn edges
 * kicked it 0.44 V below vss at every cycle of a running clock.
 xp1hold p1top  pd     vss    vss    sg13_lv_nmos  w=0.3u   l=0.13u
-xp1bu   p1b    p1     vdd    vdd    sg13_lv_pmos  w=0.5u   l=0.13u  $ slow p1b edge, less overshoot on p1d
-xp1bd   p1b    p1     vss    vss    sg13_lv_nmos  w=0.3u   l=0.13u
-xp1d    p1d    p1b    vdd    vss                  sg13g2_inv_2
 
 *---- phase 2 -------------------------------------------------------------------
 xp2u1   p2top  clk    run    vdd    sg13_lv_pmos  w=3u     l=0.13u
