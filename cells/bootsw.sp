@@ -38,12 +38,4 @@ xtrack  ctl   gate  bot   vss   sg13_lv_nmos  w=0.15u  l=2u     ng=1   $ ctl on 
 xenp    enb   en    vdd   vdd   sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
 xenn    enb   en    vss   vss   sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
 
-*---- wire estimate ---------------------------------------------------------------
-cwtop   top   0     3f
-cwbot   bot   0     3f
-cwgate  gate  0     2f
-cwctl   ctl   0     1f
-cwenb   enb   0     1f
-cwfeed  feed  0     1f
-
 .ends bootsw

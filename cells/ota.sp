@@ -86,20 +86,4 @@ xms2p    rtn   p2b   outn  vdd   sg13_lv_pmos  w=0.3u  l=0.13u
 xms3n    rb    p2    ctrl  vss   sg13_lv_nmos  w=0.3u  l=0.13u
 xms3p    rb    p2b   ctrl  vdd   sg13_lv_pmos  w=0.3u  l=0.13u
 
-*---- wire estimate ---------------------------------------------------------------
-cwtail   tail  vss  3f
-cwxp     xp    vss  3f
-cwxn     xn    vss  3f
-cwyp     yp    vss  3f
-cwyn     yn    vss  3f
-cwtp     tp    vss  2f
-cwtn     tn    vss  2f
-cwoutp   outp  vss  5f
-cwoutn   outn  vss  5f
-cwctrl   ctrl  vss  2f
-cwvtp    vtp   vss  2f
-cwrb     rb    vss  2f
-cwrtp    rtp   vss  2f
-cwrtn    rtn   vss  2f
-
 .ends ota

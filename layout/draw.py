@@ -1,0 +1,88 @@
+#------------------------------------------------------------------------------
+# draw.py  -  drawing primitives of the shudsm layout scripts
+#------------------------------------------------------------------------------
+# The kit's PCells (library SG13_dev), rectangles, via stacks and labelled pins.
+# Coordinates are in um; the database unit is 1 nm. Runs inside
+# `klayout -zz -r` with KLAYOUT_PATH set to the kit's klayout folder.
+import pya
+
+LAYERS = {
+    "Activ": 1, "GatPoly": 5, "Cont": 6, "nSD": 7, "Metal1": 8, "Metal2": 10,
+    "pSD": 14, "Via1": 19, "Via2": 29, "Metal3": 30, "NWell": 31, "MIM": 36,
+    "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67, "EXTBlock": 111,
+    "TopVia1": 125, "TopMetal1": 126, "Vmim": 129,
+}
+PIN = 2                       # purpose of a pin shape, drawn over the wire
+
+
+def new_layout():
+    ly = pya.Layout()
+    ly.technology_name = "sg13g2"
+    ly.dbu = 0.001
+    return ly
+
+
+def nm(x):
+    return int(round(x * 1000))
+
+
+def layer(ly, name, purpose=0):
+    return ly.layer(LAYERS[name], purpose)
+
+
+def pcell(ly, name, **params):
+    """A variant of one kit PCell; give sizes as strings such as '2u'."""
+    cell = ly.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError("no PCell %s with %s" % (name, params))
+    return cell
+
+
+def place(parent, child, x, y, rot=0, mirror=False):
+    """Place child with its origin at (x, y), turned by rot degrees."""
+    trans = pya.Trans(rot // 90, mirror, nm(x), nm(y))
+    return parent.insert(pya.CellInstArray(child.cell_index(), trans))
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    ly = cell.layout()
+    box = pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
+    cell.shapes(layer(ly, name)).insert(box)
+    return box
+
+
+def pin(cell, name, net, x1, y1, x2, y2):
+    """A wire that is also a port: drawing, pin purpose and the net's label."""
+    ly = cell.layout()
+    box = rect(cell, name, x1, y1, x2, y2)
+    cell.shapes(layer(ly, name, PIN)).insert(box)
+    cell.shapes(layer(ly, name, PIN)).insert(pya.Text(net, pya.Trans(box.center().x, box.center().y)))
+    return box
+
+
+_vias = {}
+
+
+def via(parent, bottom, top, x, y, cols=1, rows=1):
+    """The kit's via stack from metal bottom to metal top, centred at (x, y)."""
+    ly = parent.layout()
+    key = (bottom, top, cols, rows)
+    if key not in _vias:
+        _vias[key] = pcell(ly, "via_stack", b_layer=bottom, t_layer=top,
+                           vn_columns=cols, vn_rows=rows)
+    cell = _vias[key]
+    c = cell.bbox().center()
+    trans = pya.Trans(nm(x) - c.x, nm(y) - c.y)
+    parent.insert(pya.CellInstArray(cell.cell_index(), trans))
+    return cell.bbox().moved(trans.disp)
+
+
+def bbox_um(cell):
+    b = cell.bbox()
+    return (b.left / 1000.0, b.bottom / 1000.0, b.right / 1000.0, b.top / 1000.0)
+
+
+def write(ly, cell, path):
+    opts = pya.SaveLayoutOptions()
+    opts.select_cell(cell.cell_index())
+    ly.write(path, opts)
