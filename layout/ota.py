@@ -10,19 +10,21 @@ import draw
 
 #==== floorplan ================================================================
 # Rows from the bottom: small NMOS (E), NMOS signal and bias (D), PMOS with the
-# input pair in its own well (C), ib mirror (B), output loads (A).
+# input pair in its own well (C), CMFB-set tops (T), ib mirror (B), output
+# loads (A).
 
 WIDTH    = 88.0
 AXIS     = WIDTH / 2
-HEIGHT   = 32.3
+HEIGHT   = 35.3
 RAIL     = 1.4         # vss and vdd rail height
 WIRE     = 0.3
 
 ROW_E    = 2.2         # activ bottom, gates on top
 ROW_D    = 8.6         # activ bottom, gates below
 ROW_C    = 20.0        # activ top, gates on top
-ROW_B    = 24.6        # activ bottom, gates on top
-ROW_A    = 28.1        # activ bottom, gates below
+ROW_T    = 25.0        # activ bottom, gates below
+ROW_B    = 27.6        # activ bottom, gates on top
+ROW_A    = 31.1        # activ bottom, gates below
 
 # channel between rows E and D
 P1_Y     = 3.5
@@ -43,8 +45,8 @@ P2B_Y    = 23.4
 VDDS_Y   = 24.1
 
 # channel between rows B and A
-IB_Y0    = 26.8
-IB_Y1    = 27.9
+IB_Y0    = 29.8
+IB_Y1    = 30.9
 
 PULL_X   = 29.1        # yp pull-down, left of the cascode column
 SWITCH_X = 12.26       # left transmission gate of the p side
@@ -382,11 +384,8 @@ def build(ly):
     #---- row C: PMOS of the vdd well -------------------------------------------
     cas_p = pmos(s, 4, 0.5, 1, AXIS - 13.25 - wd, 0, ["tp", "yp"], "vcp", top=ROW_C)
     cas_n = pmos(s, 4, 0.5, 1, mirrored(wd, cas_p.x0), 0, ["yn", "tn"], "vcp", top=ROW_C)
-    wt = mos_width(1, 2)
-    top_p = pmos(s, 4, 1, 2, cas_p.x0 - 0.7 - wt, 0, ["vdds", "tp"], "vtp", top=ROW_C)
-    top_n = pmos(s, 4, 1, 2, mirrored(wt, top_p.x0), 0, ["vdds", "tn"], "vtp", top=ROW_C)
     wg = mos_width(1, 1)
-    cmd = pmos(s, 2, 1, 1, top_p.x0 - 0.7 - wg, 0, ["vdds", "vtp"], "vtp", top=ROW_C)
+    cmd = pmos(s, 2, 1, 1, 23.43, 0, ["vdds", "vtp"], "vtp", top=ROW_C)
     dcp = pmos(s, 0.5, 1, 1, mirrored(wg, cmd.x0), 0, ["vcp", "vdds"], "vcp", top=ROW_C)
     ws = mos_width(0.13, 4)
     switch = pmos(s, 20, 0.13, 4, cmd.x0 - 1.5 - ws, 0, ["vdd", "vdds"], "pd", top=ROW_C)
@@ -394,33 +393,54 @@ def build(ly):
     pdip = pmos(s, 0.3, 0.13, 1, switch.x0 - 0.7 - wm, 0, ["pdb", "vdd"], "pd", top=ROW_C)
     puib = pmos(s, 0.3, 0.13, 1, pdip.x0 - 0.7 - wm, 0, ["ib", "vdd"], "pdb", top=ROW_C)
     putp = pmos(s, 0.3, 0.13, 1, puib.x0 - 0.7 - wm, 0, ["vtp", "vdd"], "pdb", top=ROW_C)
-    for dev in (cas_p, cas_n, top_p, top_n, cmd, dcp, switch, pdip, puib, putp):
+    for dev in (cas_p, cas_n, cmd, dcp, switch, pdip, puib, putp):
         dev.bar("top")
 
-    # cascode and top devices
     cmd.diode(1)
     dcp.diode(0)
-    ytp, yvd = ROW_C - 1.6, ROW_C - 0.4
-    s.via(m1, m2, cas_p.col(0), ytp, "tp")
-    s.via(m1, m2, top_p.col(1), ytp, "tp")
-    s.hwire(m2, top_p.col(1), cas_p.col(0), ytp, "tp")
-    s.via(m1, m2, cas_n.col(1), ytp, "tn")
-    s.via(m1, m2, top_n.col(1), ytp, "tn")
-    s.hwire(m2, cas_n.col(1), top_n.col(1), ytp, "tn")
-    top_p.strap("vdds", yvd, extra=[cmd.col(0)])
-    top_n.strap("vdds", yvd, extra=[dcp.col(1)])
-    for xv in (top_p.col(0) + 1.94, mirror(top_p.col(0) + 1.94)):
-        s.via(m2, m3, xv, yvd, "vdds")
-        s.vwire(m3, xv, yvd, VDDS_Y, "vdds")
-        s.via(m2, m3, xv, VDDS_Y, "vdds")
+    for dev, net in ((cmd, "vdds"), (dcp, "vdds")):
+        xv = dev.cols(net)[0]
+        s.via(m1, m3, xv, ROW_C - 0.4, net)
+        s.vwire(m3, xv, ROW_C - 0.4, VDDS_Y, net)
+        s.via(m2, m3, xv, VDDS_Y, net)
 
     # gates to the channel above
-    for dev, x_stub in ((top_p, top_p.gate_center(0)), (top_n, top_n.gate_center(1)), (cmd, cmd.gate_center(0))):
-        dev.stub(x_stub, VTP_Y)
+    cmd.stub(cmd.gate_center(0), VTP_Y)
     for dev in (cas_p, cas_n, dcp):
         dev.stub(dev.gate_center(0), VCP_Y)
     for dev in (puib, putp):
         dev.stub(dev.gate_center(0), PDB_Y)
+
+    #---- row T: CMFB-set tops ----------------------------------------------------
+    wt = mos_width(1, 2)
+    top_p = pmos(s, 4, 1, 2, AXIS - 0.3 - wt, ROW_T, ["vdds", "tp"], "vtp")
+    top_n = pmos(s, 4, 1, 2, AXIS + 0.3, ROW_T, ["vdds", "tn"], "vtp")
+    dummy_tl = pmos(s, 2, 1, 1, top_p.x0 - 0.6 - wg, ROW_T, ["vdd", "vdd"], "vdd")
+    dummy_tr = pmos(s, 2, 1, 1, top_n.x1 + 0.6, ROW_T, ["vdd", "vdd"], "vdd")
+    s.rect("pSD", dummy_tl.x0 - 0.18, ROW_T - 0.3, dummy_tr.x1 + 0.18, ROW_T + 2.3)
+    for dev in (top_p, top_n, dummy_tl, dummy_tr):
+        dev.bar("bottom")
+    top_p.stub(top_p.gate_center(0), VTP_Y)
+    top_n.stub(top_n.gate_center(1), VTP_Y)
+    for dev, i in ((dummy_tl, 0), (dummy_tr, 1)):
+        dev.short("vdd", dev.y0)
+        s.via(m1, m3, dev.col(i), ROW_T + 0.3, "vdd")
+        s.vwire(m3, dev.col(i), ROW_T + 0.3, HEIGHT - 0.7, "vdd")
+        s.via(m2, m3, dev.col(i), HEIGHT - 0.7, "vdd")
+
+    # tp and tn run over to the cascode sources
+    yt_s, yt_d = ROW_T + 0.45, ROW_T + 1.55
+    top_p.strap("vdds", yt_s)
+    top_n.strap("vdds", yt_s)
+    s.hwire(m2, top_p.col(2), top_n.col(0), yt_s, "vdds")
+    for top_dev, cas, net in ((top_p, cas_p, "tp"), (top_n, cas_n, "tn")):
+        xd = top_dev.cols(net)[0]
+        xc = cas.cols(net)[0]
+        s.via(m1, m2, xd, yt_d, net)
+        s.hwire(m2, xc, xd, yt_d, net)
+        s.via(m2, m3, xc, yt_d, net)
+        s.vwire(m3, xc, ROW_C - 1.6, yt_d, net)
+        s.via(m1, m3, xc, ROW_C - 1.6, net)
 
     # power-down switch and its neighbours
     y_small = ROW_C - 0.3
@@ -436,6 +456,7 @@ def build(ly):
         s.vwire(m3, xv, VDDS_Y, ya_s, "vdds")
         for yv in (VDDS_Y, yb_s, ya_s):
             s.via(m2, m3, xv, yv, "vdds")
+    s.via(m2, m3, AXIS, yt_s, "vdds")
     s.hwire(m2, x_vdds, mirror(x_vdds), VDDS_Y, "vdds", width=0.5)
 
     x_vdd = switch.col(4)
@@ -573,7 +594,7 @@ def build(ly):
     s.via(m1, m3, x_vtp, ROW_D + 1.6, "vtp")
     s.vwire(m3, x_vtp, ROW_D + 1.6, VTP_Y, "vtp")
     s.via(m2, m3, x_vtp, VTP_Y, "vtp")
-    s.hwire(m2, putp.col(0), top_n.gate_center(1), VTP_Y, "vtp")
+    s.hwire(m2, putp.col(0), x_vtp, VTP_Y, "vtp")
 
     s.via(m1, m2, cm.col(1), ROW_D + 1.0, "cms")
     s.via(m1, m2, cms.col(0), ROW_D + 1.0, "cms")
