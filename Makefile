@@ -7,31 +7,52 @@ PYTHON  ?= python3
 CORNER  ?= typ
 BENCH   ?= wake
 
-.PHONY: all check test signoff pending demo probe robust sim clean
+.PHONY: all check test signoff pending layout plots demo probe robust crossings sim clean
 
 all: check
 
 #---- tests and sign-off --------------------------------------------------------
-check: test signoff
+check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 # Only SIGNOFF PASS is signed off. SIGNOFF OPEN passes here while every open item
-# stands in signoff/pending.
+# stands in signoff/pending. The drawn first integrator is signed off on its own
+# first, then the modulator with the extracted integ1 in place.
 # The pending list is printed whatever the verdict. The second line of times
-# is the CPU of every simulation of the run (user and system, children).
-signoff:
+# is the CPU of every simulation of both runs (user and system, children).
+CONFIGS := signoff/integ1.toml $(CONFIG)
+
+signoff: layout
 	mkdir -p build
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \
-	status=$${PIPESTATUS[0]}; \
-	echo "---- CPU of the sign-off run ----"; times; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		log=build/signoff-$$(basename $$config .toml).log; \
+		signoff run $$config 2>&1 | tee $$log; \
+		test $${PIPESTATUS[0]} -eq 0 || status=1; \
+		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	echo "---- CPU of the sign-off runs ----"; times; \
 	$(MAKE) --no-print-directory pending; \
-	test $$status -eq 0 && tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	exit $$status
 
 pending:
 	@echo "---- open items (signoff/pending) ----"
 	@cat signoff/pending
+
+#---- layout --------------------------------------------------------------------
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: build/gds/integ1.gds
+
+build/gds/integ1.gds: $(wildcard layout/*.py)
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/integ1.py -rd out=$@
+
+# The committed picture of the layout, made from the GDS just drawn.
+plots: layout
+	$(KLAYOUT) -r layout/plot.py -rd gds=build/gds/integ1.gds -rd png=doc/integ1_layout.png
 
 #---- design runs ---------------------------------------------------------------
 demo:
@@ -51,6 +72,24 @@ robust:
 	signoff sim $(CONFIG) wake --corner slow --samples 0 --at xin=$(ROBUST_XIN) \
 		-j $(ROBUST_JOBS) --out build/robust > build/robust.log 2>&1 || true
 	$(PYTHON) tools/robust.py build/robust/spec/wake 8
+
+# Each block's shortest bench, and the modulator's wake bench, at the four
+# crossings of process, supply, temperature and passives in crossings.toml.
+# Outside CI; the rows that each run prints are read into the design notes.
+CROSSINGS       := slow_cold_high,fast_hot_low,slow_passives_bcs,fast_passives_wcs
+CROSSING_BENCHES := iref ota loop ron comp clkgen settle wake
+CROSSING_JOBS   ?= 4
+
+crossings:
+	mkdir -p build/crossings
+	status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+		at=""; test $$bench = wake && at="--at xin=0.25"; \
+		signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 $$at \
+			-j $(CROSSING_JOBS) --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
+		grep -E "^(row|$$bench) " build/crossings/$$bench.log; \
+	done; \
+	exit $$status
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -8,6 +8,12 @@ bootsw on-resistance over the input range, for each use
 .param level    = {fraction*vdd}
 .param itest    = 2u
 
+*---- simulator ---------------------------------------------------------------
+* At ss, 0 C and 1.26 V one of the 13 levels stopped with 'timestep too small'
+* at the first clock edge, inside the clock buffers. A tighter truncation
+* tolerance passes it at a small cost in this short bench.
+.option trtol=1
+
 *---- supplies and stimulus -----------------------------------------------------
 vdd     vdd   0     {vdd}
 vclk    clk   0     pulse(0 {vdd} 100n 2n 2n 478n 1u)

@@ -2,6 +2,9 @@ integ1 settling for the largest step
 *------------------------------------------------------------------------------
 * settle.sp  -  first integrator settling to 0.1% in p2
 *------------------------------------------------------------------------------
+.include cells/iref.sp
+.include cells/clkgen.sp
+.include cells/comp.sp
 .include cells/integ2.sp
 
 *---- supply and reference ------------------------------------------------------

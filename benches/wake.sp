@@ -21,13 +21,15 @@ rpd     pds   pd    50
 
 .save v(clk) v(pd) v(bs) v(vdd) v(xinp) v(xinn) v(vrp) v(vrn)
 .save @n.xdut.xiref.xmout1.nsg13_lv_nmos[ids] @n.xdut.xiref.xmout2.nsg13_lv_nmos[ids]
-.save @n.xdut.xint1.xota.xmtail.nsg13_lv_pmos[ids] @n.xdut.xint2.xota.xmtail.nsg13_lv_pmos[ids]
-.save @n.xdut.xint1.xota.xmfoldp.nsg13_lv_nmos[ids] @n.xdut.xint1.xota.xmfoldn.nsg13_lv_nmos[ids]
+.save @n.xdut.xint2.xota.xmtail.nsg13_lv_pmos[ids]
 .save @n.xdut.xint2.xota.xmfoldp.nsg13_lv_nmos[ids] @n.xdut.xint2.xota.xmfoldn.nsg13_lv_nmos[ids]
-.save @n.xdut.xint1.xota.xmloadp.nsg13_lv_pmos[ids] @n.xdut.xint1.xota.xmloadn.nsg13_lv_pmos[ids]
 .save @n.xdut.xint2.xota.xmloadp.nsg13_lv_pmos[ids] @n.xdut.xint2.xota.xmloadn.nsg13_lv_pmos[ids]
-.save @n.xdut.xint1.xota.xmtopp.nsg13_lv_pmos[ids] @n.xdut.xint1.xota.xmtopn.nsg13_lv_pmos[ids]
 .save @n.xdut.xint2.xota.xmtopp.nsg13_lv_pmos[ids] @n.xdut.xint2.xota.xmtopn.nsg13_lv_pmos[ids]
+
+* The first integrator is simulated from its extracted layout, whose devices
+* have no schematic names, so its branches are followed by their gate voltages.
+.save v(xdut.ib1) v(xdut.xint1.xota.vdds) v(xdut.xint1.xota.vbn) v(xdut.xint1.xota.vcn)
+.save v(xdut.xint1.xota.vcp) v(xdut.xint1.xota.vtp)
 
 .control
 tran 5n 127u
@@ -41,22 +43,21 @@ let vrp = v(vrp)
 let vrn = v(vrn)
 let i_iref1 = @n.xdut.xiref.xmout1.nsg13_lv_nmos[ids]
 let i_iref2 = @n.xdut.xiref.xmout2.nsg13_lv_nmos[ids]
-let i_tail1 = @n.xdut.xint1.xota.xmtail.nsg13_lv_pmos[ids]
+let v_ib1 = v(xdut.ib1) - v(vdd)
+let v_vdds1 = v(xdut.xint1.xota.vdds) - v(vdd)
+let v_vbn1 = v(xdut.xint1.xota.vbn)
+let v_vcn1 = v(xdut.xint1.xota.vcn)
+let v_vcp1 = v(xdut.xint1.xota.vcp) - v(vdd)
+let v_vtp1 = v(xdut.xint1.xota.vtp) - v(vdd)
 let i_tail2 = @n.xdut.xint2.xota.xmtail.nsg13_lv_pmos[ids]
-let i_foldp1 = @n.xdut.xint1.xota.xmfoldp.nsg13_lv_nmos[ids]
-let i_foldn1 = @n.xdut.xint1.xota.xmfoldn.nsg13_lv_nmos[ids]
 let i_foldp2 = @n.xdut.xint2.xota.xmfoldp.nsg13_lv_nmos[ids]
 let i_foldn2 = @n.xdut.xint2.xota.xmfoldn.nsg13_lv_nmos[ids]
-let i_loadp1 = @n.xdut.xint1.xota.xmloadp.nsg13_lv_pmos[ids]
-let i_loadn1 = @n.xdut.xint1.xota.xmloadn.nsg13_lv_pmos[ids]
 let i_loadp2 = @n.xdut.xint2.xota.xmloadp.nsg13_lv_pmos[ids]
 let i_loadn2 = @n.xdut.xint2.xota.xmloadn.nsg13_lv_pmos[ids]
-let i_topp1 = @n.xdut.xint1.xota.xmtopp.nsg13_lv_pmos[ids]
-let i_topn1 = @n.xdut.xint1.xota.xmtopn.nsg13_lv_pmos[ids]
 let i_topp2 = @n.xdut.xint2.xota.xmtopp.nsg13_lv_pmos[ids]
 let i_topn2 = @n.xdut.xint2.xota.xmtopn.nsg13_lv_pmos[ids]
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat clk pd bs vdd xinp xinn vrp vrn i_iref1 i_iref2 i_tail1 i_tail2 i_foldp1 i_foldn1 i_foldp2 i_foldn2 i_loadp1 i_loadn1 i_loadp2 i_loadn2 i_topp1 i_topn1 i_topp2 i_topn2
+wrdata wake.dat clk pd bs vdd xinp xinn vrp vrn i_iref1 i_iref2 v_ib1 v_vdds1 v_vbn1 v_vcn1 v_vcp1 v_vtp1 i_tail2 i_foldp2 i_foldn2 i_loadp2 i_loadn2 i_topp2 i_topn2
 .endc
 .end

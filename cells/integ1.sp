@@ -1,6 +1,9 @@
 *------------------------------------------------------------------------------
 * integ1.sp  -  first integrator, Cs 0.5 pF, Ci 1.5 pF
 *------------------------------------------------------------------------------
+.include ota.sp
+.include bootsw.sp
+
 .subckt integ1 vdd vss pd ib vicm vocm vinp vinn vrefp vrefn outp outn
 + p1 p1b p1d p2 p2b p2d rp rn
 
@@ -70,15 +73,5 @@ xmpgp   vgp   pd    vicm  vss   sg13_lv_nmos  w=0.3u   l=0.13u
 xmpgn   vgn   pd    vicm  vss   sg13_lv_nmos  w=0.3u   l=0.13u
 xmpop   outp  pd    vocm  vss   sg13_lv_nmos  w=0.3u   l=0.13u
 xmpon   outn  pd    vocm  vss   sg13_lv_nmos  w=0.3u   l=0.13u
-
-*---- wire estimate -----------------------------------------------------------
-cw1    vgp   vss   10f
-cw2    vgn   vss   10f
-cw3    outp  vss   15f
-cw4    outn  vss   15f
-cw5    cpl   vss   8f
-cw6    cnl   vss   8f
-cw7    cpr   vss   5f
-cw8    cnr   vss   5f
 
 .ends integ1

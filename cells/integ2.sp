@@ -1,6 +1,9 @@
 *------------------------------------------------------------------------------
 * integ2.sp  -  second integrator, Cs 0.25 pF, Ci 1.0 pF
 *------------------------------------------------------------------------------
+.include ota.sp
+.include bootsw.sp
+
 .subckt integ2 vdd vss pd ib vicm vocm vinp vinn vrefp vrefn outp outn
 + p1 p1b p1d p2 p2b p2d rp rn
 

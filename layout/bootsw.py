@@ -33,7 +33,8 @@ BOT_Y   = 9.84
 TOP_Y   = 14.4
 
 # Vertical Metal3 lines
-A_X     = 3.35
+A_X     = 2.2
+A_DRAIN = 3.35
 B_X     = 13.0
 CTL_X   = 9.3
 EN_X    = 10.0
@@ -163,8 +164,11 @@ def draw_bootsw(ly):
     mos("nmos", "1u", "0.13u", 11.0, ROW_B)         # xgd     bot | gate
 
     # a and b
-    via(cell, "Metal1", "Metal3", A_X, ROW_B + 0.5)
-    metal2_patch(cell, A_X, ROW_B + 0.5)
+    # a drops at A_X, 1.6 um left of the drain, because a Metal3 run beside b
+    # coupled 1.4 fF from the input into the sampling plate.
+    via(cell, "Metal1", "Metal2", A_DRAIN, ROW_B + 0.5)
+    rect(cell, "Metal2", A_X - 0.145, ROW_B + 0.4, A_DRAIN + 0.145, ROW_B + 0.6)
+    via(cell, "Metal2", "Metal3", A_X, ROW_B + 0.5)
     rect(cell, "Metal3", A_X - 0.15, 0, A_X + 0.15, ROW_B + 0.6)
     via(cell, "Metal1", "Metal3", 3.86, ROW_B + 0.5)
     metal2_patch(cell, 3.86, ROW_B + 0.5)

@@ -63,18 +63,47 @@ def pin(cell, name, net, x1, y1, x2, y2):
 _vias = {}
 
 
-def via(parent, bottom, top, x, y, cols=1, rows=1):
-    """The kit's via stack from metal bottom to metal top, centred at (x, y)."""
-    ly = parent.layout()
-    key = (bottom, top, cols, rows)
+def via_cell(ly, bottom, top, cols=1, rows=1):
+    """The kit's via stack from metal bottom to metal top, one variant a layout."""
+    key = (id(ly), bottom, top, cols, rows)
     if key not in _vias:
         _vias[key] = pcell(ly, "via_stack", b_layer=bottom, t_layer=top,
                            vn_columns=cols, vn_rows=rows)
-    cell = _vias[key]
+    return _vias[key]
+
+
+def via(parent, bottom, top, x, y, cols=1, rows=1):
+    """A via stack centred at (x, y); returns its outline."""
+    cell = via_cell(parent.layout(), bottom, top, cols, rows)
     c = cell.bbox().center()
     trans = pya.Trans(nm(x) - c.x, nm(y) - c.y)
     parent.insert(pya.CellInstArray(cell.cell_index(), trans))
     return cell.bbox().moved(trans.disp)
+
+
+def pins(cell):
+    """The labelled pins of a cell: net -> (metal, (x1, y1, x2, y2)) in um."""
+    ly = cell.layout()
+    found = {}
+    for name, number in LAYERS.items():
+        if not name.startswith(("Metal", "TopMetal")):
+            continue
+        index = ly.find_layer(number, PIN)
+        if index is None:
+            continue
+        texts, boxes = [], []
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                texts.append(shape.text)
+            elif shape.is_box():
+                boxes.append(shape.box)
+        for text in texts:
+            point = pya.Point(text.x, text.y)
+            for box in boxes:
+                if box.contains(point):
+                    found[text.string] = (name, (box.left / 1000.0, box.bottom / 1000.0,
+                                                 box.right / 1000.0, box.top / 1000.0))
+    return found
 
 
 def bbox_um(cell):

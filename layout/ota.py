@@ -105,7 +105,7 @@ class Sheet:
             else:
                 self.rect(name, x - 0.25, y - 0.145, x + 0.25, y + 0.145, net)
         # the stack's own pads, taken from the variant that draw.via cached
-        stack = draw._vias[(bottom, top, 1, 1)]
+        stack = draw.via_cell(self.ly, bottom, top)
         shift = box.center() - stack.bbox().center()
         for name in METALS:
             part = stack.bbox_per_layer(draw.layer(self.ly, name))

@@ -7,15 +7,18 @@ from wavedata import (BenchError, column, crossings, main_guard, print_figure,
                       read_table, run_file, window_mean)
 
 SETTLE_BAND  = 0.01       # bias within 1% of final
+VOLT_BAND    = 0.5e-3     # bias gate voltage within 0.5 mV of final
 DENSITY_WAIT = 20e-6      # density record starts this long after release
 DENSITY_BITS = 100
 FINAL_CYCLES = 10         # cycles averaged for the final bias
 
 
 def bias_settle(table, release, rises):
-    branches = [name for name in table if name.startswith("i_")]
+    """Branch currents (i_*) within 1% of final, and bias gate voltages (v_*)
+    within 0.5 mV, the shift that moves a mirror current by 1% at gm/Id of 20."""
+    branches = [name for name in table if name.startswith(("i_", "v_"))]
     if not branches:
-        raise BenchError("no bias branch currents (columns i_*)")
+        raise BenchError("no bias branch currents or voltages (columns i_*, v_*)")
     starts = rises[rises >= release]
     if len(starts) < FINAL_CYCLES + 2:
         raise BenchError("too few clock cycles after release")
@@ -23,14 +26,19 @@ def bias_settle(table, release, rises):
     settled_from = starts[0]
     finals = {}
     for name in branches:
-        current = np.abs(table[name])
-        averages = np.array([window_mean(time, current, a, b)
+        level = table[name]
+        if name.startswith("i_"):
+            level = np.abs(level)
+        averages = np.array([window_mean(time, level, a, b)
                              for a, b in zip(starts[:-1], starts[1:])])
         final = np.mean(averages[-FINAL_CYCLES:])
-        if final <= 0:
-            raise BenchError(f"branch {name} carries no current")
         finals[name] = final
-        outside = np.nonzero(np.abs(averages / final - 1) > SETTLE_BAND)[0]
+        if name.startswith("i_"):
+            if final <= 0:
+                raise BenchError(f"branch {name} carries no current")
+            outside = np.nonzero(np.abs(averages / final - 1) > SETTLE_BAND)[0]
+        else:
+            outside = np.nonzero(np.abs(averages - final) > VOLT_BAND)[0]
         if len(outside):
             settled_from = max(settled_from, starts[outside[-1] + 1])
     return (settled_from - release) * 1e6, finals
