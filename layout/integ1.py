@@ -48,6 +48,12 @@ def port(cell, net, x, y, left=True):
         draw.pin(cell, "Metal4", net, x - 1.0, y - WIDE / 2, x, y + WIDE / 2)
 
 
+def shield(cell, x1, x2, y):
+    """A vss track between two phase lines, tied to the vss strap at the left."""
+    track(cell, x1, x2, y)
+    draw.via(cell, "Metal3", "Metal4", x1 + SUPPLY_W / 2, y)
+
+
 def centre(box):
     return (box[0] + box[2]) / 2
 
@@ -87,11 +93,11 @@ def draw_integ1(ly):
     ota_w, ota_h = ota_box[2] - ota_box[0], ota_box[3] - ota_box[1]
 
     width = max(len(SWITCHES) * sw_w, caps_w, ota_w)
-    low_tracks = ["vgp", "vgn", "outp", "outn", "vicm", "vocm", "p1", "p2", "pd"]
+    low_tracks = ["vgp", "vgn", "outp", "outn", "vicm", "vocm", "pd", "p1", "shield", "p2"]
     ota_y = 0.0
     caps_y = ota_y + ota_h + 2 * MARGIN + TRACK * (len(low_tracks) - 1)
     row_y = caps_y + caps_h + 2 * MARGIN + TRACK * 3
-    top_y = row_y + sw_h + 2 * MARGIN + TRACK * 3
+    top_y = row_y + sw_h + 2 * MARGIN + TRACK * 5
 
     amp = Placed(cell, opamp, (width - ota_w) / 2 - ota_box[0], ota_y - ota_box[1])
     array = Placed(cell, caps, (width - caps_w) / 2 - draw.bbox_um(caps)[0],
@@ -125,17 +131,19 @@ def draw_integ1(ly):
     for placed, (name, enable, source, plate) in zip(switches, SWITCHES):
         drop(cell, placed.x("a"), placed.edge("a", False), lanes[source])
 
-    # phase lines over the switch row
+    # phase lines over the switch row, with vss shields between them
     high = row_y + sw_h + MARGIN
-    phases = {"p1d": high, "rp": high + TRACK, "rn": high + 2 * TRACK}
+    phases = {"p1d": high, "rp": high + 2 * TRACK, "rn": high + 4 * TRACK}
     for net, y in phases.items():
         track(cell, left, right, y)
         port(cell, net, left, y)
+    for y in (high + TRACK, high + 3 * TRACK):
+        shield(cell, left, right, y)
     for placed, (name, enable, source, plate) in zip(switches, SWITCHES):
         drop(cell, placed.x("en"), placed.edge("en", True), phases[enable])
 
     # p2d passes integ1 unused, so its port is a bare pin
-    port(cell, "p2d", left, high + 3 * TRACK)
+    port(cell, "p2d", left, high + 5 * TRACK)
 
     # opamp to array, in the channel between them
     lanes = {net: ota_y + ota_h + MARGIN + k * TRACK for k, net in enumerate(low_tracks)}
@@ -154,18 +162,34 @@ def draw_integ1(ly):
         track(cell, left, array.x(net) + 0.4, lanes[net])
         drop(cell, array.x(net), array.edge(net, False), lanes[net])
     port(cell, "vicm", left, lanes["vicm"])
+    shield(cell, left, array.x("p2") + 0.4, lanes["shield"])
 
-    # opamp controls out to the left edge, and up to their lanes
-    risers = {"vocm": 1, "p1": 2, "p2": 3, "pd": 4}
-    for net in ("p1", "p2", "pd", "vocm", "p1b", "p2b", "ib"):
+    # opamp controls on Metal3 columns left of the opamp, 1.5 um apart, with
+    # vss columns between the phases. Columns of vocm, pd and the phases rise
+    # to their lanes; those of ib and the inverted phases drop to ports on the
+    # bottom edge.
+    columns = ["vocm", "pd", "p2", "vss", "p1", "ib", "p1b", "vss", "p2b"]
+    vss_metal, vss_rail = amp.pins["vss"]
+    for k, net in enumerate(columns, start=1):
+        x = amp.box[0] - 1.5 * k
+        if net == "vss":
+            above = columns[k]
+            y_top = lanes["shield"] if above in lanes else amp.edge(above, True) + 1.0
+            stub(cell, x, vss_rail[1], y_top)
+            draw.via(cell, "Metal2", "Metal3", x, (vss_rail[1] + vss_rail[3]) / 2)
+            if above in lanes:
+                draw.via(cell, "Metal3", "Metal4", x, y_top)
+            continue
         metal, box = amp.pins[net]
-        draw.rect(cell, "Metal2", left, box[1], box[0], box[3])
-        draw.pin(cell, "Metal2", net, left, box[1], left + 1.0, box[3])
-        if net in risers:
-            x = amp.box[0] - 1.5 * risers[net]
-            y = (box[1] + box[3]) / 2
-            draw.via(cell, "Metal2", "Metal3", x, y)
+        y = (box[1] + box[3]) / 2
+        draw.rect(cell, "Metal2", x - 0.15, box[1], box[0], box[3])
+        draw.via(cell, "Metal2", "Metal3", x, y)
+        if net in lanes:
             drop(cell, x, y, lanes[net])
+            port(cell, net, left, lanes[net])
+        else:
+            stub(cell, x, 0, y)
+            draw.pin(cell, "Metal3", net, x - STUB / 2, 0, x + STUB / 2, 0.6)
 
     # supply straps at both sides
     for outer, step, end in ((left, 1, switches[0]), (right, -1, switches[-1])):

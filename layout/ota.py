@@ -27,11 +27,13 @@ ROW_B    = 27.6        # activ bottom, gates on top
 ROW_A    = 31.1        # activ bottom, gates below
 
 # channel between rows E and D
+# p1 and p2 lie apart, with pd between them, because the phase lines run the
+# whole width and 25 fF between them kicked p2 0.17 V below vss.
 P1_Y     = 3.5
-P2_Y     = 4.1
-PD_Y     = 4.7
-VOCM_Y   = 5.3
-RB_Y     = 5.9
+PD_Y     = 4.1
+P2_Y     = 4.7
+RB_Y     = 5.3
+VOCM_Y   = 5.9
 CTRL_Y   = 6.5
 VBN_Y    = 7.1
 VCN_Y    = 7.7
@@ -41,8 +43,8 @@ VTP_Y    = 21.0
 VCP_Y    = 21.6
 PDB_Y    = 22.2
 P1B_Y    = 22.8
-P2B_Y    = 23.4
-VDDS_Y   = 24.1
+VDDS_Y   = 23.5
+P2B_Y    = 24.2
 
 # channel between rows B and A
 IB_Y0    = 29.8

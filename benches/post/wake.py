@@ -7,15 +7,14 @@ from wavedata import (BenchError, column, crossings, main_guard, print_figure,
                       read_table, run_file, window_mean)
 
 SETTLE_BAND  = 0.01       # bias within 1% of final
-VOLT_BAND    = 0.5e-3     # bias gate voltage within 0.5 mV of final
 DENSITY_WAIT = 20e-6      # density record starts this long after release
 DENSITY_BITS = 100
 FINAL_CYCLES = 10         # cycles averaged for the final bias
 
 
 def bias_settle(table, release, rises):
-    """Branch currents (i_*) within 1% of final, and bias gate voltages (v_*)
-    within 0.5 mV, the shift that moves a mirror current by 1% at gm/Id of 20."""
+    """Branch currents (i_*) within 1% of final. A bias voltage v_X counts as
+    its current through gm/Id of its device, column k_X: within 1% / (gm/Id)."""
     branches = [name for name in table if name.startswith(("i_", "v_"))]
     if not branches:
         raise BenchError("no bias branch currents or voltages (columns i_*, v_*)")
@@ -33,12 +32,19 @@ def bias_settle(table, release, rises):
                              for a, b in zip(starts[:-1], starts[1:])])
         final = np.mean(averages[-FINAL_CYCLES:])
         finals[name] = final
+        if name.startswith("v_"):
+            weight = "k_" + name[2:]
+            if weight not in table:
+                raise BenchError(f"bias voltage {name} has no gm/Id column {weight}")
+            ratio = np.array([window_mean(time, table[weight], a, b)
+                              for a, b in zip(starts[:-1], starts[1:])])
+            band = SETTLE_BAND / np.mean(ratio[-FINAL_CYCLES:])
         if name.startswith("i_"):
             if final <= 0:
                 raise BenchError(f"branch {name} carries no current")
             outside = np.nonzero(np.abs(averages / final - 1) > SETTLE_BAND)[0]
         else:
-            outside = np.nonzero(np.abs(averages - final) > VOLT_BAND)[0]
+            outside = np.nonzero(np.abs(averages - final) > band)[0]
         if len(outside):
             settled_from = max(settled_from, starts[outside[-1] + 1])
     return (settled_from - release) * 1e6, finals
