@@ -39,9 +39,12 @@ VBN_Y    = 7.1
 VCN_Y    = 7.7
 
 # channel between rows C and B
-VTP_Y    = 21.0
-VCP_Y    = 21.6
-PDB_Y    = 22.2
+# A vdd line lies between pdb and p1b. Without it p1b coupled 7.5 fF into pdb,
+# whose 0.3 um driver let each clock edge lift it 0.1 V over vdd.
+VCP_Y    = 20.85
+VTP_Y    = 21.36
+PDB_Y    = 21.87
+SHIELD_Y = 22.33       # 0.2 um wide
 P1B_Y    = 22.8
 VDDS_Y   = 23.5
 P2B_Y    = 24.2
@@ -348,29 +351,51 @@ def build(ly):
     s.via(m2, m3, AXIS - 10.0, IB_Y0 + 0.3, "ib")
 
     #---- row C: input pair in the tail well ------------------------------------
-    wp = mos_width(0.5, 8)
-    in_p = pmos(s, 40, 0.5, 8, AXIS - 0.3 - wp, 0, ["tail", "xp"], "inp", top=ROW_C)
-    in_n = pmos(s, 40, 0.5, 8, AXIS + 0.3, 0, ["tail", "xn"], "inn", top=ROW_C)
+    # The pair shares one diffusion of 20 fingers in the order two dummies,
+    # xmip (A), xmin (B), B, A, two dummies, so both centroids sit on the axis.
+    # Each device is drawn as two ng=4 halves, which LVS merges. Neighbouring
+    # PCells overlap on their end column, which is always tail.
     wd = mos_width(0.5, 1)
-    dummy_cl = pmos(s, 5, 0.5, 1, in_p.x0 - 0.6 - wd, 0, ["tail", "tail"], "tail", top=ROW_C)
-    dummy_cr = pmos(s, 5, 0.5, 1, in_n.x1 + 0.6, 0, ["tail", "tail"], "tail", top=ROW_C)
+    pitch = 0.5 + 0.38
+    x_row = AXIS - mos_width(0.5, 20) / 2
+    units = []
+    for start, ng, w, nets, gate in ((0, 2, 10, ["tail", "tail"], "tail"),
+                                     (2, 4, 20, ["tail", "xp"], "inp"),
+                                     (6, 4, 20, ["tail", "xn"], "inn"),
+                                     (10, 4, 20, ["tail", "xn"], "inn"),
+                                     (14, 4, 20, ["tail", "xp"], "inp"),
+                                     (18, 2, 10, ["tail", "tail"], "tail")):
+        units.append(pmos(s, w, 0.5, ng, x_row + start * pitch, 0, nets, gate, top=ROW_C))
+    dummy_cl, in_pl, in_nl, in_nr, in_pr, dummy_cr = units
     taps = []
     for xt in (AXIS - 10.9, AXIS + 9.9):
         draw.place(s.cell, draw.pcell(ly, "ntap1", w="1u", l="5u"), xt, ROW_C - 5.0)
         taps.append(xt + 0.5)
     s.rect("pSD", dummy_cl.x0 - 0.18, ROW_C - 5.3, dummy_cr.x1 + 0.18, ROW_C + 0.3)
-    for dev in (in_p, in_n, dummy_cl, dummy_cr):
+
+    # inp gates contacted above the row, inn gates below, each strap the same length
+    for dev in (dummy_cl, in_pl, in_pr, dummy_cr):
         dev.bar("top")
+    for dev in (in_nl, in_nr):
+        dev.bar("bottom")
     for dev in (dummy_cl, dummy_cr):
         dev.short("tail", dev.y1)
+    y_gate_hi, y_gate_lo = in_pl.bar_y, in_nl.bar_y
+    strap_x = in_pl.gate_center(0) - 0.13, in_pr.gate_center(3) + 0.13
+    s.rect(m1, strap_x[0], y_gate_hi - 0.13, strap_x[1], y_gate_hi + 0.13, "inp")
+    s.rect(m1, strap_x[0], y_gate_lo - 0.13, strap_x[1], y_gate_lo + 0.13, "inn")
 
-    yc_d, yc_s = ROW_C - 4.4, ROW_C - 0.8
-    in_p.strap("xp", yc_d)
-    in_n.strap("xn", yc_d)
-    for dev in (dummy_cl, in_p, in_n, dummy_cr):
-        dev.strap("tail", yc_s)
-    for xt in taps:
-        s.via(m1, m2, xt, yc_s, "tail")
+    # drains on two straps of equal span, tail on a third
+    yc_d, yc_n, yc_s = ROW_C - 4.4, ROW_C - 2.8, ROW_C - 0.8
+    span = in_pl.col(1), in_pr.col(3)
+    for net, y in (("xp", yc_d), ("xn", yc_n)):
+        for dev in units:
+            for xc in dev.cols(net):
+                s.via(m1, m2, xc, y, net)
+        s.hwire(m2, span[0], span[1], y, net)
+    columns = sorted(set(round(xc, 3) for dev in units for xc in dev.cols("tail")))
+    for xc in columns + taps:
+        s.via(m1, m2, xc, yc_s, "tail")
     s.hwire(m2, taps[0], taps[1], yc_s, "tail")
     for xt in (AXIS - 2.0, AXIS + 2.0):
         s.via(m2, m3, xt, yb_d, "tail")
@@ -378,10 +403,17 @@ def build(ly):
         s.via(m2, m3, xt, yc_s, "tail")
 
     # inputs rise to the top edge
-    for dev, net in ((in_p, "inp"), (in_n, "inn")):
-        xi = dev.gate_center(1) if net == "inp" else dev.gate_center(6)
-        s.via(m1, m3, xi, dev.bar_y, net)
-        s.pin(m3, net, xi - 0.15, dev.bar_y - 0.15, xi + 0.15, HEIGHT)
+    # The pin columns lie over xp drains, so each input crosses the row on the
+    # tail column beside it. Neither input then couples to one drain alone.
+    x_inp = AXIS - 6.17
+    for x_pin, x_cross, net in ((x_inp, in_pl.col(0), "inp"),
+                                (mirror(x_inp), in_pr.col(4), "inn")):
+        s.hwire(m3, x_pin, x_cross, y_gate_lo, net)
+        s.vwire(m3, x_cross, y_gate_lo, y_gate_hi, net)
+        s.hwire(m3, x_cross, x_pin, y_gate_hi, net)
+        s.pin(m3, net, x_pin - 0.15, y_gate_hi - 0.15, x_pin + 0.15, HEIGHT)
+    s.via(m1, m3, x_inp, y_gate_hi, "inp", pad="h")
+    s.via(m1, m3, mirror(x_inp), y_gate_lo, "inn", pad="h")
 
     #---- row C: PMOS of the vdd well -------------------------------------------
     cas_p = pmos(s, 4, 0.5, 1, AXIS - 13.25 - wd, 0, ["tp", "yp"], "vcp", top=ROW_C)
@@ -515,11 +547,12 @@ def build(ly):
         s.via(m1, m2, side.col(i_cas), y_x, net)
         s.via(m1, m2, dev.col(1), y_x, net)
         s.hwire(m2, side.col(i_cas), dev.col(1), y_x, net)
-    x_xp = in_p.col(5)
-    for xv, net in ((x_xp, "xp"), (mirror(x_xp), "xn")):
+    # both drops cross both straps, on mirrored tail columns
+    x_xp = in_pl.col(4)
+    for xv, net, y_strap in ((x_xp, "xp", yc_d), (mirror(x_xp), "xn", yc_n)):
         s.via(m2, m3, xv, y_x, net)
-        s.vwire(m3, xv, y_x, yc_d, net)
-        s.via(m2, m3, xv, yc_d, net)
+        s.vwire(m3, xv, y_x, yc_n, net)
+        s.via(m2, m3, xv, y_strap, net)
         s.via(m3, "Metal5", xv, yc_d - 1.1, net)
 
     # yp: cascode drains, output device gate and the power-down pull-down
@@ -608,6 +641,8 @@ def build(ly):
     s.vwire(m3, x_pdb_d, cms.bar_y, PDB_Y, "pdb")
     s.via(m2, m3, x_pdb_d, PDB_Y, "pdb")
     s.hwire(m2, putp.gate_center(0), x_pdb_d, PDB_Y, "pdb")
+    s.hwire(m2, putp.gate_center(0) - 0.5, x_pdb_d + 0.5, SHIELD_Y, "vdd", width=0.2)
+    s.via(m2, m3, x_vdd, SHIELD_Y, "vdd")
 
     # bias lines from row B
     for dev, net, y_line in ((pbn, "vbn", VBN_Y), (pcn, "vcn", VCN_Y)):
@@ -617,7 +652,6 @@ def build(ly):
         s.via(m2, m3, xb, y_line, net)
 
     #---- row E: power-down and CMFB switches -----------------------------------
-    x_inp = in_p.gate_center(1)
     pdi = nmos(s, 0.3, 0.13, 1, pdip.x0, ROW_E, ["pdb", "vss"], "pd")
     pdbn = nmos(s, 0.3, 0.13, 1, bn.x0, ROW_E, ["vbn", "vss"], "pd")
     pdcp = nmos(s, 0.3, 0.13, 1, x_inp - 0.15, ROW_E, ["inp", "ctrl"], "pd")
@@ -635,7 +669,7 @@ def build(ly):
     for dev, net in ((pdcp, "inp"), (pdcn, "inn")):
         xi = dev.cols(net)[0]
         s.via(m1, m3, xi, ROW_E + 0.15, net)
-        s.vwire(m3, xi, ROW_E + 0.15, ROW_C + 0.33, net)
+        s.vwire(m3, xi, ROW_E + 0.15, y_gate_lo, net)
         xc = dev.cols("ctrl")[0]
         s.via(m1, m3, xc, ROW_E + 0.15, "ctrl")
         s.vwire(m3, xc, ROW_E + 0.15, CTRL_Y, "ctrl")
