@@ -39,11 +39,12 @@ VBN_Y    = 7.1
 VCN_Y    = 7.7
 
 # channel between rows C and B
-# A vdd line lies between pdb and p1b. Without it p1b coupled 7.5 fF into pdb,
-# whose 0.3 um driver let each clock edge lift it 0.1 V over vdd.
-VCP_Y    = 20.85
-VTP_Y    = 21.36
-PDB_Y    = 21.87
+# A vdd line lies between vtp and p1b. Without it p1b coupled 7.5 fF into pdb,
+# whose 0.3 um driver let each clock edge lift it 0.1 V over vdd. pdb lies
+# away from vtp, which its rise at release lifted 0.18 V over vdd.
+PDB_Y    = 20.85
+VCP_Y    = 21.36
+VTP_Y    = 21.87
 SHIELD_Y = 22.33       # 0.2 um wide
 P1B_Y    = 22.8
 VDDS_Y   = 23.5
