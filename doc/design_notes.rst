@@ -3,8 +3,11 @@ shudsm design notes
 ===================
 
 Each note records a failure met during design, with its cause and fix, or a
-budget figure with the run that measured it. Figures come from schematic
-simulations (kit devices with estimated wire capacitors). Where a note names
+budget figure with the run that measured it. Until integ1 was drawn on
+2026-12-23, figures came from schematic simulations (kit devices with
+estimated wire capacitors). From then on the modulator benches simulate the
+extracted integ1 (Magic, capacitance only) with the other blocks from their
+schematics, and each figure says which it is. Where a note names
 only a bench and a corner, the run is ``signoff sim signoff/shudsm.toml BENCH
 --corner CORNER`` on the date given.
 
@@ -46,6 +49,28 @@ Two cheaper settings were measured at typ on 2026-12-22 and not kept. A
 maximum step of 20 ns gave 1.88 s and 503 points a cycle, but the runs then
 stopped at clock edges (note 2.11). trtol=1, the cure that the first landing's
 review found, gave 3.40 s and 937 points a cycle with the 20 ns step.
+
+Three looser tolerances were tried on 2026-12-23 with the 5 ns step, each on
+the probe at typ and then on ``make robust`` (schematic integ1). Each cut the
+points at the clock edges, and each brought the stops back, so none was kept.
+
+=====================================  ==============  ===============  ================
+simulator options added                CPU s a cycle   points a cycle   robust runs
+                                                                        stopped
+=====================================  ==============  ===============  ================
+none (kept)                            3.72            630              0 of 8
+chgtol=1e-13                           2.10            381              6 of 8
+chgtol=1e-12                           1.69            258              8 of 8
+reltol=2e-4 chgtol=1e-13               stopped         (probe)          not run
+reltol=1e-3 in place of 1e-4           2.01            333              not run (6 of 6
+                                                                        at review)
+=====================================  ==============  ===============  ================
+
+The extracted integ1 adds about 800 wiring capacitors and raises the cost of a
+cycle to 4.11 s at typ, 4.52 s at slow and 3.76 s at fast (648, 692 and 610
+points; ``signoff sim signoff/shudsm.toml probe --corner typ,slow,fast -j 3``,
+2026-12-23, extracted integ1). The budget of 2 s stays open in the pending
+list.
 
 1.2 CI time and summed CPU
 --------------------------
@@ -98,6 +123,39 @@ integrator close at slightly different times. vocm spanned 1.5 mV. Run: the
 power bench of the CI run of 1.2. The first
 landing's review measured 0.318 to 0.376 V (58 mV) around 0.332 V, and the
 running divider with 2 pF still gave 52 mV (power bench, typ, 2026-12-22).
+
+1.5 Crossings of the ranges
+---------------------------
+
+``make crossings`` runs each block's shortest bench, and the modulator's wake
+bench at a quarter of full scale, at four corners of signoff/crossings.toml
+that the locked corners do not cover. Rows that ask for 0 and 70 C run at both
+temperatures. The table gives the worst figure at each crossing.
+
+==========================  ==============  ==============  ==============  ==============
+figure (limit)              ss, 0 C,        ff, 70 C,       ss, 0 C,        ff, 70 C,
+                            1.26 V,         1.14 V,         1.14 V,         1.26 V,
+                            passives wcs    passives bcs    passives bcs    passives wcs
+==========================  ==============  ==============  ==============  ==============
+iref start-up (20 us)       2.02 us         2.02 us         2.01 us         2.02 us
+ota gain (60 dB)            70.3 dB         67.8 dB         69.6 dB         68.4 dB
+loop phase margin (60)      80.7 deg        79.4 deg        79.7 deg        80.5 deg
+CMFB phase margin (45)      97.2 deg        93.6 deg        92.4 deg        97.8 deg
+switch ron (10 kOhm)        1.09 kOhm       1.26 kOhm       1.49 kOhm       1.02 kOhm
+comp resolve, 16 of 16      1.60 ns         1.33 ns         2.00 ns         1.14 ns
+clkgen smallest gap         2.39 ns         1.59 ns         2.54 ns         1.68 ns
+settle (400 ns)             110 ns          80.6 ns         86.1 ns         116 ns
+wake bias settle (20 us)    2.75 us         1.75 us         3.75 us         3.75 us
+wake ones-density           0.63            0.63            0.63            0.63
+==========================  ==============  ==============  ==============  ==============
+
+Runs: ``make crossings`` on 2026-12-23, schematic (integ1 was not drawn yet),
+and for switch ron at the first crossing ``signoff sim signoff/crossings.toml
+ron --corner slow_cold_high`` after the fix of note 2.19. The comparator
+decided all 16 cases and the clock generator gave no runt at every crossing.
+Every block works and every row holds. The one run that failed, a stop of the
+ron bench at the first crossing (note 2.19), is kept as the project's own row
+switch_ron_high_supply in signoff/shudsm.toml.
 
 2. Design failures
 ==================
@@ -304,6 +362,94 @@ two integrating phases of the settle bench, one step each way, are held for
 3.5 us and judged against their ends. The first integrator settles in 99.5 ns
 at typ and 0 C and 98.6 ns at 70 C (settle bench, typ, 2026-12-22).
 
+2.17 Input steps coupled into the sampling plates through the layout
+--------------------------------------------------------------------
+
+Symptom: the first drawn integ1 settled in over 3 us at typ and 0 C and at
+slow, against about 90 ns on the schematic. The output settled to its step as
+before, then jumped by 0.9 mV when the bench stepped the input by 0.6 V in the
+middle of the held integrating phase, where 0.1% of the step is 0.4 mV.
+
+Cause: inside bootsw the input a ran on Metal3 0.22 um beside the plate side b
+for 5.5 um (1.39 fF), and the input tracks of integ1 lay next to the plate
+tracks cpl and cnl. The reference switch holds the plate through about 1 kOhm,
+so the charge reached the integrating capacitor.
+
+Fix: a drops to its pin 1.15 um further from b, the reference tracks lie
+between the plate tracks and the input tracks, and the input switches sit at
+the two ends of the row, so no input track crosses a plate stub. cpl to vinp
+fell to 0.33 fF and cnl to vinn to 0.41 fF, and settle met its row at every
+corner (section 4).
+
+2.18 Phase lines coupled in the drawn integ1
+--------------------------------------------
+
+Symptom: with the extracted integ1 in place the stress bench gave -236 mV at
+typ (the clock generator's p2b driver, gate-drain), with p2 kicked 0.17 V below
+vss and p2b 0.12 V above vdd.
+
+Cause: parallel phase lines. Extraction gave 25 fF between p1 and p2, 25 fF
+between p2 and pd and 18 fF between p1b and p2b, mostly from the opamp's
+channel lines, which run its whole width 0.3 um apart, and from the Metal4
+tracks of integ1, 0.7 um apart.
+
+Fix: vss tracks lie between the phase tracks of integ1, its control columns
+beside the opamp are 1.5 um apart with vss columns between the phases, and the
+opamp's lines were reordered so that pd lies between p1 and p2 and vdds between
+p1b and p2b. The margin came to -97 mV at typ, where p1b then lifted the
+power-down line pdb, 0.6 um away and driven by a 0.3 um inverter, 0.1 V over
+vdd. A vdd line now shields pdb from p1b. In that arrangement pdb lay next to
+vtp (10 fF), and its rise at release lifted vtp 0.18 V over vdd (-181 mV at
+typ). pdb now lies next to the static bias vcp instead. Runs: the stress bench
+at typ, slow and fast, 2026-12-23, extracted integ1.
+
+2.19 ron bench stopped at slow devices, 0 C and 1.26 V
+------------------------------------------------------
+
+Symptom: at the first crossing of note 1.5, one of the 13 input levels of the
+ron bench (0.21 V) stopped with 'timestep too small' 0.7 ns into the first
+clock edge, inside the bench's clock buffers, while no switch had moved.
+
+Cause: the same chaotic Newton failure of note 2.1, met in a kit standard cell.
+Shifting the clock edge by 1 ns, a 1 pF load on the clock, reltol=1e-5 or
+trtol=1 each passed the level (scratch runs of the same deck, 2026-12-23).
+
+Fix: the ron bench sets trtol=1 for itself, which costs little in a short
+bench. The case is kept as the row switch_ron_high_supply (slow corner at
+1.26 V) in signoff/shudsm.toml.
+
+2.20 Inner nets of the extracted integ1 under their schematic names
+--------------------------------------------------------------------
+
+Symptom: the wake bench stopped at its first line with an .ic syntax error.
+Cause: the extracted netlist of integ1 is flat, and its inner nets keep their
+schematic path with underscores (xota_rtp for xota.rtp). ngspice warned of an
+.ic on a node that does not exist and then refused the line. Fix: the wake
+bench names the inner nets of integ1 as extracted.
+
+2.21 Settle row refused while its neighbours had no layout
+----------------------------------------------------------
+
+Symptom: the first ``signoff run signoff/integ1.toml`` failed the settle row
+with "iref, clkgen, comp, ota, bootsw has no layout yet". Cause: a configuration
+of kind analog wants every listed cell drawn. Fix: signoff/integ1.toml lists
+integ1 alone, the settle bench includes the schematics of its neighbours, and
+integ1.sp and integ2.sp include ota.sp and bootsw.sp, as dsm.sp includes
+integ2.sp.
+
+2.22 Bias settling of the extracted integ1
+------------------------------------------
+
+Symptom: the devices of the extracted integ1 have no schematic names, so the
+wake bench can't read its branch currents. A first cut judged the gate
+voltages that set them within a fixed 0.5 mV and gave a bias settling time of
+110 us at typ (extracted integ1, 2026-12-23). Cause: vtp, which the CMFB sets,
+moves by up to 0.65 mV from cycle to cycle with the signal, which is about 1%
+of current in a device at gm/Id of 15. Fix: the bench weighs each voltage by
+gm/Id of the same device in integ2, which has the same sizes and bias, so the
+band is 1% of current as for the other branches. The bias settled in 1.75 us
+at typ.
+
 3. Device stress
 ================
 
@@ -323,10 +469,14 @@ output-stage gates grounded                                                NOR s
 comparator latch and clock generator gates written     -62.7 mV (slow),    CMFB device at release
 as transistors, bootsw rebuilt, p1 stack node held     -63.1 (typ),        (slow), virtual-ground
 in power-down                                          -53.5 (fast)        switches at full scale
+the same with the extracted integ1 (section 4),        -98.2 mV (slow),    integ1's CMFB device
+phase lines shielded (note 2.18)                       -61.3 (typ),        xmcm as vtp rises at
+                                                       -80.7 (fast)        release
 =====================================================  ==================  ======================
 
 Runs: the stress bench at typ on 2026-12-22 for the first two, and the CI run
-of 1.2 for the third, schematic. What is left is coupling at clock
+of 1.2 for the third, schematic; the fourth ``signoff sim signoff/shudsm.toml
+stress --corner typ,slow,fast -j 3`` on 2026-12-23 with the extracted integ1. What is left is coupling at clock
 edges of a few tens of mV, the CMFB control node and the reference bias branch
 as the biases come up at release, and the top plates of the second integrator
 while the first saturates at full-scale input. A chain of two kit inverters
@@ -334,3 +484,59 @@ driven by the bench's 2 ns edges already reads -13 mV under this measure at typ
 (a scratch deck of the comparator bench, 2026-12-22), so no circuit with CMOS
 logic meets a limit of 0 mV as measured. The row stays in the pending list
 with its best figure.
+
+4. Layout of the first integrator
+=================================
+
+layout/integ1.py places the kit's PCells through one drawing script a block
+(bootsw.py, integ1_caps.py and ota.py, with the primitives of draw.py) and
+draws the wires between them. ``make layout`` writes build/gds/integ1.gds, and
+``make plots`` renders doc/integ1_layout.png from it. The cell measures 164.0 by
+181.6 um (29782 um2 by signoff's figure), with the blocks below.
+
+==============  ================  ==================================================
+block           size (um)         arrangement
+==============  ================  ==================================================
+bootsw x 6      26.0 x 23.2 each  one row over the array, input switches at the two
+                                  ends, boost capacitors stacked beside the devices
+integ1_caps     150.0 x 93.1      32 units of 9.08 um in 8 columns by 4 rows within
+                                  a ring of 28 dummy units tied to vss, Cs in the
+                                  end columns and Ci in a checkerboard, every group
+                                  on one centroid, top plates on the sampling and
+                                  virtual-ground side, the eight small switches
+                                  along the bottom edge
+ota             88.0 x 35.3       signal path mirrored about its axis, input pair
+                                  in one A B B A row with two dummy fingers at each
+                                  end, mirrors side by side with end dummies, the
+                                  six capacitors over the devices
+==============  ================  ==================================================
+
+Wires between the blocks run on Metal4 tracks at a 1.2 um pitch in the
+channels, with Metal3 stubs to the block pins and Metal3 supply straps at both
+sides. vss tracks lie between the phase tracks (note 2.18).
+
+``signoff run signoff/integ1.toml`` (2026-12-23) found no DRC error in the
+kit's deck and an LVS match of 177 devices and 20 ports, and the settle row on
+the extracted integ1 gave the figures below. The planted layout fault
+tests/faults/caps_rim_side.patch, which puts the bottom-plate vias of the p
+side's integrating units on the wrong rim, fails LVS.
+
+======  ==============  ===============
+corner  settle at 0 C   settle at 70 C
+======  ==============  ===============
+typ     91.7 ns         94.7 ns
+slow    114.1 ns        124.1 ns
+fast    73.3 ns         72.2 ns
+======  ==============  ===============
+
+The extracted wiring is larger than the estimates that the schematic carried,
+and those estimates are gone from integ1, ota and bootsw. The capacitor array
+alone gives 34 fF from each virtual ground to vss (estimate 10 fF), 46 and
+48 fF on the outputs (15 fF) and 29 fF on the top plates of Cs (5 fF), with the
+couplings of the two sides equal within 0.3 fF. Inside bootsw the node bot
+carries 9.6 fF (3 fF) and top plus gate about 8 fF against a boost capacitor of
+about 119 fF. Figures: ``signoff extract`` of each block's layout in a scratch
+configuration, 2026-12-23.
+
+Not done: density rules (the kit's deck runs them only on cells marked dense)
+and antenna rules are not run, and wire resistance is not extracted.

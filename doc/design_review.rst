@@ -197,3 +197,57 @@ cases, listed below with the repair made for each.
        direction, are held for 3.5 us and judged against their true final
        values.
      - settle bench (settle), and a unit test with a slow tail
+
+5. Cases met in drawing integ1 and at the crossings
+===================================================
+
+Drawing the first integrator, extracting it into the modulator benches and
+running the blocks at the crossings of the ranges raised the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - An input step in the integrating phase couples through the drawn
+       switch and the input tracks into the sampling plates, 0.9 mV at the
+       output against 0.4 mV for 0.1% of the step.
+     - serious
+     - The input wire inside bootsw moves away from the plate wire, and the
+       reference tracks lie between the plate and input tracks.
+     - settle bench on the extracted integ1 (settle in signoff/integ1.toml
+       and signoff/shudsm.toml)
+   * - 21
+     - Parallel phase lines in the drawn integ1 and its opamp (up to 25 fF
+       between p1 and p2) kick the phases 0.17 V beyond a rail.
+     - serious
+     - vss tracks and columns between the phases, the opamp's lines
+       reordered, pdb shielded from p1b and kept away from vtp.
+     - stress bench on the extracted integ1 (switch_stress, on the pending
+       list with its figures)
+   * - 22
+     - One level of the ron bench stops in the simulator at slow devices,
+       0 C and 1.26 V, at the first clock edge.
+     - minor
+     - trtol=1 in the ron bench.
+     - switch_ron_high_supply, a row of the project's own in
+       signoff/shudsm.toml, and ``make crossings``
+   * - 23
+     - The extracted integ1 has no device names, so the wake bench can't
+       read its branch currents, and a fixed band on its gate voltages
+       fails on signal-dependent movement of vtp.
+     - minor
+     - Its bias voltages are weighed by gm/Id of the same devices in integ2.
+     - wake bench (wake_bias), and unit tests of the voltage band and of a
+       voltage with no weight
+   * - 24
+     - A slip in the layout script, such as a bottom-plate via on the wrong
+       rim, would leave the array miswired with the schematic unchanged.
+     - serious
+     - LVS of integ1 against its schematic in its own configuration.
+     - planted fault tests/faults/caps_rim_side.patch (fails lvs)

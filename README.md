@@ -37,7 +37,7 @@ Each block is one hand-written SPICE subcircuit under `cells/`.
 | bootsw | Bootstrapped NMOS switch, 11 MOS, gate pulled down to the boost capacitor's bottom plate, slow gate rise through an rhigh feed |
 | comp   | StrongARM latch with a set-reset latch written as transistors, no series stack |
 | clkgen | Non-overlapping phases from kit inverters and transistor gates, one run latch, one RC of a MOS pair and cap_cmim, 40 MOS, restart after power-down |
-| integ1 | First integrator, Cs 0.5 pF, Ci 1.5 pF, six bootsw |
+| integ1 | First integrator, Cs 0.5 pF, Ci 1.5 pF, six bootsw, drawn (`layout/integ1.py`) |
 | integ2 | Second integrator, Cs 0.25 pF, Ci 1.0 pF, six bootsw |
 | dsm    | Top level |
 
@@ -105,9 +105,11 @@ make demo
 make check
 ```
 
-`make check` runs the unit tests of the bench scripts, then `signoff run
-signoff/shudsm.toml` whole, then prints `signoff/pending`. `make sim BENCH=ota
-CORNER=slow` runs one bench at one corner while designing.
+`make check` runs the unit tests of the bench scripts, draws integ1
+(`make layout`), then runs `signoff run signoff/integ1.toml` (DRC, LVS and the
+settle row of the drawn first integrator) and `signoff run signoff/shudsm.toml`
+whole, then prints `signoff/pending`. `make sim BENCH=ota CORNER=slow` runs one
+bench at one corner while designing.
 
 ## 5 Simulation
 
@@ -124,14 +126,30 @@ so one passing run shows nothing.
 
 `make probe` runs the 10-cycle CPU probe of the whole modulator at each corner.
 
-## 6 Tools
+`make crossings` runs each block's shortest bench and the wake bench at four
+corners that the locked corners leave out (slow devices cold at the highest
+supply, fast devices hot at the lowest, and each with the passives at the
+other extreme), from `signoff/crossings.toml`. It is not part of CI.
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
-with NumPy and pytest, and `signoff`, the project's sign-off command. Only a last
+## 6 Layout
+
+The first integrator is drawn by `layout/integ1.py`, which places the kit's
+PCells through one script a block (`bootsw.py`, `integ1_caps.py`, `ota.py`,
+sharing `draw.py`) and draws the wires between them. `make layout` writes
+`build/gds/integ1.gds`, which is not committed, and `make plots` renders
+`doc/integ1_layout.png` from it. Every modulator bench simulates the
+extracted integ1, and the other blocks from their schematics.
+
+![integ1 layout](doc/integ1_layout.png)
+
+## 7 Tools
+
+The project needs ngspice 45, KLayout 0.30 with the kit's PCells, the IHP
+SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a last
 line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`.
 
-## 7 References
+## 8 References
 
 - D. Strle, "Design considerations of low power mixed signal front-end for voice
   applications", Informacije MIDEM, 1999. Sections 3.2.1 to 3.2.4.
