@@ -147,10 +147,14 @@ clkgen smallest gap         2.39 ns         1.59 ns         2.54 ns         1.68
 settle (400 ns)             110 ns          80.6 ns         86.1 ns         116 ns
 wake bias settle (20 us)    2.75 us         1.75 us         3.75 us         3.75 us
 wake ones-density           0.63            0.63            0.63            0.63
+settle, extracted integ1    112 ns          82.3 ns         88.8 ns         107 ns
+wake bias, extracted        2.75 us         1.75 us         2.75 us         2.75 us
+wake density, extracted     0.63            0.63            0.63            0.63
 ==========================  ==============  ==============  ==============  ==============
 
 Runs: ``make crossings`` on 2026-12-23, schematic (integ1 was not drawn yet),
-and for switch ron at the first crossing ``signoff sim signoff/crossings.toml
+and ``make crossings CROSSING_BENCHES="settle wake"`` with the extracted integ1
+of section 4 for the last three lines, the same day; for switch ron at the first crossing ``signoff sim signoff/crossings.toml
 ron --corner slow_cold_high`` after the fix of note 2.19. The comparator
 decided all 16 cases and the clock generator gave no runt at every crossing.
 Every block works and every row holds. The one run that failed, a stop of the
