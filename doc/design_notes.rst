@@ -75,15 +75,16 @@ list.
 1.2 CI time and summed CPU
 --------------------------
 
-``.ci/run`` on a clean clone of main with an empty HOME and the shared folder
-beside it, on 8 cores on 2026-12-23, took 779 s for ``make check``, with every
-transient of the sign-off run complete. The CPU summed over the simulations of
-its ``signoff run`` was 82 min 16 s of user and 14 s of system time (the
-children's line of ``times``, which ``make check`` prints after the run), about
-82.5 core-minutes against the budget of 180, so CI fits its 120 minutes on a
-machine with two cores. A whole ``signoff run`` of the design before the last
-clock generator change, on the same machine, took 788 s of wall time and
-5019 s of user time (GNU time, 2026-12-23).
+``.ci/run`` on a clean clone of main (b81f683) with an empty HOME and the
+shared folder beside it, on 8 cores on 2026-12-23, took 1324 s, with every
+transient complete. It draws integ1 and runs ``signoff run`` on
+signoff/integ1.toml and then on signoff/shudsm.toml, whose modulator benches
+simulate the extracted integ1. The CPU summed over the simulations of both runs
+was 132 min 9 s of user and 30 s of system time (the children's line of
+``times``, which ``make check`` prints after the runs), about 133 core-minutes
+against the budget of 180, so CI fits its 120 minutes on a machine with two
+cores. The run before integ1 was drawn (a749cdb, schematic) took 779 s and
+about 82.5 core-minutes.
 
 1.3 Robustness of long transients
 ---------------------------------
@@ -519,7 +520,7 @@ Wires between the blocks run on Metal4 tracks at a 1.2 um pitch in the
 channels, with Metal3 stubs to the block pins and Metal3 supply straps at both
 sides. vss tracks lie between the phase tracks (note 2.18).
 
-``signoff run signoff/integ1.toml`` (2026-12-23) found no DRC error in the
+``signoff run signoff/integ1.toml`` in the CI run of 1.2 found no DRC error in the
 kit's deck and an LVS match of 177 devices and 20 ports, and the settle row on
 the extracted integ1 gave the figures below. The planted layout fault
 tests/faults/caps_rim_side.patch, which puts the bottom-plate vias of the p
@@ -528,9 +529,9 @@ side's integrating units on the wrong rim, fails LVS.
 ======  ==============  ===============
 corner  settle at 0 C   settle at 70 C
 ======  ==============  ===============
-typ     91.7 ns         94.7 ns
-slow    114.1 ns        124.1 ns
-fast    73.3 ns         72.2 ns
+typ     92.0 ns         94.8 ns
+slow    114.1 ns        124.7 ns
+fast    73.6 ns         72.1 ns
 ======  ==============  ===============
 
 The extracted wiring is larger than the estimates that the schematic carried,
@@ -543,4 +544,8 @@ about 119 fF. Figures: ``signoff extract`` of each block's layout in a scratch
 configuration, 2026-12-23.
 
 Not done: density rules (the kit's deck runs them only on cells marked dense)
-and antenna rules are not run, and wire resistance is not extracted.
+and antenna rules are not run, and wire resistance is not extracted. The
+switch of the ron bench and the blocks of integ2 are the schematics of bootsw
+and ota, which no longer carry wire estimates, so they miss the wiring that the
+drawn copies in integ1 show (9.6 fF on the node bot of bootsw against 3 fF
+before). The ron row fell from 1.67 to 1.41 kOhm at slow for that reason.
