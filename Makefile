@@ -7,12 +7,12 @@ PYTHON  ?= python3
 CORNER  ?= typ
 BENCH   ?= wake
 
-.PHONY: all check test signoff pending layout plots demo probe robust crossings sim clean
+.PHONY: all check test signoff pending layout extract plots demo probe robust crossings sim clean
 
 all: check
 
 #---- tests and sign-off --------------------------------------------------------
-check: test layout signoff
+check: test layout extract signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -24,7 +24,7 @@ test:
 # is the CPU of every simulation of both runs (user and system, children).
 CONFIGS := signoff/integ1.toml $(CONFIG)
 
-signoff: layout
+signoff: layout extract
 	mkdir -p build
 	status=0; \
 	for config in $(CONFIGS); do \
@@ -49,6 +49,14 @@ layout: build/gds/integ1.gds
 build/gds/integ1.gds: $(wildcard layout/*.py)
 	mkdir -p build/gds
 	$(KLAYOUT) -r layout/integ1.py -rd out=$@
+
+# The modulator benches simulate integ1 from Magic's extraction with the
+# fingers of each device merged back, as the schematic states them.
+extract: build/extracted/integ1_sim.spice
+
+build/extracted/integ1_sim.spice: build/gds/integ1.gds tools/reduce_netlist.py cells/integ1.sp
+	signoff extract signoff/integ1.toml integ1
+	$(PYTHON) tools/reduce_netlist.py build/extracted/integ1.spice $@
 
 # The committed picture of the layout, made from the GDS just drawn.
 plots: layout
