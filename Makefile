@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CORNER  ?= typ
 BENCH   ?= wake
 
-.PHONY: all check test signoff pending layout plots demo probe robust crossings sim clean
+.PHONY: all check test signoff pending layout plots flow demo probe robust crossings sim clean
 
 all: check
 
@@ -50,9 +50,18 @@ build/gds/integ1.gds: $(wildcard layout/*.py)
 	mkdir -p build/gds
 	$(KLAYOUT) -r layout/integ1.py -rd out=$@
 
-# The committed picture of the layout, made from the GDS just drawn.
+# The committed pictures of the layouts, made from the GDS just drawn and from
+# the routed decimator of the last flow run (one is made if none is there).
+FLOW_GDS := build/flow/results/ihp-sg13g2/sinc3_dec/base/6_final.gds
+
 plots: layout
 	$(KLAYOUT) -r layout/plot.py -rd gds=build/gds/integ1.gds -rd png=doc/integ1_layout.png
+	test -f $(FLOW_GDS) || flow/run.sh
+	$(KLAYOUT) -r layout/plot.py -rd gds=$(FLOW_GDS) -rd png=doc/decimator_routed.png
+
+#---- decimator flow ------------------------------------------------------------
+flow:
+	flow/run.sh
 
 #---- design runs ---------------------------------------------------------------
 demo:
