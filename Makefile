@@ -44,19 +44,21 @@ pending:
 #---- layout --------------------------------------------------------------------
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-layout: build/gds/integ1.gds
+DRAWN := integ1 ota bootsw
 
-build/gds/integ1.gds: $(wildcard layout/*.py)
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: $(wildcard layout/*.py)
 	mkdir -p build/gds
-	$(KLAYOUT) -r layout/integ1.py -rd out=$@
+	$(KLAYOUT) -r layout/$*.py -rd out=$@
 
-# The modulator benches simulate integ1 from Magic's extraction with the
+# The benches simulate each drawn block from Magic's extraction with the
 # fingers of each device merged back, as the schematic states them.
-extract: build/extracted/integ1_sim.spice
+extract: $(DRAWN:%=build/extracted/%_sim.spice)
 
-build/extracted/integ1_sim.spice: build/gds/integ1.gds tools/reduce_netlist.py cells/integ1.sp
-	signoff extract signoff/integ1.toml integ1
-	$(PYTHON) tools/reduce_netlist.py build/extracted/integ1.spice $@
+build/extracted/%_sim.spice: build/gds/%.gds tools/reduce_netlist.py cells/%.sp
+	signoff extract signoff/integ1.toml $*
+	$(PYTHON) tools/reduce_netlist.py build/extracted/$*.spice $@
 
 # The committed pictures of the layouts, made from the GDS just drawn and from
 # the routed decimator of the last flow run (one is made if none is there).

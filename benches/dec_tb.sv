@@ -153,6 +153,8 @@ module dec_tb;
   // falls on the next phase of the word grid and no window holds two.
   int  impulse_at [RATIO];
   int  measured   [TAPS];
+  string taps_file;
+  int  taps_handle;
   bit  seen       [TAPS];
 
   task automatic drive_impulses();
@@ -258,6 +260,13 @@ module dec_tb;
       complete = 0;
     end
     if (complete) droop_db = droop_from_taps();
+
+    // taps for the datasheet's response curve
+    if ($value$plusargs("taps=%s", taps_file)) begin
+      taps_handle = $fopen(taps_file, "w");
+      for (int k = 0; k < TAPS; k++) $fdisplay(taps_handle, "%0d", measured[k]);
+      $fclose(taps_handle);
+    end
 
     // modulator at DC
     // The source is switched on a rising edge, with the bit, because the
