@@ -1,0 +1,174 @@
+=============================================
+shudsm second-order delta-sigma modulator IP
+=============================================
+
+1. Description
+==============
+
+shudsm is a fully differential, second-order, one-bit switched-capacitor
+delta-sigma modulator for the 300 to 3400 Hz voice channel, on IHP SG13G2 with
+sg13_lv devices only. It runs from one 1.2 V rail at a 1 MHz clock, with an
+oversampling ratio of about 147, and is followed by a sinc3 decimator by 32
+that delivers 16-bit words at 31.25 kS/s. Every switch that passes the input or
+the reference is one NMOS with a bootstrapped gate driver, because a
+transmission gate barely conducts near mid-rail at 1.2 V.
+
+The loop is the Boser-Wooley cascade of two delaying integrators with one-bit
+feedback to both (a1 = 1/3, a2 = 1/4). Each integrator samples on p1 and
+integrates on p2, and one capacitor per side carries both the input and the
+reference charge.
+
+::
+
+   inp, inn --> integ1 (Cs 0.5 pF, Ci 1.5 pF) --> integ2 (Cs 0.25 pF, Ci 1.0 pF) --> comp --> bs
+                  ^ vrefp, vrefn (rp, rn)           ^ vrefp, vrefn (rp, rn)               |
+                  +------------------- clkgen (p1, p1d, p2, p2d, rp, rn) <----------------+
+   clk -------------------------------^
+   pd  ------> iref (ib1, ib2, vicm, vocm)                  bs --> sinc3_dec --> word, valid
+
+2. Pins
+=======
+
+The modulator dsm has the pins below.
+
+=============  =========  ===================================================
+pin            direction  function
+=============  =========  ===================================================
+vdd, vss       supply     1.14 to 1.26 V
+inp, inn       input      differential input, 0.3 to 0.9 V on each side
+vrefp, vrefn   input      reference, 0.9 V and 0.3 V
+clk            input      1 MHz clock
+pd             input      power-down, active high
+bs             output     bit stream, valid at the falling edge of clk
+=============  =========  ===================================================
+
+The decimator sinc3_dec has the pins below.
+
+=============  =========  ===================================================
+pin            direction  function
+=============  =========  ===================================================
+clk            input      the modulator's 1 MHz clock
+rst_n          input      reset, active low, clears every register
+bs             input      bit stream, sampled on the falling edge of clk
+word[15:0]     output     two's complement, saturated
+valid          output     one clock cycle high for each new word
+=============  =========  ===================================================
+
+3. Operating conditions
+=======================
+
+The characteristics of section 4 hold over the conditions below.
+
+=============================  ======================================
+condition                      range
+=============================  ======================================
+supply                         1.14 to 1.26 V
+temperature                    0 to 70 C
+clock                          1 MHz, 50% duty
+full scale                     0.6 V differential peak
+input common mode              0.6 V
+=============================  ======================================
+
+The signed-off corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 0 C,
+resistors and capacitors wcs) and fast (ff, 1.26 V, 70 C, bcs), with the block
+benches also at 0 and 70 C on every corner.
+
+4. Electrical characteristics
+=============================
+
+The table below gives the worst figure over the corners that each row names,
+from the CI run of b81f683 on 2026-12-23. The source column says whether a
+figure comes from the model, from schematics alone, or from benches that
+simulate the extracted layout of integ1 and bootsw with the other blocks from
+their schematics.
+
+=====================================================  ==============  ============  ==========================
+characteristic                                         limit           worst         source, corner
+=====================================================  ==============  ============  ==========================
+peak SNDR, 300 to 3400 Hz                              >= 72 dB        not built     model
+ones-density, model against transistors, 200 cycles    <= 0.02         not built     model and extracted
+bias within 1% after power-down release                <= 20 us        2.75 us       extracted, slow
+ones-density at +1/4 full scale                        0.595 to 0.655  0.63          extracted, every corner
+the same over 5 mismatch samples                       0.595 to 0.655  0.62          extracted, typ
+DC transfer error, xin -0.5, 0, 0.5                    <= 0.03         1.1e-16       extracted, typ
+power without decimator                                <= 350 uW       117.7 uW      extracted, typ
+power-down current, clock held                         <= 2 uA         1.41 uA       extracted, fast
+integ1 settling to 0.1%                                <= 400 ns       124.7 ns      extracted, slow, 70 C
+opamp DC gain                                          >= 60 dB        68.4 dB       schematic, fast, 70 C
+loop phase margin                                      >= 60 deg       79.4 deg      schematic, fast, 70 C
+CMFB phase margin                                      >= 45 deg       94.0 deg      schematic, fast, 0 C
+reference start-up                                     <= 20 us        2.02 us       schematic, slow, 70 C
+switch resistance, 0 V to supply                       <= 10 kOhm      1.41 kOhm     schematic, slow
+device stress margin                                   >= 0 mV         -98.2 mV      extracted, slow (missed)
+decimator droop at 3.4 kHz                             0.50 to 0.52    0.509 dB      RTL
+=====================================================  ==============  ============  ==========================
+
+The device stress row is missed by edge coupling of some tens of mV beyond a
+rail at the release of power-down (design notes, section 3).
+
+5. Typical curves
+=================
+
+The bias currents of the reference and of the second integrator's opamp settle
+within 3 us of the release of power-down, and the bit stream starts at the
+first clock cycle (wake bench, typ, xin 0.25, extracted integ1).
+
+.. image:: wake.png
+
+The drawn first integrator measures 164 by 182 um.
+
+.. image:: integ1_layout.png
+
+The decimator's response follows sinc3 with nulls at multiples of 31.25 kHz
+(impulse response read from the RTL by the dec bench).
+
+.. image:: decimator_response.png
+
+6. Power-down and wake-up
+=========================
+
+While pd is high every bias branch is open, every phase and the comparator
+clock are low, and the integrators hold their virtual grounds at vicm and their
+outputs at vocm. The vicm and vocm divider stays alive, so neither has to
+recover. The phases restart at the first rising edge of clk after pd falls,
+with no runt phase. The bias is within 1% of final after at most 2.75 us, and
+the ones-density holds from 20 us after the release.
+
+7. Decimator words and timing
+=============================
+
+The decimator integrates the bit stream as +1 and -1 at 1 MHz in three 17-bit
+integrators and differentiates it in three combs every 32 clock cycles. The
+gain is 32^3, so a stream of all ones gives 32767 and all zeros -32768 after
+saturation. valid is high for one clock cycle with each new word. Through the
+kit's OpenROAD flow (``flow/run.sh``, slow and fast Liberty, 5% derate) the
+routed block has no routing or DRC violation, a worst setup slack of 9.6 ns at
+the slow corner on the reset port's 10 ns bound and a worst hold slack of
+0.13 ns at the fast corner (flow bench, 2026-12-23).
+
+.. image:: decimator_routed.png
+
+8. Views delivered
+==================
+
+The views below are delivered and kept in the repository.
+
+===========================  =====================================================
+view                         files
+===========================  =====================================================
+schematics                   cells/*.sp
+layout of integ1             layout/*.py (the GDS is built by ``make layout``)
+decimator RTL                rtl/sinc3_dec.sv
+decimator flow               flow/
+model                        model/dsm_model.sv
+benches and sign-off         benches/, signoff/
+===========================  =====================================================
+
+9. Open items
+=============
+
+The open items stand in signoff/pending with their figures. The device stress
+row is missed at every corner by some tens of mV of coupling beyond a rail. The
+CPU of one simulated clock cycle of the whole modulator is over its budget of
+2 s. The model bench and the circuit fault that must move one of its figures
+are not built yet.
