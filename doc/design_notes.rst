@@ -455,6 +455,50 @@ gm/Id of the same device in integ2, which has the same sizes and bias, so the
 band is 1% of current as for the other branches. The bias settled in 1.75 us
 at typ.
 
+2.23 Fingers extracted as devices
+---------------------------------
+
+Symptom: with the extracted integ1 in place a clock cycle cost about 30% more
+CPU than on the schematic. Cause: Magic extracts each finger of a
+multi-finger MOS as a device of its own (208 devices in integ1 against 121 in
+the schematic), and each PSP instance costs the same to evaluate whatever its
+ng. Fix: tools/reduce_netlist.py writes the fingers that share their nets,
+model and length back as one device with the summed width and junction areas
+and ng set to the count, and drops dummies whose four terminals sit on one
+net. The benches of signoff/shudsm.toml simulate that netlist through the
+``extracted`` key. Two probes at typ run one after the other gave 3.67 and
+3.40 s a cycle with it and 4.35 and 5.07 s with Magic's netlist (2026-12-23,
+helpers' runs beside them).
+
+2.24 Planted opamp fault hidden by the layout
+---------------------------------------------
+
+Symptom: once the opamp had a layout, a fault that changed only its
+schematic would no longer reach a bench that simulates the layout. Fix: the
+planted cascode-bias fault changes the diode in both the schematic and the
+layout script, as a designer who chose the wrong size would. LVS still
+matches, and the opamp bench gave 56.6 dB against 60 (typ, 2026-12-23).
+
+2.25 Decimator bench and flow
+-----------------------------
+
+The decimator bench first took the all-zeros word as half of full scale, so
+every impulse word failed. It now expects -32768, the negated gain. A test
+fault that lost a sign extension made the measured impulse response sum to
+zero and the droop print as NaN, so the bench now refuses a response that
+sums to zero or less and exits non-zero. Its source once switched from bit
+pattern to model on a falling clock edge, where the RTL samples bs, and now
+switches on a rising edge.
+
+The flow writes its work into the flow's own folder unless told otherwise, so
+flow/run.sh always sets it under build/flow. A 120 um core was smaller than
+the synthesised area (16400 um2), so the core is 190 um square. report_checks
+prints rather than returns its text, so the slack reports go through
+sta::redirect_file_begin. The detailed router leaves an empty report when
+nothing is left, so its count is taken together with the router's last total
+of violations. rst_n is synchronised inside the RTL, so the SDC gives it a
+10 ns maximum delay and no hold check instead of input delays.
+
 3. Device stress
 ================
 
