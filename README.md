@@ -41,6 +41,10 @@ Each block is one hand-written SPICE subcircuit under `cells/`.
 | integ2 | Second integrator, Cs 0.25 pF, Ci 1.0 pF, six bootsw |
 | dsm    | Top level |
 
+The sinc3 decimator by 32, `rtl/sinc3_dec.sv`, turns the bit stream into
+16-bit words at 31.25 kS/s. The timed real-number model of the modulator is
+`model/dsm_model.sv`. The datasheet is `doc/datasheet.rst`.
+
 The top-level ports of dsm are listed below.
 
 | Port  | Direction | Function |
@@ -140,6 +144,11 @@ corners that the locked corners leave out (slow devices cold at the highest
 supply, fast devices hot at the lowest, and each with the passives at the
 other extreme), from `signoff/crossings.toml`. It is not part of CI.
 
+`make flow` runs the decimator through the kit's OpenROAD flow (`flow/run.sh`,
+slow and fast Liberty, 5% derate) and prints routing violations and slack at
+both corners. The dec and dec_reset benches run the decimator in Icarus
+Verilog around the model.
+
 ## 6 Layout
 
 The first integrator is drawn by `layout/integ1.py`, which places the kit's
@@ -153,8 +162,10 @@ extracted integ1, and the other blocks from their schematics.
 
 ## 7 Tools
 
-The project needs ngspice 45, KLayout 0.30 with the kit's PCells, the IHP
-SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a last
+The project needs ngspice 45, KLayout 0.30 with the kit's PCells, Icarus
+Verilog 13, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`,
+the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest
+(matplotlib for `tools/plots.py`), and `signoff`, the project's sign-off command. Only a last
 line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`.
 
