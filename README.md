@@ -154,9 +154,13 @@ Verilog around the model.
 The first integrator is drawn by `layout/integ1.py`, which places the kit's
 PCells through one script a block (`bootsw.py`, `integ1_caps.py`, `ota.py`,
 sharing `draw.py`) and draws the wires between them. `make layout` writes
-`build/gds/integ1.gds`, which is not committed, and `make plots` renders
-`doc/integ1_layout.png` from it. Every modulator bench simulates the
-extracted integ1, and the other blocks from their schematics.
+`build/gds/integ1.gds` (and the opamp and the switch alone), which is not
+committed, and `make plots` renders `doc/integ1_layout.png` from it. `make
+extract` extracts them and merges each device's fingers back
+(`tools/reduce_netlist.py`). Every modulator bench simulates the extracted
+integ1 and bootsw, and the other blocks from their schematics; the opamp stays
+schematic outside integ1, because the wake bench reads integ2's branch
+currents by device name.
 
 ![integ1 layout](doc/integ1_layout.png)
 
