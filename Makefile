@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CORNER  ?= typ
 BENCH   ?= wake
 
-.PHONY: all check test signoff pending layout extract plots flow demo probe robust crossings sim clean
+.PHONY: all check test signoff pending layout extract plots curves flow demo probe robust crossings sim clean
 
 all: check
 
@@ -68,6 +68,14 @@ plots: layout
 	$(KLAYOUT) -r layout/plot.py -rd gds=build/gds/integ1.gds -rd png=doc/integ1_layout.png
 	test -f $(FLOW_GDS) || flow/run.sh
 	$(KLAYOUT) -r layout/plot.py -rd gds=$(FLOW_GDS) -rd png=doc/decimator_routed.png
+
+# The datasheet's curves, from the run folders of the last signoff run.
+RUN    ?= build/signoff/shudsm/spec
+LABEL  ?= $(RUN)
+
+curves:
+	$(PYTHON) tools/plots.py wake $(RUN)/wake/typ doc/wake.png "$(LABEL), wake at typ"
+	$(PYTHON) tools/plots.py decimator $(RUN)/dec/typ doc/decimator_response.png "$(LABEL), dec"
 
 #---- decimator flow ------------------------------------------------------------
 flow:
