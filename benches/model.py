@@ -1,0 +1,785 @@
+#------------------------------------------------------------------------------
+# model.py  -  block figures, transistor density and the modulator model
+#------------------------------------------------------------------------------
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "post"))
+
+import spectrum                                                   # noqa: E402
+from wavedata import (BenchError, column, crossings, main_guard,  # noqa: E402
+                      print_figure, read_table)
+
+ROOT         = os.getcwd()
+MODEL        = os.path.join(ROOT, "model", "dsm_model.sv")
+LEVELS       = [-40, -30, -20, -15, -10, -6, -4, -3, -2, -1, 0]    # dBFS
+WARMUP       = 100              # model cycles before each record
+RELEASE      = 0.25e-6          # pd release in the transistor run
+WAIT         = 6                # cycles from release to the density record
+DENSITY_BITS = 200
+XIN          = 0.25
+BAND         = (300.0, 3400.0)
+WHITE_HZ     = (0.3e6, 3e6)     # opamp noise floor, above the flicker corner
+BOLTZMANN    = 1.380649e-23
+
+
+#==============================================================================
+# Environment and runs
+#==============================================================================
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+class Run:
+    def __init__(self):
+        self.folder = environment("SIGNOFF_DIR")
+        self.header = environment("SIGNOFF_HEADER")
+        self.netlist = environment("SIGNOFF_NETLIST")
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.temp = float(environment("SIGNOFF_TEMP"))
+        self.vrefp = float(environment("SIGNOFF_VREFP"))
+        self.vrefn = float(environment("SIGNOFF_VREFN"))
+        self.seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+
+    def path(self, name):
+        return os.path.join(self.folder, name)
+
+    def deck(self, name, title, body):
+        text = "\n".join([title, f".include {self.header}", f".include {self.netlist}",
+                          body.strip(), ".end", ""])
+        with open(self.path(name + ".sp"), "w") as handle:
+            handle.write(text)
+
+    def start(self, name):
+        log = open(self.path(name + ".log"), "w")
+        return subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=self.folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+
+    def finish(self, name, process):
+        code = process.wait()
+        with open(self.path(name + ".log")) as handle:
+            log = handle.read()
+        if code != 0:
+            raise BenchError(f"ngspice {name} exited with {code}")
+        for marker in ("Error", "error:", "timestep too small", "simulation(s) aborted"):
+            if marker in log:
+                line = next(line for line in log.splitlines() if marker in line)
+                raise BenchError(f"ngspice {name}: {line.strip()}")
+        return figures(log, name)
+
+    def spice(self, name):
+        return self.finish(name, self.start(name))
+
+
+def figures(log, name):
+    values = {}
+    for match in re.finditer(r"^(\w+) = (\S+)\s*$", log, re.M):
+        try:
+            values.setdefault(match.group(1), []).append(float(match.group(2)))
+        except ValueError:
+            raise BenchError(f"ngspice {name}: {match.group(1)} is {match.group(2)}")
+    return values
+
+
+#==============================================================================
+# Capacitors from the netlists
+#==============================================================================
+def cap_corner(header):
+    text = open(header).read()
+    match = re.search(r"^\.lib\s+(\S*cornerCAP\.lib)\s+(\w+)", text, re.M | re.I)
+    if not match:
+        raise BenchError("header names no capacitor corner")
+    library, section = match.groups()
+    body = open(library).read()
+    block = re.search(rf"^\.LIB\s+{section}\s*$(.*?)^\.ENDL", body, re.M | re.I | re.S)
+    if not block:
+        raise BenchError(f"no section {section} in {library}")
+    area = re.search(r"cap_carea\s*=\s*([0-9.eE+*-]+)", block.group(1))
+    model = open(os.path.join(os.path.dirname(library), "capacitors_mod.lib")).read()
+    side = re.search(r"model\s+cmim_core.*CJSW=([0-9.eE+-]+)", model, re.I)
+    if not area or not side:
+        raise BenchError("cap_carea or CJSW not found in the kit")
+    product = 1.0
+    for factor in area.group(1).split("*"):
+        product *= float(factor)
+    return product, float(side.group(1))
+
+
+def subcircuit(path, name):
+    text = open(path).read()
+    block = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not block:
+        raise BenchError(f"no subcircuit {name} in {path}")
+    return block.group(0)
+
+
+def capacitance(text, ends, area, side):
+    """Sum of cap_cmim between the two nets, whole netlist lines joined."""
+    total = 0.0
+    for line in text.replace("\n+", " ").splitlines():
+        fields = line.split()
+        if "cap_cmim" not in fields or {fields[1], fields[2]} != set(ends):
+            continue
+        size = dict(field.split("=") for field in fields if "=" in field)
+        width = float(size["w"].rstrip("u"))
+        length = float(size["l"].rstrip("u"))
+        total += area * width * length + 2 * side * (width + length)
+    if total <= 0:
+        raise BenchError(f"no capacitor between {ends[0]} and {ends[1]}")
+    return total
+
+
+def capacitors(run):
+    area, side = cap_corner(run.header)
+    first = subcircuit(run.netlist, "integ1")
+    second = subcircuit(os.path.join(ROOT, "cells", "integ2.sp"), "integ2")
+    return {"cs1": capacitance(first, ("cpr", "cpl"), area, side),
+            "ci1": capacitance(first, ("vgn", "outp"), area, side),
+            "cs2": capacitance(second, ("cpr", "cpl"), area, side),
+            "ci2": capacitance(second, ("vgn", "outp"), area, side)}
+
+
+#==============================================================================
+# Decks
+#==============================================================================
+# The cells above the listed blocks, without their includes.
+def kit_cell(header, name):
+    """A standard cell that the listed blocks do not bring, from the kit's SPICE."""
+    match = re.search(r"^\.lib\s+(\S+)/libs\.tech/ngspice/models/", open(header).read(), re.M | re.I)
+    if not match:
+        raise BenchError("header names no kit model path")
+    return subcircuit(os.path.join(match.group(1), "libs.ref", "sg13g2_stdcell", "spice",
+                                   "sg13g2_stdcell.spice"), name)
+
+
+def upper_cells():
+    text = ""
+    for name in ("integ2", "dsm"):
+        with open(os.path.join(ROOT, "cells", name + ".sp")) as handle:
+            text += "".join(line for line in handle if not line.lower().startswith(".include"))
+    return text
+
+
+OPAMP_AC = """
+*---- opamp with a DC servo -----------------------------------------------------
+* The servos sit behind large inductors, so they set the operating point and are
+* open at the measured frequencies. ecm stands for the settled CMFB charge.
+.subckt openloop vdd vss vicm vocm ib drive outp outn p1 p1b p2 p2b
+xdut     vdd vss vss ib inp inn outp outn vocm p1 p1b p2 p2b  ota
+esp      servop  vicm  vol='-0.5*(v(outp)-v(outn))'
+esn      servon  vicm  vol='0.5*(v(outp)-v(outn))'
+lsp      servop  inp   1e9
+lsn      servon  inn   1e9
+ecm      servoc  vss   vol='max(0.1, min(0.8, 0.5*(v(outp)+v(outn)) - v(vocm) + v(xdut.vbn)))'
+lcm      servoc  xdut.ctrl  1e9
+etestp   testp   vss   drive  vss  0.5
+etestn   testn   vss   drive  vss  -0.5
+ctestp   testp   inp   1
+ctestn   testn   inn   1
+.ends openloop
+
+*---- integrator network of one side --------------------------------------------
+.subckt side vdd vss vicm vref vg feedback sample hold  wci=31.6u wcs=18.2u
+xci      feedback vg     cap_cmim      w={wci}  l={wci}
+xmreset  feedback vss vg  vss   sg13_lv_nmos  w=1u   l=0.13u
+xmsum    vg    sample  top   vss  sg13_lv_nmos  w=1u   l=0.13u
+xmvicm   top   hold    vicm  vss  sg13_lv_nmos  w=1u   l=0.13u
+xcs      top   bottom  cap_cmim      w={wcs}  l={wcs}
+rboot    bottom  vref  3k
+cwvg     vg    vss  5f
+cwtop    top   vss  3f
+.ends side
+
+.subckt comparator vss out
+xmin     drain out  tail  vss   sg13_lv_nmos  w=2u  l=0.5u
+vdrain   drain vss  0.6
+vtail    tail  vss  0.15
+cwout    out   vss  10f
+.ends comparator
+
+*---- one integrator in p2 --------------------------------------------------------
+.subckt integrating vdd vss ib vicm vocm vrefp vrefn outp outn bop bon
++ wci=31.6u wcs=18.2u wload=15.76u
+xdut     vdd vss vss ib inp inn outp outn vocm 0 vdd vdd 0  ota
+xsidep   vdd vss vicm vrefp inp bon vdd 0  side  wci={wci} wcs={wcs}
+xsiden   vdd vss vicm vrefn inn bop vdd 0  side  wci={wci} wcs={wcs}
+xloadp   bop   vss   cap_cmim  w={wload}  l={wload}
+xloadn   bon   vss   cap_cmim  w={wload}  l={wload}
+esp      servop  vicm  vol='-0.5*(v(bop)-v(bon))'
+esn      servon  vicm  vol='0.5*(v(bop)-v(bon))'
+lsp      servop  inp   1e9
+lsn      servon  inn   1e9
+ecm      servoc  vss   vol='max(0.1, min(0.8, 0.5*(v(outp)+v(outn)) - v(vocm) + v(xdut.vbn)))'
+lcm      servoc  xdut.ctrl  1e9
+.ends integrating
+
+*---- supplies and bias -----------------------------------------------------------
+.param vz=1 iz=0
+vdd      vdd   0  {vdd}
+vocm     vocm  0  {0.53*vdd}
+vicm     vicm  0  {0.25*vdd}
+vrefp    vrefp 0  {vrefp}
+vhi      hi    0  {vdd}
+vdrive   drive 0  dc 0 ac 1
+iib1     ib1   0  5u
+iib2     ib2   0  5u
+iiba     iba   0  5u
+iibc     ibc   0  5u
+
+*---- open loop at each integrator load ------------------------------------------
+xfirst   vdd 0 vicm vocm ib1 drive o1p o1n  0  hi hi 0  openloop
+xload1p  o1p   0  cap_cmim  w=27u     l=27u
+xload1n  o1n   0  cap_cmim  w=27u     l=27u
+xsecond  vdd 0 vicm vocm ib2 drive o2p o2n  hi 0  0  hi  openloop
+xload2p  o2p   0  cap_cmim  w=15.1u   l=15.1u
+xload2n  o2n   0  cap_cmim  w=15.1u   l=15.1u
+xcomp2p  0  o2p  comparator
+xcomp2n  0  o2n  comparator
+
+*---- loop gain of each integrator in p2 -------------------------------------------
+xa  vdd 0 iba vicm vocm vrefp vrefp oap oan nap nan  integrating  wci=31.6u  wcs=18.2u   wload=15.76u
+xc  vdd 0 ibc vicm vocm vrefp vrefp ocp ocn ncp ncn  integrating  wci=25.77u wcs=12.85u  wload=1u
+xcompcp  0 ncp  comparator
+xcompcn  0 ncn  comparator
+
+vinjap   bap  oap  dc 0 ac {vz/2}
+vinjan   ban  oan  dc 0 ac {-vz/2}
+vinjcp   bcp  ocp  dc 0 ac {vz/2}
+vinjcn   bcn  ocn  dc 0 ac {-vz/2}
+iinjap   0  bap  dc 0 ac {iz/2}
+iinjan   0  ban  dc 0 ac {-iz/2}
+iinjcp   0  bcp  dc 0 ac {iz/2}
+iinjcn   0  bcn  dc 0 ac {-iz/2}
+vsensap  bap  nap  0
+vsensan  ban  nan  0
+vsenscp  bcp  ncp  0
+vsenscn  bcn  ncn  0
+
+.control
+set num_threads=1
+ac dec 40 0.1 1e9
+set voltage = $curplot
+alterparam vz=0
+alterparam iz=1
+reset
+ac dec 40 0.1 1e9
+set current = $curplot
+
+let gain1 = {$voltage}.v(o1p) - {$voltage}.v(o1n)
+let gain2 = {$voltage}.v(o2p) - {$voltage}.v(o2n)
+foreach k a c
+  let tv = -({$voltage}.v(o{$k}p)-{$voltage}.v(o{$k}n))/({$voltage}.v(b{$k}p)-{$voltage}.v(b{$k}n))
+  let ti = ({$current}.i(vinj{$k}p) - {$current}.i(vinj{$k}n))/({$current}.i(vsens{$k}p) - {$current}.i(vsens{$k}n))
+  let loop_{$k} = (tv*ti - 1)/(tv + ti + 2)
+end
+let gain1_re = real(gain1)
+let gain1_im = imag(gain1)
+let gain2_re = real(gain2)
+let gain2_im = imag(gain2)
+let loop1_re = real(loop_a)
+let loop1_im = imag(loop_a)
+let loop2_re = real(loop_c)
+let loop2_im = imag(loop_c)
+set wr_singlescale
+set wr_vecnames
+wrdata opamp_ac.dat gain1_re gain1_im gain2_re gain2_im loop1_re loop1_im loop2_re loop2_im
+
+noise v(o1p,o1n) vdrive dec 20 10 10meg
+setplot previous
+let noise_density = inoise_spectrum
+wrdata opamp_noise.dat noise_density
+.endc
+"""
+
+OPAMP_STEP = """
+*---- first integrator in p2, bottom plates stepped ---------------------------------
+* A step far beyond the output range, so the output slews and then clips.
+.subckt side vdd vss vicm vref vg feedback sample hold  wci=31.6u wcs=18.2u
+xci      feedback vg     cap_cmim      w={wci}  l={wci}
+xmreset  feedback vss vg  vss   sg13_lv_nmos  w=1u   l=0.13u
+xmsum    vg    sample  top   vss  sg13_lv_nmos  w=1u   l=0.13u
+xmvicm   top   hold    vicm  vss  sg13_lv_nmos  w=1u   l=0.13u
+xcs      top   bottom  cap_cmim      w={wcs}  l={wcs}
+rboot    bottom  vref  3k
+cwvg     vg    vss  5f
+cwtop    top   vss  3f
+.ends side
+
+vdd      vdd   0  {vdd}
+vocm     vocm  0  {0.53*vdd}
+vicm     vicm  0  {0.25*vdd}
+iib      ib    0  5u
+vstepp   refp  0  pwl(0 {0.5*vdd} 20n {0.5*vdd} 21n {0.5*vdd - 2.5})
+vstepn   refn  0  pwl(0 {0.5*vdd} 20n {0.5*vdd} 21n {0.5*vdd + 2.5})
+
+xdut     vdd 0 0 ib inp inn outp outn vocm 0 vdd vdd 0  ota
+xsidep   vdd 0 vicm refp inp outn vdd 0  side
+xsiden   vdd 0 vicm refn inn outp vdd 0  side
+xloadp   outp  0   cap_cmim  w=15.76u  l=15.76u
+xloadn   outn  0   cap_cmim  w=15.76u  l=15.76u
+esp      servop  vicm  vol='-0.5*(v(outp)-v(outn))'
+esn      servon  vicm  vol='0.5*(v(outp)-v(outn))'
+lsp      servop  inp   1e9
+lsn      servon  inn   1e9
+ecm      servoc  0     vol='max(0.1, min(0.8, 0.5*(v(outp)+v(outn)) - v(vocm) + v(xdut.vbn)))'
+lcm      servoc  xdut.ctrl  1e9
+
+.control
+set num_threads=1
+tran 0.1n 1.5u
+let out = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata opamp_step.dat out
+.endc
+"""
+
+SWITCH = """
+*---- input switch of the first integrator ------------------------------------------
+.param fraction = 0.5
+.param level    = {vrefn + fraction*(vrefp - vrefn)}
+.param itest    = 2u
+.option trtol=1
+
+vdd     vdd   0     {vdd}
+vclk    clk   0     pulse(0 {vdd} 100n 2n 2n 478n 1u)
+rclk    clk   clkr  50
+xbufa   enb   clkr  vdd   0     sg13g2_inv_1
+xbufb   en    enb   vdd   0     sg13g2_inv_1
+vin     src   0     {level}
+rin     src   a     50
+xsw     vdd   0     en    a     b     bootsw
+xcsa    b     0     cap_cmim  w=8.9u  l=8.9u
+xcsb    b     0     cap_cmim  w=8.9u  l=8.9u
+xcsc    b     0     cap_cmim  w=8.9u  l=8.9u
+xcsd    b     0     cap_cmim  w=8.9u  l=8.9u
+itest   b     0     pwl(0 0 1320n 0 1322n {itest} 1560n {itest} 1562n 0)
+
+.control
+set num_threads=1
+let points = 7
+let k = 0
+while k < points
+  let x = k/(points - 1)
+  alterparam fraction = $&x
+  reset
+  tran 1n 1.6u
+  let d = v(a) - v(b)
+  meas tran level_v find v(a) at=1300n
+  meas tran base find d at=1300n
+  meas tran loaded find d at=1550n
+  let ron_ohm = (loaded - base)/2e-6
+  echo "level_v = $&level_v"
+  echo "ron_ohm = $&ron_ohm"
+  let k = k + 1
+end
+.endc
+"""
+
+COMPARATOR_STEPS = 20      # decisions each way
+COMPARATOR_SPAN = 1e-3     # differential input, each side of zero
+
+
+def comparator_body():
+    # The differential input steps once a cycle, 400 ns before each rise of the
+    # clock, up across the span and back down.
+    step = 2 * COMPARATOR_SPAN / COMPARATOR_STEPS
+    levels = [-COMPARATOR_SPAN + step * k for k in range(COMPARATOR_STEPS + 1)]
+    levels += levels[-2::-1]
+    points_p = [f"0 {{vcm + {levels[0] / 2:.6e}}}"]
+    points_n = [f"0 {{vcm - {levels[0] / 2:.6e}}}"]
+    for cycle in range(1, len(levels)):
+        edge = cycle * 1000 - 400
+        for moment, level in ((edge, levels[cycle - 1]), (edge + 2, levels[cycle])):
+            points_p.append(f"{moment}n {{vcm + {level / 2:.6e}}}")
+            points_n.append(f"{moment}n {{vcm - {level / 2:.6e}}}")
+    stop = len(levels) * 1e-6
+    measures = "\n".join(f"meas tran q{k} find v(q) at={k + 0.45:.2f}u\n"
+                         f"echo \"decision = {levels[k]:.6e} $&q{k}\""
+                         for k in range(len(levels)))
+    return f"""
+.param vcm = {{0.53*vdd}}
+vdd   vdd   0  {{vdd}}
+vddl  vddl  0  {{vdd}}
+vclk  clk_src  0  pulse(0 {{vdd}} 10n 2n 2n 478n 1u)
+rclk  clk_src  clk  50
+vinp  inp_src  0  pwl({"  ".join(points_p)})
+vinn  inn_src  0  pwl({"  ".join(points_n)})
+rinp  inp_src  inp  50
+rinn  inn_src  inn  50
+xdut  vdd 0 clk inp inn q qb  comp
+cinp  inp  0  1p
+cinn  inn  0  1p
+xbs   bs    q   vddl  0      sg13g2_inv_1
+xqn   qn    q   vddl  0      sg13g2_inv_1
+xrn   rn    p2b q     vddl 0 sg13g2_nor2_1
+vp2b  p2b   0  0
+cwq   q     0  5f
+
+.control
+set num_threads=1
+tran 0.5n {stop * 1e6:.0f}u
+{measures}
+.endc
+""", levels
+
+
+def modulator_body(cycles):
+    stop = RELEASE + cycles * 1e-6 + 0.6e-6
+    return f"""
+{upper_cells()}
+.param xin={XIN}
+.param vcm={{(vrefp + vrefn) / 2}}
+.param vhalf={{xin * (vrefp - vrefn) / 2}}
+
+vdd     vdd   0     {{vdd}}
+vrp     vrp   0     {{vrefp}}
+rrp     vrp   vrefp 50
+vrn     vrn   0     {{vrefn}}
+rrn     vrn   vrefn 50
+vinp    xinp  0     {{vcm + vhalf}}
+rinp    xinp  inp   50
+vinn    xinn  0     {{vcm - vhalf}}
+rinn    xinn  inn   50
+vclk    clks  0     pulse(0 {{vdd}} 0 2n 2n 498n 1u)
+rclk    clks  clk   50
+vpd     pds   0     pwl(0 {{vdd}} {RELEASE * 1e9:.0f}n {{vdd}} {RELEASE * 1e9 + 2:.0f}n 0)
+rpd     pds   pd    50
+
+xdut    vdd   0     inp   inn   vrefp vrefn clk   pd    bs    dsm
+xload   bsl   bs    vdd   0     sg13g2_inv_1
+
+.save v(clk) v(bs) v(vdd) v(xdut.p1) v(xdut.p2) v(xdut.p1d)
+.control
+set num_threads=1
+tran 5n {stop * 1e6:.2f}u
+let clk = v(clk)
+let bs = v(bs)
+let vdd = v(vdd)
+let p1 = v(xdut.p1)
+let p1d = v(xdut.p1d)
+let p2 = v(xdut.p2)
+set wr_singlescale
+set wr_vecnames
+wrdata modulator.dat clk bs vdd p1 p1d p2
+.endc
+"""
+
+
+#==============================================================================
+# Figures from the block runs
+#==============================================================================
+def table(run, name):
+    return read_table(run.path(name))
+
+
+def opamp_figures(run):
+    ac = table(run, "opamp_ac.dat")
+    frequency = column(ac, "frequency")
+    result = {}
+    for index in (1, 2):
+        gain = column(ac, f"gain{index}_re") + 1j * column(ac, f"gain{index}_im")
+        loop = column(ac, f"loop{index}_re") + 1j * column(ac, f"loop{index}_im")
+        magnitude = np.abs(gain)
+        result[f"gain{index}"] = float(np.interp(1.0, frequency, magnitude))
+        result[f"unity{index}"] = unity(frequency, magnitude, f"opamp {index}")
+        crossing = unity(frequency, np.abs(loop), f"loop {index}")
+        phase = np.unwrap(np.angle(loop))
+        result[f"crossover{index}"] = crossing
+        result[f"margin{index}"] = 180 + math.degrees(
+            np.interp(math.log(crossing), np.log(frequency), phase))
+    noise = table(run, "opamp_noise.dat")
+    frequency = column(noise, "frequency")
+    density = column(noise, "noise_density")
+    fine = np.geomspace(*BAND, 2000)
+    in_band = np.trapezoid(np.interp(fine, frequency, density) ** 2, fine)
+    floor = (frequency >= WHITE_HZ[0]) & (frequency <= WHITE_HZ[1])
+    if not np.any(floor):
+        raise BenchError("noise run does not reach the white floor")
+    white = float(np.min(density[floor])) ** 2
+    result["noise_band"] = in_band
+    result["noise_white"] = white
+    result["flicker_corner"] = max(0.0, (in_band / white - (BAND[1] - BAND[0]))
+                                   / math.log(BAND[1] / BAND[0]))
+
+    step = table(run, "opamp_step.dat")
+    moment = column(step, "time")
+    output = column(step, "out")
+    final = output[-1]
+    if abs(final) < 0.3:
+        raise BenchError(f"opamp step ended at {final:.3f} V, no clipping")
+    early = crossings(moment, output / final, 0.25, rising=True)
+    late = crossings(moment, output / final, 0.75, rising=True)
+    if not len(early) or not len(late):
+        raise BenchError("opamp step does not cross a quarter and three quarters of its end")
+    result["slew1"] = 0.5 * abs(final) / (late[0] - early[0])
+    result["swing1"] = float(abs(final))
+    return result
+
+
+def unity(frequency, magnitude, what):
+    above = np.nonzero(magnitude >= 1)[0]
+    if len(above) == 0 or above[-1] + 1 >= len(magnitude) or magnitude[0] < 1:
+        raise BenchError(f"{what} has no unity-gain crossing")
+    index = above[-1]
+    # log-log interpolation between the two points around the crossing
+    fraction = math.log(magnitude[index]) / math.log(magnitude[index] / magnitude[index + 1])
+    return float(math.exp(math.log(frequency[index])
+                          + fraction * math.log(frequency[index + 1] / frequency[index])))
+
+
+def switch_figures(values):
+    level = np.array(values.get("level_v", []))
+    resistance = np.array(values.get("ron_ohm", []))
+    if len(level) < 3 or len(level) != len(resistance) or not np.all(resistance > 0):
+        raise BenchError("switch deck gave no resistance over the range")
+    slope, middle = np.polyfit(level - np.mean(level), resistance, 1)
+    return {"ron": float(middle), "ron_slope": float(slope), "ron_max": float(resistance.max())}
+
+
+def comparator_thresholds(log_text, levels, vdd):
+    pairs = re.findall(r"^decision = (\S+) (\S+)\s*$", log_text, re.M)
+    if len(pairs) != len(levels):
+        raise BenchError(f"comparator deck gave {len(pairs)} decisions, {len(levels)} expected")
+    inputs = np.array([float(a) for a, _ in pairs])
+    bits = np.array([float(b) > vdd / 2 for _, b in pairs])
+    half = COMPARATOR_STEPS
+    rising, falling = bits[:half + 1], bits[half:]
+    if rising[0] or not rising[-1] or not falling[0] or falling[-1]:
+        raise BenchError("comparator did not switch within the span")
+    up = np.argmax(rising)
+    down = np.argmax(~falling)
+    threshold_up = (inputs[up - 1] + inputs[up]) / 2
+    threshold_down = (inputs[half + down - 1] + inputs[half + down]) / 2
+    return {"comp_offset": (threshold_up + threshold_down) / 2,
+            "comp_hysteresis": threshold_up - threshold_down}
+
+
+def transistor_density(run):
+    data = table(run, "modulator.dat")
+    moment = data["time"]
+    if moment[-1] < RELEASE + (WAIT + DENSITY_BITS) * 1e-6:
+        raise BenchError(f"modulator run stopped at {moment[-1] * 1e6:.2f} us")
+    half = column(data, "vdd") / 2
+    falls = crossings(moment, column(data, "clk") - half, 0.0, rising=False)
+    samples = falls[falls > RELEASE + WAIT * 1e-6 - 0.5e-6][:DENSITY_BITS]
+    if len(samples) < DENSITY_BITS:
+        raise BenchError(f"only {len(samples)} bits in the modulator run")
+    bits = np.interp(samples, moment, column(data, "bs")) > np.interp(samples, moment, half)
+    rises = crossings(moment, column(data, "p2") - half, 0.0, rising=True)
+    ends = crossings(moment, column(data, "p2") - half, 0.0, rising=False)
+    ends = ends[ends > rises[0]]
+    count = min(len(rises), len(ends))
+    width = float(np.median(ends[:count] - rises[:count]))
+    return float(np.mean(bits)), width, samples[0]
+
+
+#==============================================================================
+# Model runs in Icarus
+#==============================================================================
+def model_testbench(run, parameters, first_bit_time):
+    overrides = ",\n    ".join(f".{name}({value})" for name, value in parameters.items())
+    records = "\n".join(f"    $fwrite(bitfile, \"{level:.1f} \");\n"
+                        f"    record({level:.1f}, {spectrum.RECORD});\n"
+                        f"    $fwrite(bitfile, \"\\n\");" for level in LEVELS)
+    # The first model bit is read at the same clock fall as the first transistor bit.
+    wait = int(round((first_bit_time - RELEASE) / 1e-6 - 0.5))
+    return f"""`timescale 1ns/1ps
+module bench;
+  logic clk = 1'b1, pd = 1'b1, bs;
+  real inp, inn, vcm, amplitude;
+  integer bitfile, densityfile, ones;
+
+  dsm_model #(
+    {overrides}
+  ) dut (.clk(clk), .pd(pd), .inp(inp), .inn(inn), .bs(bs));
+
+  always #500 clk = ~clk;
+
+  // the input is set at each rise, half a cycle before it is sampled
+  task automatic record(input real level, input integer bits);
+    real phase;
+    amplitude = {run.vrefp - run.vrefn} * (10.0 ** (level / 20.0));
+    pd = 1'b1;
+    repeat (2) @(negedge clk);
+    pd = 1'b0;
+    for (int n = -{WARMUP}; n < bits; n++) begin
+      @(posedge clk);
+      #1;
+      phase = 2.0 * 3.14159265358979 * 41.0 * (n + 0.5) / 65536.0;
+      inp = vcm + amplitude / 2.0 * $sin(phase);
+      inn = vcm - amplitude / 2.0 * $sin(phase);
+      @(negedge clk);
+      #1;
+      if (n >= 0) $fwrite(bitfile, "%0d", bs);
+    end
+  endtask
+
+  initial begin
+    vcm = {(run.vrefp + run.vrefn) / 2};
+    inp = vcm + {XIN * (run.vrefp - run.vrefn) / 2};
+    inn = vcm - {XIN * (run.vrefp - run.vrefn) / 2};
+
+    // DC density, released like the transistor run
+    #{RELEASE * 1e9:.0f};
+    pd = 1'b0;
+    ones = 0;
+    repeat ({wait}) @(negedge clk);
+    for (int n = 0; n < {DENSITY_BITS}; n++) begin
+      @(negedge clk);
+      #1;
+      ones += bs;
+    end
+    densityfile = $fopen("model_density.txt", "w");
+    $fwrite(densityfile, "%0d %0d\\n", ones, {DENSITY_BITS});
+    $fclose(densityfile);
+
+    bitfile = $fopen("model_bits.txt", "w");
+{records}
+    $fclose(bitfile);
+    $finish;
+  end
+endmodule
+"""
+
+
+def run_model(run, parameters, first_bit_time):
+    with open(run.path("model_bench.sv"), "w") as handle:
+        handle.write(model_testbench(run, parameters, first_bit_time))
+    build = subprocess.run(["iverilog", "-g2012", "-o", "model_bench.vvp", "model_bench.sv", MODEL],
+                           cwd=run.folder, capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError(f"iverilog failed: {build.stderr.strip()}")
+    simulation = subprocess.run(["vvp", "-n", "model_bench.vvp"], cwd=run.folder,
+                                capture_output=True, text=True)
+    with open(run.path("model_bench.log"), "w") as handle:
+        handle.write(simulation.stdout + simulation.stderr)
+    if simulation.returncode != 0:
+        raise BenchError(f"vvp exited with {simulation.returncode}")
+    try:
+        ones, bits = (int(field) for field in open(run.path("model_density.txt")).read().split())
+    except (OSError, ValueError):
+        raise BenchError("model wrote no density")
+    if bits != DENSITY_BITS:
+        raise BenchError(f"model density over {bits} bits")
+    return ones / bits, spectrum.read_records(run.path("model_bits.txt"))
+
+
+#==============================================================================
+# Bench
+#==============================================================================
+def main():
+    run = Run()
+    begin = os.times()
+
+    # the long transistor run goes first, beside the block decks
+    run.deck("modulator", "dsm ones-density at a quarter of full scale for the model bench",
+             modulator_body(WAIT + DENSITY_BITS))
+    modulator = run.start("modulator")
+    try:
+        caps = capacitors(run)
+
+        run.deck("opamp_ac", "ota gain, bandwidth, loop margin and noise for the model bench",
+                 OPAMP_AC)
+        run.spice("opamp_ac")
+        run.deck("opamp_step", "ota slew and output range for the model bench", OPAMP_STEP)
+        run.spice("opamp_step")
+        opamp = opamp_figures(run)
+
+        run.deck("switch", "bootsw resistance over the input range for the model bench", SWITCH)
+        switch = switch_figures(run.spice("switch"))
+
+        body, levels = comparator_body()
+        body = kit_cell(run.header, "sg13g2_nor2_1") + "\n" + body
+        run.deck("comparator", "comp offset and hysteresis for the model bench", body)
+        run.spice("comparator")
+        comparator = comparator_thresholds(open(run.path("comparator.log")).read(),
+                                           levels, run.vdd)
+    except BaseException:
+        modulator.kill()
+        raise
+    run.finish("modulator", modulator)
+    density_transistors, p2_width, first_bit = transistor_density(run)
+
+    beta1 = opamp["crossover1"] / opamp["unity1"]
+    beta2 = opamp["crossover2"] / opamp["unity2"]
+    parameters = {
+        "cs1": caps["cs1"], "ci1": caps["ci1"], "cs2": caps["cs2"], "ci2": caps["ci2"],
+        "cp1": max(0.0, caps["ci1"] / beta1 - caps["ci1"] - caps["cs1"]),
+        "cp2": max(0.0, caps["ci2"] / beta2 - caps["ci2"] - caps["cs2"]),
+        "vrefp": run.vrefp, "vrefn": run.vrefn,
+        "gain1": opamp["gain1"], "gain2": opamp["gain2"],
+        "unity1_hz": opamp["unity1"], "unity2_hz": opamp["unity2"],
+        "slew1": opamp["slew1"], "slew2": opamp["slew1"],
+        "swing1": opamp["swing1"], "swing2": opamp["swing1"],
+        "gap_ns": 500.0 - p2_width * 1e9,
+        "ron": switch["ron"], "ron_slope": switch["ron_slope"],
+        "thermal_noise": "1'b1", "temperature": run.temp,
+        "opamp_density": math.sqrt(opamp["noise_white"]),
+        "flicker_corner": opamp["flicker_corner"],
+        "seed": run.seed,
+        "comp_offset": comparator["comp_offset"],
+        "comp_hysteresis": comparator["comp_hysteresis"],
+    }
+    parameters = {name: (f"{value:.6e}" if isinstance(value, float) else value)
+                  for name, value in parameters.items()}
+    density_model, records = run_model(run, parameters, first_bit)
+
+    # block figures
+    print_figure("cs1_pf", caps["cs1"] * 1e12)
+    print_figure("ci1_pf", caps["ci1"] * 1e12)
+    print_figure("cs2_pf", caps["cs2"] * 1e12)
+    print_figure("ci2_pf", caps["ci2"] * 1e12)
+    for index in (1, 2):
+        print_figure(f"opamp{index}_gain_db", 20 * math.log10(opamp[f"gain{index}"]))
+        print_figure(f"opamp{index}_unity_mhz", opamp[f"unity{index}"] / 1e6)
+        print_figure(f"loop{index}_crossover_mhz", opamp[f"crossover{index}"] / 1e6)
+        print_figure(f"loop{index}_pm_deg", opamp[f"margin{index}"])
+    print_figure("opamp_slew_v_per_us", opamp["slew1"] / 1e6)
+    print_figure("opamp_swing_v", opamp["swing1"])
+    print_figure("opamp_white_nv", math.sqrt(opamp["noise_white"]) * 1e9)
+    print_figure("opamp_flicker_corner_hz", opamp["flicker_corner"])
+    print_figure("ron_mid_kohm", switch["ron"] / 1e3)
+    print_figure("ron_slope_kohm_per_v", switch["ron_slope"] / 1e3)
+    print_figure("comp_offset_mv", comparator["comp_offset"] * 1e3)
+    print_figure("comp_hysteresis_mv", comparator["comp_hysteresis"] * 1e3)
+    print_figure("p2_width_ns", p2_width * 1e9)
+
+    # noise budget referred to the input, in band (estimates from .noise)
+    share = (BAND[1] - BAND[0]) / (1e6 / 2)
+    ktc = 4 * BOLTZMANN * (run.temp + 273.15) / caps["cs1"] * share
+    crossover = opamp["crossover1"]
+    thermal = opamp["noise_white"] * math.pi / 2 * crossover * share
+    flicker = opamp["noise_white"] * opamp["flicker_corner"] * math.log(BAND[1] / BAND[0])
+    print_figure("ktc_noise_v2", ktc)
+    print_figure("opamp_thermal_v2", thermal)
+    print_figure("opamp_flicker_v2", flicker)
+
+    # model against transistors, and the spectrum
+    figures = []
+    for level, bits in records:
+        sndr, measured = spectrum.analyse(spectrum.bipolar(bits))
+        print(f"level {level:6.1f} dBFS: measured {measured:7.2f} dBFS, sndr {sndr:6.2f} dB")
+        print_figure(f"sndr_db_at_{abs(level):.0f}_dbfs", sndr)
+        figures.append((level, sndr))
+    best, level = spectrum.peak(figures)
+    print_figure("peak_level_dbfs", level)
+    print_figure("sndr_peak_db", best)
+    print_figure("density_transistors", density_transistors)
+    print_figure("density_model", density_model)
+    print_figure("density_error", abs(density_model - density_transistors))
+    end = os.times()
+    print_figure("cpu_s", (end.children_user + end.children_system + end.user + end.system)
+                 - (begin.children_user + begin.children_system + begin.user + begin.system))
+
+
+if __name__ == "__main__":
+    main_guard(main)

@@ -113,8 +113,16 @@ bench at one corner while designing.
 
 ## 5 Simulation
 
-Every bench is a plain ngspice deck under `benches/`, and `signoff/shudsm.toml`
-lists them. The simulator options in its `[spice]` table (gear integration,
+Every bench but one is a plain ngspice deck under `benches/`, and
+`signoff/shudsm.toml` lists them. The model bench is a command,
+`benches/model.py`. At each corner it writes and runs its own decks for the
+opamp (gain, bandwidth, loop margin, slew, output range and noise), the
+bootstrapped switch and the comparator, reads the capacitors from the netlist,
+runs dsm on transistors for 206 cycles at +1/4 full scale, and then runs the
+SystemVerilog model `model/dsm_model.sv` in Icarus with those figures. It
+prints the peak SNDR over eleven levels from -40 to 0 dBFS (65536 bits each,
+`benches/post/spectrum.py`) and the ones-density of the model against the
+transistors. Its opamp noise figures are estimates from .noise. The simulator options in its `[spice]` table (gear integration,
 reltol 1e-4) add 100 GOhm from every node to ground (rshunt), so that the DC
 operating point converges with nodes that float in power-down. The modulator
 benches take a maximum time step of 5 ns. With a 20 ns step, long runs stopped
