@@ -168,6 +168,19 @@ def upper_cells():
     return text
 
 
+SIDE = """
+.subckt side vdd vss vicm vref vg feedback sample hold  wci=31.6u wcs=18.2u
+xci      feedback vg     cap_cmim      w={wci}  l={wci}
+xmreset  feedback vss vg  vss   sg13_lv_nmos  w=1u   l=0.13u
+xmsum    vg    sample  top   vss  sg13_lv_nmos  w=1u   l=0.13u
+xmvicm   top   hold    vicm  vss  sg13_lv_nmos  w=1u   l=0.13u
+xcs      top   bottom  cap_cmim      w={wcs}  l={wcs}
+rboot    bottom  vref  3k
+cwvg     vg    vss  5f
+cwtop    top   vss  3f
+.ends side
+"""
+
 OPAMP_AC = """
 *---- opamp with a DC servo -----------------------------------------------------
 * The servos sit behind large inductors, so they set the operating point and are
@@ -187,17 +200,7 @@ ctestn   testn   inn   1
 .ends openloop
 
 *---- integrator network of one side --------------------------------------------
-.subckt side vdd vss vicm vref vg feedback sample hold  wci=31.6u wcs=18.2u
-xci      feedback vg     cap_cmim      w={wci}  l={wci}
-xmreset  feedback vss vg  vss   sg13_lv_nmos  w=1u   l=0.13u
-xmsum    vg    sample  top   vss  sg13_lv_nmos  w=1u   l=0.13u
-xmvicm   top   hold    vicm  vss  sg13_lv_nmos  w=1u   l=0.13u
-xcs      top   bottom  cap_cmim      w={wcs}  l={wcs}
-rboot    bottom  vref  3k
-cwvg     vg    vss  5f
-cwtop    top   vss  3f
-.ends side
-
+""" + SIDE + """
 .subckt comparator vss out
 xmin     drain out  tail  vss   sg13_lv_nmos  w=2u  l=0.5u
 vdrain   drain vss  0.6
@@ -302,17 +305,7 @@ wrdata opamp_noise.dat noise_density
 OPAMP_STEP = """
 *---- first integrator in p2, bottom plates stepped ---------------------------------
 * A step far beyond the output range, so the output slews and then clips.
-.subckt side vdd vss vicm vref vg feedback sample hold  wci=31.6u wcs=18.2u
-xci      feedback vg     cap_cmim      w={wci}  l={wci}
-xmreset  feedback vss vg  vss   sg13_lv_nmos  w=1u   l=0.13u
-xmsum    vg    sample  top   vss  sg13_lv_nmos  w=1u   l=0.13u
-xmvicm   top   hold    vicm  vss  sg13_lv_nmos  w=1u   l=0.13u
-xcs      top   bottom  cap_cmim      w={wcs}  l={wcs}
-rboot    bottom  vref  3k
-cwvg     vg    vss  5f
-cwtop    top   vss  3f
-.ends side
-
+""" + SIDE + """
 vdd      vdd   0  {vdd}
 vocm     vocm  0  {0.53*vdd}
 vicm     vicm  0  {0.25*vdd}

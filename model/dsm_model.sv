@@ -155,29 +155,26 @@ module dsm_model #(
   //============================================================================
   // Reset and power-down
   //============================================================================
-  initial begin
-    state = seed;
-    bs = 1'b0;
+  task automatic clear_loop();
     v1 = 0.0;
     v2 = 0.0;
     held1 = 0.0;
     held2 = 0.0;
     running = 1'b0;
     sampled = 1'b0;
+  endtask
+
+  initial begin
+    state = seed;
+    bs = 1'b0;
+    clear_loop();
     rise_time = 0.0;
     fall_time = 0.0;
     for (int k = 0; k < POLES; k++)
       flicker[k] = opamp_density * $sqrt(flicker_corner * $ln(10.0) / 2.0) * gauss();
   end
 
-  always @(posedge pd) begin
-    v1 = 0.0;
-    v2 = 0.0;
-    held1 = 0.0;
-    held2 = 0.0;
-    running = 1'b0;
-    sampled = 1'b0;
-  end
+  always @(posedge pd) clear_loop();
 
   //============================================================================
   // End of p2 and comparator, at the rise of clk
