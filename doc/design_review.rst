@@ -251,3 +251,65 @@ running the blocks at the crossings of the ranges raised the cases below.
      - serious
      - LVS of integ1 against its schematic in its own configuration.
      - planted fault tests/faults/caps_rim_side.patch (fails lvs)
+
+6. Cases met in building the model, the decimator and its flow
+==============================================================
+
+Building the model and its bench, the decimator with its benches and flow,
+and the datasheet raised the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - With only shaped noise in the record, leaving out the window costs
+       1.3 dB, so a test of the window on such a record shows little.
+     - minor
+     - The window test adds a strong tone between bins, where a missing
+       window costs 30 dB.
+     - tests/test_spectrum.py
+   * - 26
+     - The opamp's white noise read at 100 kHz is 2.1 times too high, because
+       the flicker corner is about 123 kHz.
+     - minor
+     - The white floor is the least density between 0.3 and 3 MHz, and the
+       corner is fitted to the integral over the band.
+     - model bench (opamp_white_nv, opamp_flicker_corner_hz)
+   * - 27
+     - The steepest slope of the integrator's step is the wrong-way kick at
+       the start of p2, not the slew.
+     - minor
+     - Slew is taken between 25% and 75% of the clipped final value.
+     - model bench (opamp_slew_v_per_us)
+   * - 28
+     - The decimator bench switched its source on a falling clock edge, where
+       the RTL samples bs.
+     - minor
+     - The source switches on a rising edge.
+     - dec bench (failures)
+   * - 29
+     - Once the opamp had a layout, a fault in its schematic alone would no
+       longer reach the layout's netlist.
+     - minor
+     - The planted fault changes the schematic and the layout script alike.
+     - planted fault tests/faults/ota_cascode_bias.patch (fails opamp_gain)
+   * - 30
+     - Each finger of an extracted device is simulated as a device of its
+       own, about 30% more CPU a cycle.
+     - serious
+     - tools/reduce_netlist.py merges the fingers back for simulation.
+     - its unit tests, and LVS of the merged netlist in signoff's run
+   * - 31
+     - The model bench costs about 20 core-minutes a corner, so the circuit
+       fault that must move a model figure would take the sign-off run past
+       180 core-minutes.
+     - serious
+     - Not fixed: the fault stays in the pending list until a clock cycle
+       of the whole modulator meets its 2 s.
+     - signoff/pending (fault_circuit_2, cpu_budget)
