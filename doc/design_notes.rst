@@ -499,6 +499,21 @@ nothing is left, so its count is taken together with the router's last total
 of violations. rst_n is synchronised inside the RTL, so the SDC gives it a
 10 ns maximum delay and no hold check instead of input delays.
 
+2.26 Model bench
+----------------
+
+ngspice run by hand in the bench's folder found no OSDI model, because the
+kit's models load only from the .spiceinit that signoff writes, which ngspice
+finds through HOME. The bench runs inside signoff's environment. ngspice
+numbers its noise plots after the earlier ac plots, so ``setplot noise1``
+failed, and the deck now takes ``setplot previous`` after ``noise``. The
+known-noise test first read 0.43 dB low because its noise sines sat at half
+bins and the Hann lobes of neighbours overlapped; the noise is now coherent
+sines three bins apart. The white floor read at 100 kHz was 2.1 times too
+high with a flicker corner of 123 kHz, and the slew read from the steepest
+slope measured the wrong-way kick at the start of p2; both are now measured
+as section 5 says.
+
 3. Device stress
 ================
 
@@ -593,3 +608,47 @@ switch of the ron bench and the blocks of integ2 are the schematics of bootsw
 and ota, which no longer carry wire estimates, so they miss the wiring that the
 drawn copies in integ1 show (9.6 fF on the node bot of bootsw against 3 fF
 before). The ron row fell from 1.67 to 1.41 kOhm at slow for that reason.
+
+5. Model
+========
+
+model/dsm_model.sv is a timed real-number model of dsm in SystemVerilog. Both
+delaying integrators take their coefficients from the capacitor values. It
+carries the leak of finite opamp gain, single-pole settling with slewing over
+the real phase time, the input-dependent resistance of the bootstrapped
+switch, kT/C noise of every sampling and integrating phase at the corner's
+temperature, the opamp's white and flicker noise referred to its input from
+.noise (an estimate, since ngspice has no periodic noise analysis), the
+comparator's offset and hysteresis, and clipping at the output range. With its
+default parameters it is the ideal loop.
+
+The model bench characterises the opamp (gain, unity-gain bandwidth and phase
+margin at the integrator load, slew, output range, .noise), the switch and the
+comparator at its corner, reads the capacitors from the netlist, runs dsm on
+transistors (extracted integ1 and bootsw) for 206 cycles at +1/4 of full scale,
+and then runs the model for the same cycles and for 65536-bit records at 11
+levels from -40 to 0 dBFS (a coherent tone on bin 41, Hann window, 300 to
+3400 Hz, harmonics up to the fifth in band counted as distortion).
+
+The noise at typ, referred to the input in band, is given below against the
+plan's budget (model bench, typ, 2026-12-23).
+
+==============================  ===========  =============
+source                          budget (V2)  bench (V2)
+==============================  ===========  =============
+kT/C of Cs1, both phases        2.1e-10      2.05e-10
+opamp thermal                   1.0e-10      1.42e-10
+opamp flicker                   1.5e-10      3.07e-10
+quantisation at -3 dBFS         1.1e-10      1.1e-10
+settling                        none         negligible
+total                                        7.6e-10
+==============================  ===========  =============
+
+The total predicts 80.7 dB at -3 dBFS, where the model gave 80.0 dB. The
+opamp's flicker noise is twice its budget and the largest term, with a corner
+of 123 kHz. The model's SNDR at typ over the levels was 44.0, 53.5, 64.8,
+69.1, 74.4, 77.6, 79.4, 80.0, 80.3, 74.8 and 48.3 dB at -40, -30, -20, -15,
+-10, -6, -4, -3, -2, -1 and 0 dBFS, a peak of 80.3 dB at -2 dBFS. The model and
+the transistors both gave a ones-density of 0.625 over the 200 cycles. One
+model bench run at typ took 1190 s of user CPU, of which about 17 minutes
+were the transistor run.
