@@ -306,6 +306,10 @@ OPAMP_STEP = """
 *---- first integrator in p2, bottom plates stepped ---------------------------------
 * A step far beyond the output range, so the output slews and then clips.
 """ + SIDE + """
+* With the sign-off options this deck stopped at its first step at slow and
+* fast ('timestep too small' at 2 ps); a tighter reltol passes all three.
+.option reltol=1e-5
+
 vdd      vdd   0  {vdd}
 vocm     vocm  0  {0.53*vdd}
 vicm     vicm  0  {0.25*vdd}
