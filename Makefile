@@ -76,6 +76,8 @@ LABEL  ?= $(RUN)
 curves:
 	$(PYTHON) tools/plots.py wake $(RUN)/wake/typ doc/wake.png "$(LABEL), wake at typ"
 	$(PYTHON) tools/plots.py decimator $(RUN)/dec/typ doc/decimator_response.png "$(LABEL), dec"
+	$(PYTHON) tools/plots.py spectrum $(RUN)/model/typ doc/spectrum.png "$(LABEL), model at typ"
+	$(PYTHON) tools/plots.py levels $(RUN)/model/typ doc/sndr_levels.png "$(LABEL), model at typ"
 
 #---- decimator flow ------------------------------------------------------------
 flow:

@@ -77,29 +77,29 @@ benches also at 0 and 70 C on every corner.
 =============================
 
 The table below gives the worst figure over the corners that each row names,
-from the CI run of b81f683 on 2026-12-23. The source column says whether a
+from the CI run of 114be28 on 2026-12-23. The source column says whether a
 figure comes from the model, from schematics alone, or from benches that
-simulate the extracted layout of integ1 and bootsw with the other blocks from
+simulate the extracted layouts of integ1 and bootsw with the other blocks from
 their schematics.
 
 =====================================================  ==============  ============  ==========================
 characteristic                                         limit           worst         source, corner
 =====================================================  ==============  ============  ==========================
-peak SNDR, 300 to 3400 Hz                              >= 72 dB        not built     model
-ones-density, model against transistors, 200 cycles    <= 0.02         not built     model and extracted
+peak SNDR, 300 to 3400 Hz                              >= 72 dB        79.6 dB       model, fast
+ones-density, model against transistors, 200 cycles    <= 0.02         0             model and extracted
 bias within 1% after power-down release                <= 20 us        2.75 us       extracted, slow
 ones-density at +1/4 full scale                        0.595 to 0.655  0.63          extracted, every corner
-the same over 5 mismatch samples                       0.595 to 0.655  0.62          extracted, typ
-DC transfer error, xin -0.5, 0, 0.5                    <= 0.03         1.1e-16       extracted, typ
-power without decimator                                <= 350 uW       117.7 uW      extracted, typ
+the same over 5 mismatch samples                       0.595 to 0.655  0.63          extracted, typ
+DC transfer error, xin -0.5, 0, 0.5                    <= 0.03         2.2e-16       extracted, typ
+power without decimator                                <= 350 uW       117.8 uW      extracted, typ
 power-down current, clock held                         <= 2 uA         1.41 uA       extracted, fast
 integ1 settling to 0.1%                                <= 400 ns       124.7 ns      extracted, slow, 70 C
 opamp DC gain                                          >= 60 dB        68.4 dB       schematic, fast, 70 C
 loop phase margin                                      >= 60 deg       79.4 deg      schematic, fast, 70 C
 CMFB phase margin                                      >= 45 deg       94.0 deg      schematic, fast, 0 C
 reference start-up                                     <= 20 us        2.02 us       schematic, slow, 70 C
-switch resistance, 0 V to supply                       <= 10 kOhm      1.41 kOhm     schematic, slow
-device stress margin                                   >= 0 mV         -98.2 mV      extracted, slow (missed)
+switch resistance, 0 V to supply                       <= 10 kOhm      1.64 kOhm     extracted, slow
+device stress margin                                   >= 0 mV         -95.5 mV      extracted, slow (missed)
 decimator droop at 3.4 kHz                             0.50 to 0.52    0.509 dB      RTL
 =====================================================  ==============  ============  ==========================
 
@@ -114,6 +114,17 @@ within 3 us of the release of power-down, and the bit stream starts at the
 first clock cycle (wake bench, typ, xin 0.25, extracted integ1).
 
 .. image:: wake.png
+
+The model's SNDR peaks at 80.3 dB at -2 dBFS at typ and falls off above
+-1 dBFS, where the second integrator clips (model bench, typ).
+
+.. image:: sndr_levels.png
+
+At the peak the in-band floor is flat at about -110 dBFS a bin, set by kT/C
+and opamp noise, and the shaped quantisation noise rises above the band
+(model bench, typ).
+
+.. image:: spectrum.png
 
 The drawn first integrator measures 164 by 182 um.
 
@@ -169,6 +180,8 @@ benches and sign-off         benches/, signoff/
 
 The open items stand in signoff/pending with their figures. The device stress
 row is missed at every corner by some tens of mV of coupling beyond a rail. The
-CPU of one simulated clock cycle of the whole modulator is over its budget of
-2 s. The model bench and the circuit fault that must move one of its figures
-are not built yet.
+CPU of one simulated clock cycle of the whole modulator is about twice its
+budget of 2 s, and for that reason the circuit fault that must move a figure
+of the model is not planted: it would rerun the model bench, about 20
+core-minutes a corner, at every corner. The opamp's flicker noise is twice
+its share of the noise budget.

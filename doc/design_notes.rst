@@ -75,16 +75,17 @@ list.
 1.2 CI time and summed CPU
 --------------------------
 
-``.ci/run`` on a clean clone of main (b81f683) with an empty HOME and the
-shared folder beside it, on 8 cores on 2026-12-23, took 1324 s, with every
-transient complete. It draws integ1 and runs ``signoff run`` on
-signoff/integ1.toml and then on signoff/shudsm.toml, whose modulator benches
-simulate the extracted integ1. The CPU summed over the simulations of both runs
-was 132 min 9 s of user and 30 s of system time (the children's line of
-``times``, which ``make check`` prints after the runs), about 133 core-minutes
-against the budget of 180, so CI fits its 120 minutes on a machine with two
-cores. The run before integ1 was drawn (a749cdb, schematic) took 779 s and
-about 82.5 core-minutes.
+``.ci/run`` on a clean clone of main (114be28) with an empty HOME and the
+shared folder beside it, on 8 cores on 2026-12-23, took 1360 s, with every
+transient complete. It draws and extracts integ1, ota and bootsw, runs
+``signoff run`` on signoff/integ1.toml and then on signoff/shudsm.toml, with the
+model bench at three corners, the decimator benches and the flow. The CPU
+summed over both runs was 153 min 59 s of user and 53 s of system time (the
+children's line of ``times``, which ``make check`` prints after the runs),
+about 155 core-minutes against the budget of 180, so CI fits its 120 minutes
+on a machine with two cores. The model bench takes about 20 of them at each
+corner. Earlier runs: b81f683 (extracted integ1, Magic's netlist, no model)
+1324 s and 133 core-minutes; a749cdb (schematic) 779 s and 82.5 core-minutes.
 
 1.3 Robustness of long transients
 ---------------------------------
@@ -512,7 +513,9 @@ bins and the Hann lobes of neighbours overlapped; the noise is now coherent
 sines three bins apart. The white floor read at 100 kHz was 2.1 times too
 high with a flicker corner of 123 kHz, and the slew read from the steepest
 slope measured the wrong-way kick at the start of p2; both are now measured
-as section 5 says.
+as section 5 says. The opamp step deck stopped at its first time step at slow
+and fast in the first CI run with the model bench ('timestep too small' at
+2 ps); reltol=1e-5 in that deck alone passes all three corners.
 
 3. Device stress
 ================
@@ -603,11 +606,12 @@ about 119 fF. Figures: ``signoff extract`` of each block's layout in a scratch
 configuration, 2026-12-23.
 
 Not done: density rules (the kit's deck runs them only on cells marked dense)
-and antenna rules are not run, and wire resistance is not extracted. The
-switch of the ron bench and the blocks of integ2 are the schematics of bootsw
-and ota, which no longer carry wire estimates, so they miss the wiring that the
-drawn copies in integ1 show (9.6 fF on the node bot of bootsw against 3 fF
-before). The ron row fell from 1.67 to 1.41 kOhm at slow for that reason.
+and antenna rules are not run, and wire resistance is not extracted. Every bootsw of the modulator benches and of the ron bench is simulated from
+the extraction of the drawn switch (ron 1.64 kOhm at slow, against 1.41 kOhm
+on the schematic without wire estimates). The opamp of integ2 and of the opamp
+benches stays schematic, because the wake bench reads integ2's branch currents
+by name, and it no longer carries wire estimates, so it misses the few fF on
+its inner nodes that the drawn copy in integ1 shows.
 
 5. Model
 ========
@@ -652,3 +656,9 @@ of 123 kHz. The model's SNDR at typ over the levels was 44.0, 53.5, 64.8,
 the transistors both gave a ones-density of 0.625 over the 200 cycles. One
 model bench run at typ took 1190 s of user CPU, of which about 17 minutes
 were the transistor run.
+
+At the other corners the peak SNDR was 80.9 dB at slow and 79.6 dB at fast,
+both at -2 dBFS, and the densities again agreed exactly (``signoff sim
+signoff/shudsm.toml model --corner slow,fast -j 2``, 2026-12-23, after the
+opamp step deck was given reltol=1e-5, note 2.26). The worst corner clears
+the specification's 72 dB by 7.6 dB and its stretch goal of 78 dB by 1.6 dB.

@@ -18,6 +18,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "post"))
+import spectrum  # noqa: E402
 from wavedata import column, crossings, read_table, window_mean  # noqa: E402
 
 SIZE = (6.4, 3.6)
@@ -66,22 +67,32 @@ def wake(folder, path):
 
 
 #---- model spectrum and levels -------------------------------------------------
-def spectrum(folder, path):
-    data = np.loadtxt(os.path.join(folder, "spectrum.txt"), comments="#")
+def model_levels(folder):
+    return [(level, spectrum.analyse(spectrum.bipolar(bits))[0], bits)
+            for level, bits in spectrum.read_records(os.path.join(folder, "model_bits.txt"))]
+
+
+def spectrum_plot(folder, path):
+    level, sndr, bits = max(model_levels(folder), key=lambda record: record[1])
+    samples = spectrum.bipolar(bits)
+    window = np.hanning(len(samples))
+    power = np.abs(np.fft.rfft(samples * window)) ** 2 / (len(samples) * np.sum(window ** 2) / 4)
+    frequency = np.arange(len(power)) * spectrum.SAMPLE_RATE / len(samples)
     figure, axis = plt.subplots(figsize=SIZE)
-    axis.semilogx(data[:, 0], data[:, 1], lw=0.5)
+    axis.semilogx(frequency[1:], 10 * np.log10(power[1:] + 1e-30), lw=0.4)
     axis.axvspan(300, 3400, color="green", alpha=0.08)
     axis.set_xlim(100, 5e5)
+    axis.set_ylim(-160, 5)
     axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("dBFS")
-    axis.set_title("Output spectrum at peak SNDR, model, 65536 bits, Hann", fontsize=9)
+    axis.set_ylabel("dBFS per bin")
+    axis.set_title(f"Model output at {level:.0f} dBFS, SNDR {sndr:.1f} dB, 65536 bits, Hann", fontsize=9)
     finish(figure, path, folder)
 
 
 def levels(folder, path):
-    data = np.loadtxt(os.path.join(folder, "levels.txt"), comments="#")
+    records = model_levels(folder)
     figure, axis = plt.subplots(figsize=SIZE)
-    axis.plot(data[:, 0], data[:, 1], "o-", ms=3)
+    axis.plot([r[0] for r in records], [r[1] for r in records], "o-", ms=3)
     axis.axhline(72, color="grey", lw=0.5, ls="--")
     axis.set_xlabel("input level (dBFS)")
     axis.set_ylabel("SNDR, 300 to 3400 Hz (dB)")
@@ -105,7 +116,7 @@ def decimator(folder, path):
     finish(figure, path, folder)
 
 
-PLOTS = {"wake": wake, "spectrum": spectrum, "levels": levels, "decimator": decimator}
+PLOTS = {"wake": wake, "spectrum": spectrum_plot, "levels": levels, "decimator": decimator}
 
 if __name__ == "__main__":
     if len(sys.argv) not in (4, 5) or sys.argv[1] not in PLOTS:

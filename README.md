@@ -59,52 +59,54 @@ The top-level ports of dsm are listed below.
 ## 3 Results
 
 The table below is copied from `build/signoff/shudsm/spec/table.md` of the CI
-run (`bash .ci/run` on a clean clone of b81f683, whose `make check` runs
+run (`bash .ci/run` on a clean clone of 114be28, whose `make check` runs
 `signoff run` on signoff/integ1.toml and signoff/shudsm.toml) on 2026-12-23.
-signoff marks every status "on the schematic" because some blocks of each
-bench are schematics. The rows marked "extracted integ1" come from benches of
-the whole modulator or of the first integrator, which simulate the extracted
-layout of integ1 with the other blocks from their schematics; the others come
-from schematics alone. The model, the decimator and its flow are not built
-yet.
+signoff marks a status "on the schematic" whenever some block of a bench is a
+schematic. Rows marked "extracted integ1 and bootsw" come from benches that
+simulate the extracted layouts of integ1 and bootsw with the other blocks from
+their schematics; the opamp, gain and phase-margin rows come from schematics
+alone; the model rows come from the model with block figures of the same
+corner, and the agreement row compares it with a transistor run that uses the
+extracted integ1 and bootsw. The decimator rows come from the RTL and its
+routed layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Peak SNDR, 300 to 3400 Hz, model with block figures of the same corner | at least 72 |  | dB |  |  |  | not measured |
-| Peak SNDR stretch goal, model | at least 78 |  | dB |  |  |  | not measured (stretch) |
-| Ones-density over 200 cycles, DC at +1/4 full scale: model against transistors | at most 0.02 |  |  |  |  |  | not measured |
-| Bias currents within 1% of final after power-down release, clock running | at most 20 | 2.75 | us | slow | 1.75 | 2.75 | met, extracted integ1 |
-| Ones-density over the 100 cycles after the bias settles, DC at +1/4 full scale | at least 0.595, at most 0.655 | 0.63 |  | typ | 0.63 | 0.63 | met, extracted integ1 |
-| Ones-density as above, mismatch samples at the typical corner | at least 0.595, at most 0.655 | 0.62 |  | typ sample 1 | 0.62 | 0.63 | met, extracted integ1 |
-| Ones-density error against (1 + xin)/2 at DC inputs across the range | at most 0.03 | 1.1102e-16 |  | typ xin=-0.5 | 0 | 1.1102e-16 | met, extracted integ1 |
-| Modulator power with drivers and clock generator, without decimator | at most 350 | 117.72 | uW | typ | 117.72 | 117.72 | met, extracted integ1 |
-| Power-down supply current, clock held | at most 2 | 1.4105 | uA | fast | 1.4021 | 1.4105 | met, extracted integ1 |
-| First integrator settles to 0.1% of its step, extracted layout | at most 400 | 124.18 | ns | slow temp=70 | 72.637 | 124.18 | met, extracted integ1 |
+| Peak SNDR, 300 to 3400 Hz, model with block figures of the same corner | at least 72 | 79.616 | dB | fast | 79.616 | 80.879 | met, model (blocks and dsm as below) |
+| Peak SNDR stretch goal, model | at least 78 | 79.616 | dB | fast | 79.616 | 80.879 | met, model (blocks and dsm as below) (stretch) |
+| Ones-density over 200 cycles, DC at +1/4 full scale: model against transistors | at most 0.02 | 0 |  | typ | 0 | 0 | met, model (blocks and dsm as below) |
+| Bias currents within 1% of final after power-down release, clock running | at most 20 | 2.75 | us | slow | 1.75 | 2.75 | met, extracted integ1 and bootsw |
+| Ones-density over the 100 cycles after the bias settles, DC at +1/4 full scale | at least 0.595, at most 0.655 | 0.63 |  | typ | 0.63 | 0.63 | met, extracted integ1 and bootsw |
+| Ones-density as above, mismatch samples at the typical corner | at least 0.595, at most 0.655 | 0.63 |  | typ sample 1 | 0.62 | 0.63 | met, extracted integ1 and bootsw |
+| Ones-density error against (1 + xin)/2 at DC inputs across the range | at most 0.03 | 2.2204e-16 |  | typ xin=-0.5 | 0 | 2.2204e-16 | met, extracted integ1 and bootsw |
+| Modulator power with drivers and clock generator, without decimator | at most 350 | 117.8 | uW | typ | 117.8 | 117.8 | met, extracted integ1 and bootsw |
+| Power-down supply current, clock held | at most 2 | 1.4094 | uA | fast | 1.401 | 1.4094 | met, extracted integ1 and bootsw |
+| First integrator settles to 0.1% of its step, extracted layout | at most 400 | 124.67 | ns | slow temp=70 | 72.712 | 124.67 | met, extracted integ1 and bootsw |
 | Opamp DC gain, each opamp | at least 60 | 68.395 | dB | fast temp=70 | 68.395 | 71.607 | met on the schematic |
 | Differential loop phase margin of each integrator in both phases | at least 60 | 79.446 | deg | fast temp=70 | 79.446 | 86.343 | met on the schematic |
 | Common-mode loop phase margin of each opamp | at least 45 | 93.972 | deg | fast temp=0 | 93.972 | 99.105 | met on the schematic |
 | Current reference within 1% of final after a supply ramp | at most 20 | 2.0198 | us | slow temp=70 | 1.9902 | 2.0198 | met on the schematic |
-| Bootstrapped switch resistance, input from ground to the supply | at most 10 | 1.4075 | kOhm | slow | 1.4075 | 1.4075 | met on the schematic |
-| Supply minus the largest gate-source, gate-drain or drain-source voltage of any MOS, through power-down, wake and full-scale input | at least 0 | -98.156 | mV | slow | -98.156 | -61.315 | missed, extracted integ1 |
-| Self-checking decimator bench around the modulator model | at most 0 |  |  |  |  |  | not measured |
-| Decimator droop at 3.4 kHz | at least 0.5, at most 0.52 |  | dB |  |  |  | not measured |
-| Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing and DRC violations of the decimator | at most 0 |  |  |  |  |  | not measured |
-| Setup slack, slow library, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack, slow library, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Setup slack, fast library, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack, fast library, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Bootstrapped switch resistance as in switch_ron, slow corner at 1.26 V | at most 10 | 1.0871 | kOhm | slow vdd=1.26 | 1.0871 | 1.0871 | met on the schematic |
+| Bootstrapped switch resistance, input from ground to the supply | at most 10 | 1.642 | kOhm | slow | 1.6419 | 1.642 | met, extracted integ1 and bootsw |
+| Supply minus the largest gate-source, gate-drain or drain-source voltage of any MOS, through power-down, wake and full-scale input | at least 0 | -95.459 | mV | slow | -95.459 | -60.351 | missed, extracted integ1 and bootsw |
+| Self-checking decimator bench around the modulator model | at most 0 | 0 |  | typ | 0 | 0 | met |
+| Decimator droop at 3.4 kHz | at least 0.5, at most 0.52 | 0.5089 | dB | typ | 0.5089 | 0.5089 | met |
+| Outputs unknown after reset, Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
+| Routing and DRC violations of the decimator | at most 0 | 0 |  | typ | 0 | 0 | met |
+| Setup slack, slow library, 5% derate | at least 0 | 9.637 | ns | typ | 9.637 | 9.637 | met |
+| Hold slack, slow library, 5% derate | at least 0 | 0.368 | ns | typ | 0.368 | 0.368 | met |
+| Setup slack, fast library, 5% derate | at least 0 | 9.854 | ns | typ | 9.854 | 9.854 | met |
+| Hold slack, fast library, 5% derate | at least 0 | 0.126 | ns | typ | 0.126 | 0.126 | met |
+| Bootstrapped switch resistance as in switch_ron, slow corner at 1.26 V | at most 10 | 1.2354 | kOhm | slow vdd=1.26 | 1.2354 | 1.2354 | met, extracted integ1 and bootsw |
 
-signoff/integ1.toml ended in SIGNOFF PASS: no DRC error, an LVS match, the
-settle row on the extracted integ1 at every corner (72.1 to 124.7 ns) and its
-layout fault caught. signoff/shudsm.toml ended in SIGNOFF OPEN: every
-transistor row is met at every corner but the device stress row, which edge
-coupling of some tens of mV beyond a rail misses (design notes, section 3).
-CI took 1324 s on 8 cores, with every transient complete, and the simulations
-of both runs took 132 min 9 s of user and 30 s of system CPU, about 133
-core-minutes. `signoff/pending` lists every open item with its figures and
-corners, and every CI run prints it.
+signoff/integ1.toml ended in SIGNOFF PASS: no DRC error and an LVS match for
+integ1, ota and bootsw, the settle row on the extracted integ1 at every corner,
+and its layout fault caught. signoff/shudsm.toml ended in SIGNOFF OPEN: every
+row is met at every corner but the device stress row, which edge coupling of
+some tens of mV beyond a rail misses (design notes, section 3). Both of its
+planted faults were caught. CI took 1360 s on 8 cores, with every transient
+complete, and the simulations of both runs took 153 min 59 s of user and 53 s
+of system CPU, about 155 core-minutes. `signoff/pending` lists every open item
+with its figures and corners, and every CI run prints it.
 
 ## 4 Use
 
