@@ -12,6 +12,10 @@ DENSITY_BITS = 100
 FINAL_CYCLES = 10         # cycles averaged for the final bias
 
 
+def cycle_means(time, series, starts):
+    return np.array([window_mean(time, series, a, b) for a, b in zip(starts[:-1], starts[1:])])
+
+
 def bias_settle(table, release, rises):
     """Branch currents (i_*) within 1% of final. A bias voltage v_X counts as
     its current through gm/Id of its device, column k_X: within 1% / (gm/Id)."""
@@ -25,25 +29,19 @@ def bias_settle(table, release, rises):
     settled_from = starts[0]
     finals = {}
     for name in branches:
-        level = table[name]
-        if name.startswith("i_"):
-            level = np.abs(level)
-        averages = np.array([window_mean(time, level, a, b)
-                             for a, b in zip(starts[:-1], starts[1:])])
+        current = name.startswith("i_")
+        averages = cycle_means(time, np.abs(table[name]) if current else table[name], starts)
         final = np.mean(averages[-FINAL_CYCLES:])
         finals[name] = final
-        if name.startswith("v_"):
-            weight = "k_" + name[2:]
-            if weight not in table:
-                raise BenchError(f"bias voltage {name} has no gm/Id column {weight}")
-            ratio = np.array([window_mean(time, table[weight], a, b)
-                              for a, b in zip(starts[:-1], starts[1:])])
-            band = SETTLE_BAND / np.mean(ratio[-FINAL_CYCLES:])
-        if name.startswith("i_"):
+        if current:
             if final <= 0:
                 raise BenchError(f"branch {name} carries no current")
             outside = np.nonzero(np.abs(averages / final - 1) > SETTLE_BAND)[0]
         else:
+            weight = "k_" + name[2:]
+            if weight not in table:
+                raise BenchError(f"bias voltage {name} has no gm/Id column {weight}")
+            band = SETTLE_BAND / np.mean(cycle_means(time, table[weight], starts)[-FINAL_CYCLES:])
             outside = np.nonzero(np.abs(averages - final) > band)[0]
         if len(outside):
             settled_from = max(settled_from, starts[outside[-1] + 1])
