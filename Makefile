@@ -90,7 +90,7 @@ demo:
 probe:
 	signoff sim $(CONFIG) probe --corner typ,slow,fast
 
-# Eight wake runs at the slow corner, 127 cycles each, with the input moved in
+# Eight wake runs at the slow corner, 106 cycles each, with the input moved in
 # steps of 3e-4. A stop is deterministic but chaotic, so one passing run shows
 # nothing; this counts the runs that stop with 'timestep too small'.
 ROBUST_XIN  := 0.25,0.2503,0.2506,0.2509,0.2512,0.2515,0.2518,0.2521

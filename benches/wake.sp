@@ -6,7 +6,10 @@ dsm wake-up from power-down with the clock running
 
 *---- clock and power-down ------------------------------------------------------
 * pd falls in the middle of a high clock phase, where a runt p1 would start.
-.param trel=5.25u
+* The run ends 105 us after the release: the 100 bits of the density record
+* follow the settling of the bias, so a settling of up to 5.5 us is judged in
+* full, and a later one leaves too few bits, which fails the bench.
+.param trel=1.25u
 vclk    clks  0     pulse(0 {vdd} 0 2n 2n 498n 1u)
 rclk    clks  clk   50
 vpd     pds   0     pwl(0 {vdd} {trel} {vdd} {trel + 2n} 0)
@@ -37,7 +40,7 @@ rpd     pds   pd    50
 .save @n.xdut.xint2.xota.xmtopp.nsg13_lv_pmos[gm]
 
 .control
-tran 5n 127u
+tran 10n 106.25u
 let clk = v(clk)
 let pd = v(pd)
 let bs = v(bs)

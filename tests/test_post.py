@@ -36,11 +36,13 @@ def write_table(path, columns):
 
 
 #---- wake --------------------------------------------------------------------
-RELEASE = 5.25e-6
+RELEASE = 1.25e-6     # as in the wake deck
+DECK_END = 106.25e-6  # the wake deck's last time point
+END = 127e-6          # a longer record, so that slow synthetic settlings fit
 
 
-def wake_columns(taus, density_bits):
-    time = np.arange(0, 127e-6, 5e-9)
+def wake_columns(taus, density_bits, end=END):
+    time = np.arange(0, end, 5e-9)
     clock = np.where((time % 1e-6) < 0.5e-6, 1.2, 0.0)
     pd = np.where(time < RELEASE, 1.2, 0.0)
     columns = {"time": time, "clk": clock, "pd": pd, "vdd": np.full_like(time, 1.2),
@@ -59,7 +61,7 @@ def wake_columns(taus, density_bits):
 
 def expected_settle(tau):
     # last cycle whose average is more than 1% low ends the settling
-    starts = np.arange(6e-6, 126e-6, 1e-6)
+    starts = np.arange(2e-6, 126e-6, 1e-6)
     for start in starts:
         a, b = start - RELEASE, start + 1e-6 - RELEASE
         mean = 1 - tau * (np.exp(-a / tau) - np.exp(-b / tau)) / 1e-6
@@ -76,6 +78,33 @@ def test_wake_known_answer(tmp_path):
     assert figures["bias_settle_us"][0] == pytest.approx(expected_settle(2e-6), abs=1e-6)
     assert figures["ones_density"][0] == pytest.approx(0.6)
     assert figures["density_error"][0] == pytest.approx(0.025, abs=1e-6)
+
+
+def test_wake_density_record_follows_the_settling(tmp_path):
+    # 0.6 ones in the 100 cycles from the settling on, all ones elsewhere
+    first = int(round((RELEASE + expected_settle(2e-6) * 1e-6) / 1e-6))
+    pattern = lambda k: (1 if k % 5 < 3 else 0) if first <= k < first + 100 else 1
+    write_table(tmp_path / "wake.dat", wake_columns([2e-6], pattern))
+    code, figures = run("wake.py", tmp_path)
+    assert code == 0
+    assert figures["ones_density"][0] == pytest.approx(0.6)
+
+
+def test_wake_record_too_short_for_the_settling(tmp_path):
+    # the deck's record judges a settling of up to 5.5 us; 8.75 us leaves fewer
+    # than 100 bits before its end
+    write_table(tmp_path / "wake.dat", wake_columns([2e-6], lambda k: k % 2, DECK_END))
+    code, figures = run("wake.py", tmp_path)
+    assert code != 0
+    assert "ones_density" not in figures
+
+
+def test_wake_record_long_enough_for_a_settling_of_5_us(tmp_path):
+    write_table(tmp_path / "wake.dat", wake_columns([1e-6], lambda k: k % 2, DECK_END))
+    code, figures = run("wake.py", tmp_path)
+    assert code == 0
+    assert figures["bias_settle_us"][0] == pytest.approx(4.75, abs=1e-6)
+    assert figures["ones_density"][0] == pytest.approx(0.5)
 
 
 def test_wake_factor_two_moves_settle(tmp_path):
@@ -105,7 +134,7 @@ def test_wake_gate_voltage_band(tmp_path):
     write_table(tmp_path / "wake.dat", columns)
     code, figures = run("wake.py", tmp_path)
     assert code == 0
-    starts = np.arange(6e-6, 126e-6, 1e-6)
+    starts = np.arange(2e-6, 126e-6, 1e-6)
     for start in starts:
         a, b = start - RELEASE, start + 1e-6 - RELEASE
         offset = 0.02 * 2e-6 * (np.exp(-a / 2e-6) - np.exp(-b / 2e-6)) / 1e-6

@@ -7,8 +7,7 @@ from wavedata import (BenchError, column, crossings, main_guard, print_figure,
                       read_table, run_file, window_mean)
 
 SETTLE_BAND  = 0.01       # bias within 1% of final
-DENSITY_WAIT = 20e-6      # density record starts this long after release
-DENSITY_BITS = 100
+DENSITY_BITS = 100        # bits recorded once the bias has settled
 FINAL_CYCLES = 10         # cycles averaged for the final bias
 
 
@@ -48,10 +47,11 @@ def bias_settle(table, release, rises):
     return (settled_from - release) * 1e6, finals
 
 
-def ones_density(table, release, falls):
-    samples = falls[falls >= release + DENSITY_WAIT][:DENSITY_BITS]
+def ones_density(table, settled, falls):
+    """Ones-density over the DENSITY_BITS clock falls after the bias settles."""
+    samples = falls[falls >= settled][:DENSITY_BITS]
     if len(samples) < DENSITY_BITS:
-        raise BenchError(f"only {len(samples)} bits after the wait, {DENSITY_BITS} needed")
+        raise BenchError(f"only {len(samples)} bits after the bias settles, {DENSITY_BITS} needed")
     time = table["time"]
     bits = np.interp(samples, time, column(table, "bs")) > np.interp(samples, time, column(table, "vdd")) / 2
     return float(np.mean(bits))
@@ -80,7 +80,7 @@ def main():
     falls = crossings(time, clock, 0.0, rising=False)
 
     settle_us, finals = bias_settle(table, release, rises)
-    density = ones_density(table, release, falls)
+    density = ones_density(table, release + settle_us * 1e-6, falls)
     error = abs(density - expected_density(table, release))
 
     print_figure("bias_settle_us", settle_us)
