@@ -423,7 +423,7 @@ cwq   q     0  5f
 
 .control
 set num_threads=1
-tran 0.5n {stop * 1e6:.0f}u
+tran 2n {stop * 1e6:.0f}u
 {measures}
 .endc
 """, levels
@@ -457,7 +457,7 @@ xload   bsl   bs    vdd   0     sg13g2_inv_1
 .save v(clk) v(bs) v(vdd) v(xdut.p1) v(xdut.p2) v(xdut.p1d)
 .control
 set num_threads=1
-tran 5n {stop * 1e6:.2f}u
+tran 10n {stop * 1e6:.2f}u
 let clk = v(clk)
 let bs = v(bs)
 let vdd = v(vdd)
@@ -582,13 +582,33 @@ def transistor_density(run):
 #==============================================================================
 # Model runs in Icarus
 #==============================================================================
-def model_testbench(run, parameters, first_bit_time):
+def model_testbench(run, parameters, first_bit_time, record=None):
+    """The DC density record when record is None, else the one tone record
+    (index, level), written to model_bits_INDEX.txt."""
     overrides = ",\n    ".join(f".{name}({value})" for name, value in parameters.items())
-    records = "\n".join(f"    $fwrite(bitfile, \"{level:.1f} \");\n"
-                        f"    record({level:.1f}, {spectrum.RECORD});\n"
-                        f"    $fwrite(bitfile, \"\\n\");" for level in LEVELS)
     # The first model bit is read at the same clock fall as the first transistor bit.
     wait = int(round((first_bit_time - RELEASE) / 1e-6 - 0.5))
+    if record is None:
+        body = f"""    // DC density, released like the transistor run
+    #{RELEASE * 1e9:.0f};
+    pd = 1'b0;
+    ones = 0;
+    repeat ({wait}) @(negedge clk);
+    for (int n = 0; n < {DENSITY_BITS}; n++) begin
+      @(negedge clk);
+      #1;
+      ones += bs;
+    end
+    densityfile = $fopen("model_density.txt", "w");
+    $fwrite(densityfile, "%0d %0d\\n", ones, {DENSITY_BITS});
+    $fclose(densityfile);"""
+    else:
+        index, level = record
+        body = f"""    bitfile = $fopen("model_bits_{index}.txt", "w");
+    $fwrite(bitfile, "{level:.1f} ");
+    record({level:.1f}, {spectrum.RECORD});
+    $fwrite(bitfile, "\\n");
+    $fclose(bitfile);"""
     return f"""`timescale 1ns/1ps
 module bench;
   logic clk = 1'b1, pd = 1'b1, bs;
@@ -624,24 +644,7 @@ module bench;
     vcm = {(run.vrefp + run.vrefn) / 2};
     inp = vcm + {XIN * (run.vrefp - run.vrefn) / 2};
     inn = vcm - {XIN * (run.vrefp - run.vrefn) / 2};
-
-    // DC density, released like the transistor run
-    #{RELEASE * 1e9:.0f};
-    pd = 1'b0;
-    ones = 0;
-    repeat ({wait}) @(negedge clk);
-    for (int n = 0; n < {DENSITY_BITS}; n++) begin
-      @(negedge clk);
-      #1;
-      ones += bs;
-    end
-    densityfile = $fopen("model_density.txt", "w");
-    $fwrite(densityfile, "%0d %0d\\n", ones, {DENSITY_BITS});
-    $fclose(densityfile);
-
-    bitfile = $fopen("model_bits.txt", "w");
-{records}
-    $fclose(bitfile);
+{body}
     $finish;
   end
 endmodule
@@ -649,24 +652,39 @@ endmodule
 
 
 def run_model(run, parameters, first_bit_time):
-    with open(run.path("model_bench.sv"), "w") as handle:
-        handle.write(model_testbench(run, parameters, first_bit_time))
-    build = subprocess.run(["iverilog", "-g2012", "-o", "model_bench.vvp", "model_bench.sv", MODEL],
-                           cwd=run.folder, capture_output=True, text=True)
-    if build.returncode != 0:
-        raise BenchError(f"iverilog failed: {build.stderr.strip()}")
-    simulation = subprocess.run(["vvp", "-n", "model_bench.vvp"], cwd=run.folder,
-                                capture_output=True, text=True)
-    with open(run.path("model_bench.log"), "w") as handle:
-        handle.write(simulation.stdout + simulation.stderr)
-    if simulation.returncode != 0:
-        raise BenchError(f"vvp exited with {simulation.returncode}")
+    """The DC density and each tone record are separate Icarus runs, each with a
+    seed of its own, run side by side; the records are then joined into
+    model_bits.txt."""
+    parts = [("model_density", None, parameters["seed"])]
+    parts += [(f"model_level{index}", (index, level), parameters["seed"] + 1 + index)
+              for index, level in enumerate(LEVELS)]
+    processes = []
+    for name, record, seed in parts:
+        with open(run.path(name + ".sv"), "w") as handle:
+            handle.write(model_testbench(run, dict(parameters, seed=seed), first_bit_time, record))
+        build = subprocess.run(["iverilog", "-g2012", "-o", name + ".vvp", name + ".sv", MODEL],
+                               cwd=run.folder, capture_output=True, text=True)
+        if build.returncode != 0:
+            raise BenchError(f"iverilog failed on {name}: {build.stderr.strip()}")
+    for name, _, _ in parts:
+        with open(run.path(name + ".log"), "w") as log:
+            processes.append((name, subprocess.Popen(["vvp", "-n", name + ".vvp"], cwd=run.folder,
+                                                     stdout=log, stderr=subprocess.STDOUT)))
+    failed = [name for name, process in processes if process.wait() != 0]
+    if failed:
+        raise BenchError(f"vvp failed on {', '.join(failed)}")
     try:
         ones, bits = (int(field) for field in open(run.path("model_density.txt")).read().split())
     except (OSError, ValueError):
         raise BenchError("model wrote no density")
     if bits != DENSITY_BITS:
         raise BenchError(f"model density over {bits} bits")
+    with open(run.path("model_bits.txt"), "w") as joined:
+        for index in range(len(LEVELS)):
+            try:
+                joined.write(open(run.path(f"model_bits_{index}.txt")).read())
+            except OSError:
+                raise BenchError(f"model wrote no record {index}")
     return ones / bits, spectrum.read_records(run.path("model_bits.txt"))
 
 

@@ -11,7 +11,7 @@ vpd     pds   0     pwl(0 {vdd} 1.25u {vdd} 1.252u 0)
 rpd     pds   pd    50
 
 .control
-tran 5n 41u
+tran 10n 41u
 let supply = -v(vdd) * i(vdd) - v(vrp) * i(vrp) - v(vrn) * i(vrn)
 meas tran power_w avg supply from=21u to=41u
 let power_uw = power_w * 1e6

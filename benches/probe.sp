@@ -14,7 +14,7 @@ vpd     pds   0     pwl(0 {vdd} 0.25u {vdd} 0.252u 0)
 rpd     pds   pd    50
 
 .control
-tran 5n 10u
+tran 10n 10u
 * Clock periods simulated, taken from the last time point.
 let probe_cycles = time[length(time) - 1] / 1u
 echo "probe_cycles = $&probe_cycles"

@@ -15,7 +15,7 @@ rpd     pds   pd    50
 .param xin=1 tswap=11.75u tswapw=3.998u tswapp=8u
 
 .control
-tran 5n 28u
+tran 10n 28u
 write stress.raw
 .endc
 .end
