@@ -72,6 +72,38 @@ points; ``signoff sim signoff/shudsm.toml probe --corner typ,slow,fast -j 3``,
 2026-12-23, extracted integ1). The budget of 2 s stays open in the pending
 list.
 
+A later set of probes on 2026-12-23, with the extracted integ1, counted the
+transient iterations, which do not depend on the machine's load as the CPU
+seconds do (the same deck at typ took 3.4 to 5.2 s a cycle that day). ngspice
+spends 87% of the analysis in loading the devices, so the CPU follows the
+iterations. Each probe ran once with ``rusage all`` in an uncommitted copy of
+the probe deck.
+
+=====================================  ===========  ===========  ===============
+options added, maximum step            iterations   iterations   stopped
+                                       at typ       at slow      (robust runs)
+=====================================  ===========  ===========  ===============
+none, 5 ns (the step before)           20886        22072        0 of 8 (1.3,
+                                                                 schematic)
+none, 10 ns (kept)                     19235        20452        0 of 8 at slow
+abstol=1e-9, 5 ns                      19565        20755        not run
+abstol=1e-9, 10 ns                     17787        18866        1 of 24
+abstol=1e-8, 10 ns                     15335        stopped      the probe
+trtol=10, 5 ns                         18922        not run      not run
+abstol=1e-9 trtol=10, 10 ns            15955        not run      not run
+=====================================  ===========  ===========  ===============
+
+The KLU and Sparse solvers gave the same points and CPU within the machine's
+spread, and bypass, maxord=3, gmin=1e-11 and vntol changed nothing. A looser
+abstol stops at the release of power-down: abstol=1e-8 stopped the probe at
+slow 42 ns after its release, and abstol=1e-9 stopped one of 24 wake decks
+49 ns after its release (1.3). A 10 ns step alone cuts the iterations
+by 8% and stopped none of eight wake decks at slow, with the input of the
+deck that stopped under abstol=1e-9 among them, so it is kept. With it the
+probe gave 3.78 s, 4.61 s and 4.32 s a cycle at typ, slow and fast (558, 586
+and 511 points; ``signoff sim signoff/shudsm.toml probe --corner
+typ,slow,fast -j 3``, 2026-12-23, extracted integ1), against 2 s.
+
 1.2 CI time and summed CPU
 --------------------------
 
@@ -90,9 +122,10 @@ corner. Earlier runs: b81f683 (extracted integ1, Magic's netlist, no model)
 1.3 Robustness of long transients
 ---------------------------------
 
-``make robust`` runs eight wake decks at the slow corner, 127 cycles each, with
-xin from 0.25 to 0.2521 in steps of 3e-4, and counts the runs that stop with
-'timestep too small'.
+``make robust`` runs eight wake decks at the slow corner, with xin from 0.25 to
+0.2521 in steps of 3e-4, and counts the runs that stop with 'timestep too
+small'. The decks ran 127 cycles until the density record was made to follow
+the bias settling (note 2.27), and 106 since.
 
 ==============================================  ===========  ==================
 design and options                              stopped      where
@@ -103,11 +136,20 @@ this design, reltol=1e-4, 20 ns step            1 of 8       at a rising clock
                                                              edge (53.0 us)
 this design, reltol=1e-4 trtol=3, 20 ns step    1 of the     at a rising clock
                                                 first 4      edge (92.0 us)
-this design, reltol=1e-4, 5 ns step (kept)      0 of 8
+this design, reltol=1e-4, 5 ns step             0 of 8
+extracted integ1, abstol=1e-9, 10 ns step,      0 of 8
+106 cycles
+the same at typ and fast (four decks each)      0 of 8
+the same at slow, xin 0.2524 to 0.2545          1 of 8       49 ns after the
+                                                             release of pd
+extracted integ1, 10 ns step, 106 cycles,       0 of 8
+xin 0.2524 to 0.2545 (kept)
 ==============================================  ===========  ==================
 
 Runs: ``make robust`` (the first landing with the same ``signoff sim`` line in a
-checkout of its commit), 2026-12-22 and 2026-12-23, schematic. The trtol=3 run
+checkout of its commit), 2026-12-22 and 2026-12-23, schematic; the rows with
+the extracted integ1 are the same ``signoff sim`` line with the corners and
+inputs named, 2026-12-23. The trtol=3 run
 was stopped by hand after its first four decks. Zero stops in 1016 cycles
 bounds the rate only below about one in 340 cycles, so the stops of every
 sign-off run are watched as well: a stopped run leaves its row unmeasured and
@@ -294,7 +336,9 @@ Cause: with a maximum step of 20 ns the simulator crossed each quiet half
 cycle in a few steps, and in about one run of eight the first step after a
 rising clock breakpoint never converged (note 1.3). The stop was exactly at the
 edge and repeated when the run was made again. trtol=3 did not remove it. Fix:
-the modulator benches keep a 5 ns maximum step, at about a quarter more CPU.
+the modulator benches kept a 5 ns maximum step, at about a quarter more CPU.
+With the extracted integ1 and the later drivers a 10 ns step stopped none of
+eight decks at slow, and the modulator benches now take it (note 2.27).
 
 2.12 vicm rode on the switching
 -------------------------------
@@ -517,6 +561,39 @@ as section 5 says. The opamp step deck stopped at its first time step at slow
 and fast in the first CI run with the model bench ('timestep too small' at
 2 ps); reltol=1e-5 in that deck alone passes all three corners.
 
+2.27 Second circuit fault past the CPU budget
+--------------------------------------------
+
+Cause: a planted fault reruns its row at every corner, and the model bench
+cost about 14 core-minutes a corner in the CI run of 114be28 (its run folders
+span 839, 882 and 777 s, one thread each), almost all of it its 206
+transistor cycles. The second circuit fault
+would have taken the summed CPU from 155 to about 197 core-minutes, past the
+180 that keep CI within 120 minutes on two cores. The wake bench, at 11 runs
+of 127 us, was the largest user (its run folders span 5151 s together).
+
+Fix: three changes, then the fault.
+
+- The wake bench's 100-bit density record started a fixed 20 us after the
+  release, the longest settling that the limit allows. It now starts where the
+  bias has settled, which is what the row asks ("over the 100 cycles after the
+  bias settles"), and the deck ends 105 us after a release at 1.25 us, where
+  it ended at 127 us with a release at 5.25 us. A settling of up to 5.5 us is judged in full; a later one leaves
+  fewer than 100 bits and fails the bench, which the unit tests show. The
+  longest settling measured is 2.75 us at slow, and 3.75 us at two crossing
+  corners on the schematic (1.5).
+- The modulator benches take a 10 ns maximum step (1.1, 1.3).
+- The model bench's comparator deck takes a 2 ns step instead of 0.5 ns: 7.7
+  instead of 26.6 s of CPU at typ, with the same 41 decisions to the last
+  printed digit. Its eleven tone records and its DC record run in Icarus side
+  by side, each with a seed of its own, so the bench waited 16 s for them
+  instead of about 60 s (one trial on the Icarus runs of the CI run's typ
+  folder, with eight simulations beside it), at the same CPU.
+
+A looser abstol was tried first and dropped: it cut the iterations by another
+7% but stopped a wake deck at the release (1.3). The fault that followed is
+tests/faults/integ1_ref_switch.patch (section 5).
+
 3. Device stress
 ================
 
@@ -662,3 +739,15 @@ both at -2 dBFS, and the densities again agreed exactly (``signoff sim
 signoff/shudsm.toml model --corner slow,fast -j 2``, 2026-12-23, after the
 opamp step deck was given reltol=1e-5, note 2.26). The worst corner clears
 the specification's 72 dB by 7.6 dB and its stretch goal of 78 dB by 1.6 dB.
+
+The second planted circuit fault, tests/faults/integ1_ref_switch.patch, puts
+integ1's fourth reference switch, which connects vrefp to the n-side sampling
+plate while bs is low, on vrefn in the schematic and the layout alike (LVS
+still matches, and DRC stays clean: ``signoff run signoff/integ1.toml --only
+lvs,drc`` on a patched copy, 2026-12-23). The feedback then steps between
++VREF and 0, so the transistors settle at a ones-density near xin, while the
+model, written from the loop's equations, keeps (1 + xin)/2. On a patched copy
+the model bench at typ gave a density error of 0.37 against the limit of
+0.02 (``signoff sim signoff/shudsm.toml model --corner typ``, 2026-12-23, with
+abstol=1e-9, since dropped); its entry in signoff/shudsm.toml fails
+spec:model_agreement.

@@ -306,10 +306,21 @@ and the datasheet raised the cases below.
      - tools/reduce_netlist.py merges the fingers back for simulation.
      - its unit tests, and LVS of the merged netlist in signoff's run
    * - 31
-     - The model bench costs about 20 core-minutes a corner, so the circuit
-       fault that must move a model figure would take the sign-off run past
-       180 core-minutes.
+     - The model bench costs about 14 core-minutes a corner, so the circuit
+       fault that must move a model figure would take the sign-off run from
+       155 to about 197 core-minutes, past 180.
      - serious
-     - Not fixed: the fault stays in the pending list until a clock cycle
-       of the whole modulator meets its 2 s.
-     - signoff/pending (fault_circuit_2, cpu_budget)
+     - The wake bench's density record follows the bias settling and its
+       deck ends 105 us after the release (127 us before); the modulator
+       benches take a 10 ns step; the model bench's comparator deck takes a
+       2 ns step and its Icarus runs go side by side. The fault is planted
+       (tests/faults/integ1_ref_switch.patch).
+     - the CI run's summed CPU (design notes, 1.2); unit tests of the wake
+       script (record after the settling, too short a record fails)
+   * - 32
+     - abstol=1e-9, tried to cut the CPU further, stopped one of 24 wake
+       decks 49 ns after the release of power-down; abstol=1e-8 stopped the
+       probe at slow 42 ns after its release.
+     - serious
+     - Not taken: the default abstol stays.
+     - robust runs of the wake deck (design notes, 1.3)

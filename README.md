@@ -140,8 +140,9 @@ prints the peak SNDR over eleven levels from -40 to 0 dBFS (65536 bits each,
 transistors. Its opamp noise figures are estimates from .noise. The simulator options in its `[spice]` table (gear integration,
 reltol 1e-4) add 100 GOhm from every node to ground (rshunt), so that the DC
 operating point converges with nodes that float in power-down. The modulator
-benches take a maximum time step of 5 ns. With a 20 ns step, long runs stopped
-with 'timestep too small' at clock edges (design notes, note 2.11).
+benches take a maximum time step of 10 ns. With a 20 ns step, long runs stopped
+with 'timestep too small' at clock edges (design notes, note 2.11), and a
+looser abstol stopped them at the release of power-down (note 2.27).
 
 `make robust` runs eight wake decks at the slow corner with the input moved in
 steps of 3e-4 and prints how many stopped. A stop is deterministic but chaotic,
