@@ -22,14 +22,19 @@ test:
 # first, then the modulator with the extracted integ1 in place.
 # The pending list is printed whatever the verdict. The second line of times
 # is the CPU of every simulation of both runs (user and system, children).
-CONFIGS := signoff/integ1.toml $(CONFIG)
+# signoff shares its cores among the planted faults, which run side by side, so
+# with one job a core the model bench under its fault ran two corners and then
+# the third. Half as many jobs again as cores keep the three corners of each
+# fault side by side, and keep every core busy to the end of the benches.
+CONFIGS      := signoff/integ1.toml $(CONFIG)
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
 signoff: layout extract
 	mkdir -p build
 	status=0; \
 	for config in $(CONFIGS); do \
 		log=build/signoff-$$(basename $$config .toml).log; \
-		signoff run $$config 2>&1 | tee $$log; \
+		signoff run $$config -j $(SIGNOFF_JOBS) 2>&1 | tee $$log; \
 		test $${PIPESTATUS[0]} -eq 0 || status=1; \
 		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \

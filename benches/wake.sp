@@ -7,8 +7,9 @@ dsm wake-up from power-down with the clock running
 *---- clock and power-down ------------------------------------------------------
 * pd falls in the middle of a high clock phase, where a runt p1 would start.
 * The run ends 105 us after the release: the 100 bits of the density record
-* follow the settling of the bias, so a settling of up to 5.5 us is judged in
-* full, and a later one leaves too few bits, which fails the bench.
+* follow the settling of the bias, which is judged at the clock rises, so a
+* settling of up to 4.75 us is judged in full, and a later one leaves too few
+* bits before the last clock fall at 105.5 us, which fails the bench.
 .param trel=1.25u
 vclk    clks  0     pulse(0 {vdd} 0 2n 2n 498n 1u)
 rclk    clks  clk   50

@@ -578,7 +578,9 @@ Fix: three changes, then the fault.
   release, the longest settling that the limit allows. It now starts where the
   bias has settled, which is what the row asks ("over the 100 cycles after the
   bias settles"), and the deck ends 105 us after a release at 1.25 us, where
-  it ended at 127 us with a release at 5.25 us. A settling of up to 5.5 us is judged in full; a later one leaves
+  it ended at 127 us with a release at 5.25 us. The settling is read at the
+  clock rises, 0.75, 1.75, 2.75 us and so on after the release; one of up to
+  4.75 us is judged in full, and a later one leaves
   fewer than 100 bits and fails the bench, which the unit tests show. The
   longest settling measured is 2.75 us at slow, and 3.75 us at two crossing
   corners on the schematic (1.5).

@@ -91,7 +91,7 @@ def test_wake_density_record_follows_the_settling(tmp_path):
 
 
 def test_wake_record_too_short_for_the_settling(tmp_path):
-    # the deck's record judges a settling of up to 5.5 us; 8.75 us leaves fewer
+    # the deck's record judges a settling of up to 4.75 us; 8.75 us leaves fewer
     # than 100 bits before its end
     write_table(tmp_path / "wake.dat", wake_columns([2e-6], lambda k: k % 2, DECK_END))
     code, figures = run("wake.py", tmp_path)
@@ -99,7 +99,7 @@ def test_wake_record_too_short_for_the_settling(tmp_path):
     assert "ones_density" not in figures
 
 
-def test_wake_record_long_enough_for_a_settling_of_5_us(tmp_path):
+def test_wake_record_long_enough_for_a_settling_of_4_75_us(tmp_path):
     write_table(tmp_path / "wake.dat", wake_columns([1e-6], lambda k: k % 2, DECK_END))
     code, figures = run("wake.py", tmp_path)
     assert code == 0
