@@ -22,12 +22,13 @@ test:
 # first, then the modulator with the extracted integ1 in place.
 # The pending list is printed whatever the verdict. The second line of times
 # is the CPU of every simulation of both runs (user and system, children).
-# signoff shares its cores among the planted faults, which run side by side, so
-# with one job a core the model bench under its fault ran two corners and then
-# the third. Half as many jobs again as cores keep the three corners of each
-# fault side by side, and keep every core busy to the end of the benches.
+# signoff shares its jobs among the planted faults, which run side by side, so
+# with one job a core (8) the model bench under its fault ran two corners and
+# then the third. One job more than cores gives each of the three faults three
+# on 8 cores, so the model's corners run side by side, and stretches the other
+# runs less than half as many again (design notes, 1.2).
 CONFIGS      := signoff/integ1.toml $(CONFIG)
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 
 signoff: layout extract
 	mkdir -p build
