@@ -77,7 +77,7 @@ benches also at 0 and 70 C on every corner.
 =============================
 
 The table below gives the worst figure over the corners that each row names,
-from the CI run of 114be28 on 2026-12-23. The source column says whether a
+from the CI run of 466cc8b on 2026-12-23. The source column says whether a
 figure comes from the model, from schematics alone, or from benches that
 simulate the extracted layouts of integ1 and bootsw with the other blocks from
 their schematics.
@@ -85,12 +85,12 @@ their schematics.
 =====================================================  ==============  ============  ==========================
 characteristic                                         limit           worst         source, corner
 =====================================================  ==============  ============  ==========================
-peak SNDR, 300 to 3400 Hz                              >= 72 dB        79.6 dB       model, fast
+peak SNDR, 300 to 3400 Hz                              >= 72 dB        79.7 dB       model, fast
 ones-density, model against transistors, 200 cycles    <= 0.02         0             model and extracted
 bias within 1% after power-down release                <= 20 us        2.75 us       extracted, slow
-ones-density at +1/4 full scale                        0.595 to 0.655  0.63          extracted, every corner
-the same over 5 mismatch samples                       0.595 to 0.655  0.63          extracted, typ
-DC transfer error, xin -0.5, 0, 0.5                    <= 0.03         2.2e-16       extracted, typ
+ones-density at +1/4 full scale                        0.595 to 0.655  0.62 to 0.63  extracted, every corner
+the same over 5 mismatch samples                       0.595 to 0.655  0.62 to 0.63  extracted, typ
+DC transfer error, xin -0.5, 0, 0.5                    <= 0.03         0.01          extracted, typ
 power without decimator                                <= 350 uW       117.8 uW      extracted, typ
 power-down current, clock held                         <= 2 uA         1.41 uA       extracted, fast
 integ1 settling to 0.1%                                <= 400 ns       124.7 ns      extracted, slow, 70 C
@@ -99,7 +99,7 @@ loop phase margin                                      >= 60 deg       79.4 deg 
 CMFB phase margin                                      >= 45 deg       94.0 deg      schematic, fast, 0 C
 reference start-up                                     <= 20 us        2.02 us       schematic, slow, 70 C
 switch resistance, 0 V to supply                       <= 10 kOhm      1.64 kOhm     extracted, slow
-device stress margin                                   >= 0 mV         -95.5 mV      extracted, slow (missed)
+device stress margin                                   >= 0 mV         -95.4 mV      extracted, slow (missed)
 decimator droop at 3.4 kHz                             0.50 to 0.52    0.509 dB      RTL
 =====================================================  ==============  ============  ==========================
 
@@ -115,7 +115,7 @@ first clock cycle (wake bench, typ, xin 0.25, extracted integ1).
 
 .. image:: wake.png
 
-The model's SNDR peaks at 80.3 dB at -2 dBFS at typ and falls off above
+The model's SNDR peaks at 80.4 dB at -3 dBFS at typ and falls off above
 -1 dBFS, where the second integrator clips (model bench, typ).
 
 .. image:: sndr_levels.png
@@ -168,8 +168,8 @@ The views below are delivered and kept in the repository.
 ===========================  =====================================================
 view                         files
 ===========================  =====================================================
-schematics                   cells/*.sp
-layout of integ1             layout/*.py (the GDS is built by ``make layout``)
+schematics                   ``cells/*.sp``
+layout of integ1             ``layout/*.py`` (the GDS is built by ``make layout``)
 decimator RTL                rtl/sinc3_dec.sv
 decimator flow               flow/
 model                        model/dsm_model.sv

@@ -107,17 +107,49 @@ typ,slow,fast -j 3``, 2026-12-23, extracted integ1), against 2 s.
 1.2 CI time and summed CPU
 --------------------------
 
-``.ci/run`` on a clean clone of main (114be28) with an empty HOME and the
-shared folder beside it, on 8 cores on 2026-12-23, took 1360 s, with every
-transient complete. It draws and extracts integ1, ota and bootsw, runs
-``signoff run`` on signoff/integ1.toml and then on signoff/shudsm.toml, with the
-model bench at three corners, the decimator benches and the flow. The CPU
-summed over both runs was 153 min 59 s of user and 53 s of system time (the
-children's line of ``times``, which ``make check`` prints after the runs),
-about 155 core-minutes against the budget of 180, so CI fits its 120 minutes
-on a machine with two cores. The model bench takes about 20 of them at each
-corner. Earlier runs: b81f683 (extracted integ1, Magic's netlist, no model)
-1324 s and 133 core-minutes; a749cdb (schematic) 779 s and 82.5 core-minutes.
+``.ci/run`` runs on a clean clone of main with an empty HOME and the shared
+folder beside it, here on 8 cores. It draws and extracts integ1, ota and
+bootsw, then runs ``signoff run`` on signoff/integ1.toml and on
+signoff/shudsm.toml: the benches, the model bench at three corners, the
+decimator benches, the flow, and the three planted faults of shudsm.toml, one
+of which runs the model bench again at three corners. The CPU is the
+children's line of ``times``, which ``make check`` prints after the runs.
+
+=========  ========  ========  =============  ===========  ==================
+commit     signoff   CI time   benches of     faults of    summed CPU
+           jobs                shudsm.toml    shudsm.toml  (user and system)
+=========  ========  ========  =============  ===========  ==================
+114be28    8         1360 s    about 1220 s   15 s         155 core-minutes
+d877a69    8         2386 s    987 s          1267 s       167 core-minutes
+ae559c9    12        1870 s    1040 s         715 s        171.7 core-minutes
+466cc8b    9         1830 s    1005 s         697 s        172.0 core-minutes
+=========  ========  ========  =============  ===========  ==================
+
+Runs: 2026-12-23, every transient complete and every figure of the last three
+the same. 114be28 had one circuit fault, the wake deck of 127 us and a 5 ns
+step; d877a69 added the second circuit fault and the changes of note 2.27.
+signoff gives each planted fault the jobs divided by the number of faults, so
+with 8 jobs the model bench under its fault ran two corners and then the third
+(21 minutes). With 12 jobs each fault had four, but the benches ran one and a
+half to a core and the model bench took 15 to 17 minutes instead of 11 to
+13. With 9 jobs
+each fault has three.
+
+CI thus took 1830 s, 30 s over the 30 minutes that the specification aims
+at, and the item stays in the pending list (ci_time). Its floor on 8 cores:
+the model bench with its 207 transistor cycles takes 11 to 14 minutes and lies twice
+on the critical path, once among the benches and once under the fault, and
+the benches carry about 120 core-minutes, 15 minutes on 8 cores, so CI needs
+about 29 minutes (2 minutes for the tests, the layout and integ1.toml, 15 for
+the benches, 12 for the faults) while a clock cycle of the modulator costs
+about 3.5 s (1.1).
+
+The summed CPU stays under the budget of 180 core-minutes, so CI fits its 120
+minutes on a machine with two cores. The model bench costs about 13
+core-minutes a corner (820, 855 and 762 s printed at typ, slow and fast in the
+CI run of 466cc8b), twice over with its fault. Earlier runs: b81f683
+(extracted integ1, Magic's netlist, no model) 1324 s and 133 core-minutes;
+a749cdb (schematic) 779 s and 82.5 core-minutes.
 
 1.3 Robustness of long transients
 ---------------------------------
@@ -562,7 +594,7 @@ and fast in the first CI run with the model bench ('timestep too small' at
 2 ps); reltol=1e-5 in that deck alone passes all three corners.
 
 2.27 Second circuit fault past the CPU budget
---------------------------------------------
+---------------------------------------------
 
 Cause: a planted fault reruns its row at every corner, and the model bench
 cost about 14 core-minutes a corner in the CI run of 114be28 (its run folders
@@ -727,20 +759,26 @@ settling                        none         negligible
 total                                        7.6e-10
 ==============================  ===========  =============
 
-The total predicts 80.7 dB at -3 dBFS, where the model gave 80.0 dB. The
+The total predicts 80.7 dB at -3 dBFS, where the model gave 80.4 dB. The
 opamp's flicker noise is twice its budget and the largest term, with a corner
-of 123 kHz. The model's SNDR at typ over the levels was 44.0, 53.5, 64.8,
-69.1, 74.4, 77.6, 79.4, 80.0, 80.3, 74.8 and 48.3 dB at -40, -30, -20, -15,
--10, -6, -4, -3, -2, -1 and 0 dBFS, a peak of 80.3 dB at -2 dBFS. The model and
-the transistors both gave a ones-density of 0.625 over the 200 cycles. One
-model bench run at typ took 1190 s of user CPU, of which about 17 minutes
-were the transistor run.
+of 123 kHz. The figures below come from the model bench of the CI run of
+466cc8b (1.2), where each tone record has a seed of its own
+(note 2.27). The model's SNDR at typ over the levels was 43.0, 53.4, 63.8,
+68.9, 74.0, 77.4, 79.6, 80.4, 79.7, 75.4 and 48.1 dB at -40, -30, -20, -15,
+-10, -6, -4, -3, -2, -1 and 0 dBFS, a peak of 80.4 dB at -3 dBFS. The model and
+the transistors both gave a ones-density of 0.625 over the 200 cycles. The
+bench printed 820 s of CPU at typ, 855 s at slow and 762 s at fast, most of
+it the transistor run (14 minutes at typ in that run, beside eight other
+simulations). An earlier run at typ, with
+a 5 ns step, a 0.5 ns comparator deck and its Icarus records one after the
+other, took 1190 s.
 
-At the other corners the peak SNDR was 80.9 dB at slow and 79.6 dB at fast,
-both at -2 dBFS, and the densities again agreed exactly (``signoff sim
-signoff/shudsm.toml model --corner slow,fast -j 2``, 2026-12-23, after the
-opamp step deck was given reltol=1e-5, note 2.26). The worst corner clears
-the specification's 72 dB by 7.6 dB and its stretch goal of 78 dB by 1.6 dB.
+At the other corners the peak SNDR was 80.5 dB at slow and 79.7 dB at fast,
+both at -3 dBFS, and the densities again agreed exactly. The worst corner
+clears the specification's 72 dB by 7.7 dB and its stretch goal of 78 dB by
+1.7 dB. Before the records had seeds of their own, the peaks were 80.3, 80.9
+and 79.6 dB at typ, slow and fast, at -2 dBFS (``signoff sim
+signoff/shudsm.toml model``, 2026-12-23).
 
 The second planted circuit fault, tests/faults/integ1_ref_switch.patch, puts
 integ1's fourth reference switch, which connects vrefp to the n-side sampling

@@ -324,3 +324,12 @@ and the datasheet raised the cases below.
      - serious
      - Not taken: the default abstol stays.
      - robust runs of the wake deck (design notes, 1.3)
+   * - 33
+     - signoff divides its jobs among the planted faults, so with one job a
+       core the model bench under its fault ran two corners and then the
+       third, and CI took 2386 s.
+     - minor
+     - make check runs signoff with one job more than cores, three for each
+       fault on 8 cores. CI then took 1830 s, 30 s over the 30 minutes aimed
+       at; the rest stays open as ci_time.
+     - the CI runs of design notes 1.2; signoff/pending (ci_time)

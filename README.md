@@ -59,7 +59,7 @@ The top-level ports of dsm are listed below.
 ## 3 Results
 
 The table below is copied from `build/signoff/shudsm/spec/table.md` of the CI
-run (`bash .ci/run` on a clean clone of 114be28, whose `make check` runs
+run (`bash .ci/run` on a clean clone of 466cc8b, whose `make check` runs
 `signoff run` on signoff/integ1.toml and signoff/shudsm.toml) on 2026-12-23.
 signoff marks a status "on the schematic" whenever some block of a bench is a
 schematic. Rows marked "extracted integ1 and bootsw" come from benches that
@@ -72,13 +72,13 @@ routed layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Peak SNDR, 300 to 3400 Hz, model with block figures of the same corner | at least 72 | 79.616 | dB | fast | 79.616 | 80.879 | met, model (blocks and dsm as below) |
-| Peak SNDR stretch goal, model | at least 78 | 79.616 | dB | fast | 79.616 | 80.879 | met, model (blocks and dsm as below) (stretch) |
+| Peak SNDR, 300 to 3400 Hz, model with block figures of the same corner | at least 72 | 79.68 | dB | fast | 79.68 | 80.52 | met, model (blocks and dsm as below) |
+| Peak SNDR stretch goal, model | at least 78 | 79.68 | dB | fast | 79.68 | 80.52 | met, model (blocks and dsm as below) (stretch) |
 | Ones-density over 200 cycles, DC at +1/4 full scale: model against transistors | at most 0.02 | 0 |  | typ | 0 | 0 | met, model (blocks and dsm as below) |
 | Bias currents within 1% of final after power-down release, clock running | at most 20 | 2.75 | us | slow | 1.75 | 2.75 | met, extracted integ1 and bootsw |
-| Ones-density over the 100 cycles after the bias settles, DC at +1/4 full scale | at least 0.595, at most 0.655 | 0.63 |  | typ | 0.63 | 0.63 | met, extracted integ1 and bootsw |
+| Ones-density over the 100 cycles after the bias settles, DC at +1/4 full scale | at least 0.595, at most 0.655 | 0.63 |  | typ | 0.62 | 0.63 | met, extracted integ1 and bootsw |
 | Ones-density as above, mismatch samples at the typical corner | at least 0.595, at most 0.655 | 0.63 |  | typ sample 1 | 0.62 | 0.63 | met, extracted integ1 and bootsw |
-| Ones-density error against (1 + xin)/2 at DC inputs across the range | at most 0.03 | 2.2204e-16 |  | typ xin=-0.5 | 0 | 2.2204e-16 | met, extracted integ1 and bootsw |
+| Ones-density error against (1 + xin)/2 at DC inputs across the range | at most 0.03 | 0.01 |  | typ xin=0.0 | 5.5511e-17 | 0.01 | met, extracted integ1 and bootsw |
 | Modulator power with drivers and clock generator, without decimator | at most 350 | 117.8 | uW | typ | 117.8 | 117.8 | met, extracted integ1 and bootsw |
 | Power-down supply current, clock held | at most 2 | 1.4094 | uA | fast | 1.401 | 1.4094 | met, extracted integ1 and bootsw |
 | First integrator settles to 0.1% of its step, extracted layout | at most 400 | 124.67 | ns | slow temp=70 | 72.712 | 124.67 | met, extracted integ1 and bootsw |
@@ -87,7 +87,7 @@ routed layout.
 | Common-mode loop phase margin of each opamp | at least 45 | 93.972 | deg | fast temp=0 | 93.972 | 99.105 | met on the schematic |
 | Current reference within 1% of final after a supply ramp | at most 20 | 2.0198 | us | slow temp=70 | 1.9902 | 2.0198 | met on the schematic |
 | Bootstrapped switch resistance, input from ground to the supply | at most 10 | 1.642 | kOhm | slow | 1.6419 | 1.642 | met, extracted integ1 and bootsw |
-| Supply minus the largest gate-source, gate-drain or drain-source voltage of any MOS, through power-down, wake and full-scale input | at least 0 | -95.459 | mV | slow | -95.459 | -60.351 | missed, extracted integ1 and bootsw |
+| Supply minus the largest gate-source, gate-drain or drain-source voltage of any MOS, through power-down, wake and full-scale input | at least 0 | -95.4 | mV | slow | -95.4 | -60.322 | missed, extracted integ1 and bootsw |
 | Self-checking decimator bench around the modulator model | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Decimator droop at 3.4 kHz | at least 0.5, at most 0.52 | 0.5089 | dB | typ | 0.5089 | 0.5089 | met |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
@@ -102,11 +102,14 @@ signoff/integ1.toml ended in SIGNOFF PASS: no DRC error and an LVS match for
 integ1, ota and bootsw, the settle row on the extracted integ1 at every corner,
 and its layout fault caught. signoff/shudsm.toml ended in SIGNOFF OPEN: every
 row is met at every corner but the device stress row, which edge coupling of
-some tens of mV beyond a rail misses (design notes, section 3). Both of its
-planted faults were caught. CI took 1360 s on 8 cores, with every transient
-complete, and the simulations of both runs took 153 min 59 s of user and 53 s
-of system CPU, about 155 core-minutes. `signoff/pending` lists every open item
-with its figures and corners, and every CI run prints it.
+some tens of mV beyond a rail misses (design notes, section 3). Its three
+planted faults were caught: the opamp's cascode bias (opamp_gain), integ1's
+fourth reference switch on the wrong reference (model_agreement) and a comb
+delay in the decimator (decimator_bench). CI took 1830 s on 8 cores, with
+every transient complete, 30 s over the 30 minutes aimed at (design notes,
+1.2), and the simulations of both runs took 171 min 9 s of user and 53 s of
+system CPU, about 172 core-minutes of the 180 allowed. `signoff/pending` lists
+every open item with its figures and corners, and every CI run prints it.
 
 ## 4 Use
 
