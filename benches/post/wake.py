@@ -17,7 +17,9 @@ def cycle_means(time, series, starts):
 
 def bias_settle(table, release, rises):
     """Branch currents (i_*) within 1% of final. A bias voltage v_X counts as
-    its current through gm/Id of its device, column k_X: within 1% / (gm/Id)."""
+    its current through gm/Id of its device, column k_X: within 1% / (gm/Id).
+    Returns the clock rise from which every branch stays in its band, and the
+    final level of each branch."""
     branches = [name for name in table if name.startswith(("i_", "v_"))]
     if not branches:
         raise BenchError("no bias branch currents or voltages (columns i_*, v_*)")
@@ -44,7 +46,7 @@ def bias_settle(table, release, rises):
             outside = np.nonzero(np.abs(averages - final) > band)[0]
         if len(outside):
             settled_from = max(settled_from, starts[outside[-1] + 1])
-    return (settled_from - release) * 1e6, finals
+    return settled_from, finals
 
 
 def ones_density(table, settled, falls):
@@ -79,11 +81,11 @@ def main():
     rises = crossings(time, clock, 0.0, rising=True)
     falls = crossings(time, clock, 0.0, rising=False)
 
-    settle_us, finals = bias_settle(table, release, rises)
-    density = ones_density(table, release + settle_us * 1e-6, falls)
+    settled, finals = bias_settle(table, release, rises)
+    density = ones_density(table, settled, falls)
     error = abs(density - expected_density(table, release))
 
-    print_figure("bias_settle_us", settle_us)
+    print_figure("bias_settle_us", (settled - release) * 1e6)
     print_figure("ones_density", density)
     print_figure("density_error", error)
     if "i_iref1" in finals:
