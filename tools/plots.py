@@ -74,10 +74,9 @@ def model_levels(folder):
 
 def spectrum_plot(folder, path):
     level, sndr, bits = max(model_levels(folder), key=lambda record: record[1])
-    samples = spectrum.bipolar(bits)
-    window = np.hanning(len(samples))
-    power = np.abs(np.fft.rfft(samples * window)) ** 2 / (len(samples) * np.sum(window ** 2) / 4)
-    frequency = np.arange(len(power)) * spectrum.SAMPLE_RATE / len(samples)
+    power, full_scale = spectrum.power_spectrum(spectrum.bipolar(bits))
+    power = power / full_scale
+    frequency = np.arange(len(power)) * spectrum.SAMPLE_RATE / len(bits)
     figure, axis = plt.subplots(figsize=SIZE)
     axis.semilogx(frequency[1:], 10 * np.log10(power[1:] + 1e-30), lw=0.4)
     axis.axvspan(300, 3400, color="green", alpha=0.08)

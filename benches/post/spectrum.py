@@ -22,6 +22,15 @@ def band_bins(length=RECORD, sample_rate=SAMPLE_RATE, band=BAND):
     return np.arange(first, last + 1)
 
 
+def power_spectrum(samples):
+    """Hann-windowed power of each bin, and the power of a full-scale
+    (amplitude 1) sine on a bin."""
+    samples = np.asarray(samples, dtype=float)
+    window = np.hanning(len(samples))
+    power = np.abs(np.fft.rfft(samples * window)) ** 2
+    return power, len(samples) * np.sum(window ** 2) / 4
+
+
 def analyse(samples, tone_bin=TONE_BIN, sample_rate=SAMPLE_RATE, band=BAND):
     """SNDR in dB and tone level in dB of a full-scale (amplitude 1) sine.
 
@@ -29,9 +38,7 @@ def analyse(samples, tone_bin=TONE_BIN, sample_rate=SAMPLE_RATE, band=BAND):
     bins, so white noise is neither lost nor double counted."""
     samples = np.asarray(samples, dtype=float)
     length = len(samples)
-    window = np.hanning(length)
-    power = np.abs(np.fft.rfft(samples * window)) ** 2
-    full_scale = length * np.sum(window ** 2) / 4
+    power, full_scale = power_spectrum(samples)
 
     bins = band_bins(length, sample_rate, band)
     if not (bins[0] < tone_bin - SIGNAL_BINS and tone_bin + SIGNAL_BINS < bins[-1]):
