@@ -761,7 +761,31 @@ total                                        7.6e-10
 
 The total predicts 80.7 dB at -3 dBFS, where the model gave 80.4 dB. The
 opamp's flicker noise is twice its budget and the largest term, with a corner
-of 123 kHz. The figures below come from the model bench of the CI run of
+of 123 kHz, and its thermal noise is 1.4 times its budget. Both shares stay in
+the pending list (opamp_noise).
+
+A .noise run of the first opamp at its integrator load, tt at 27 C, split the
+input-referred noise by device (ngspice's summary of each device's integrated
+noise, an uncommitted deck built from the model bench's open-loop circuit,
+schematic, 2026-12-23). It gave 2.96e-10 V2 in 300 to 3400 Hz, nearly all
+flicker, of which the input pair carries 40%, the PMOS tops (xmtopp, xmtopn,
+4 um by 1 um) 35%, the folded NMOS sinks (11 um by 2 um) 22% and the NMOS
+cascodes 2%. The plan had counted the pair alone. Between 0.5 and 2 MHz, where
+the thermal share is read, the pair carries 42%, the sinks 30% and the tops 25%,
+so the pair alone would give about 0.6e-10 V2 of the thermal share.
+
+One attempt was made on the schematic in the same deck: the tops at 12 um by
+3 um with their diode xmcmd at 6 um by 3 um, and the sinks at 22 um by 4 um
+with the vbn diode, xmncp and xmcm at 4 um by 4 um, each at its old W/L. The
+flicker fell to 1.48e-10 V2, within its share, with the pair then 80% of it;
+the white floor fell by 7% only, because the tops and sinks keep their
+transconductance. The thermal share needs the pair's transconductance raised
+against the sinks' and tops', that is more tail current (the power is 118 uW
+against 350 uW) or sinks and tops at a lower W/L, which costs headroom at
+1.2 V. Neither was carried into cells/ota.sp: the opamp is drawn inside integ1,
+so a change redraws and re-extracts integ1 and renews every figure, and the
+peak SNDR already clears the specification's 72 dB by 7.7 dB at the worst
+corner. The figures below come from the model bench of the CI run of
 466cc8b (1.2), where each tone record has a seed of its own
 (note 2.27). The model's SNDR at typ over the levels was 43.0, 53.4, 63.8,
 68.9, 74.0, 77.4, 79.6, 80.4, 79.7, 75.4 and 48.1 dB at -40, -30, -20, -15,

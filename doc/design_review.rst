@@ -333,3 +333,23 @@ and the datasheet raised the cases below.
        fault on 8 cores. CI then took 1830 s, 30 s over the 30 minutes aimed
        at; the rest stays open as ci_time.
      - the CI runs of design notes 1.2; signoff/pending (ci_time)
+   * - 34
+     - The model bench, the longest, stood tenth among the benches, after
+       the four modulator benches, and the benches of shudsm.toml took
+       1005 s, about three minutes more than the model bench at typ took in
+       the same run.
+     - minor
+     - The model bench stands first in signoff/shudsm.toml, then the
+       modulator benches, then the block benches.
+     - the CI run of design notes 1.2
+   * - 35
+     - The plan's noise budget gave the first opamp's flicker and thermal
+       shares to the input pair alone; the PMOS tops and the folded NMOS
+       sinks carry 57% of the flicker and 55% of the white floor, and the
+       opamp's noise is 2.0 and 1.4 times its two shares.
+     - minor
+     - None in the drawn opamp (design notes, section 5): longer tops and
+       sinks met the flicker share on the schematic, the thermal share needs
+       more tail current; the peak SNDR clears 72 dB by 7.7 dB.
+     - the model bench's noise figures at each corner; signoff/pending
+       (opamp_noise)
