@@ -77,7 +77,7 @@ benches also at 0 and 70 C on every corner.
 =============================
 
 The table below gives the worst figure over the corners that each row names,
-from the CI run of 466cc8b on 2026-12-23. The source column says whether a
+from the CI run of 120c77b on 2026-12-23. The source column says whether a
 figure comes from the model, from schematics alone, or from benches that
 simulate the extracted layouts of integ1 and bootsw with the other blocks from
 their schematics.

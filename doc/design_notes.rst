@@ -123,6 +123,7 @@ commit     signoff   CI time   benches of     faults of    summed CPU
 d877a69    8         2386 s    987 s          1267 s       167 core-minutes
 ae559c9    12        1870 s    1040 s         715 s        171.7 core-minutes
 466cc8b    9         1830 s    1005 s         697 s        172.0 core-minutes
+120c77b    9         1716 s    912 s          692 s        158.6 core-minutes
 =========  ========  ========  =============  ===========  ==================
 
 Runs: 2026-12-23, every transient complete and every figure of the last three
@@ -135,19 +136,22 @@ half to a core and the model bench took 15 to 17 minutes instead of 11 to
 13. With 9 jobs
 each fault has three.
 
-CI thus took 1830 s, 30 s over the 30 minutes that the specification aims
-at, and the item stays in the pending list (ci_time). Its floor on 8 cores:
-the model bench with its 207 transistor cycles takes 11 to 14 minutes and lies twice
-on the critical path, once among the benches and once under the fault, and
-the benches carry about 120 core-minutes, 15 minutes on 8 cores, so CI needs
-about 29 minutes (2 minutes for the tests, the layout and integ1.toml, 15 for
-the benches, 12 for the faults) while a clock cycle of the modulator costs
-about 3.5 s (1.1).
+With 9 jobs CI took 1830 s, 30 s over the 30 minutes that the specification
+aims at. The model bench with its 207 transistor cycles takes 11 to 14 minutes
+and lies twice on the critical path, once among the benches and once under
+the fault, and the benches carry about 120 core-minutes, 15 minutes on 8
+cores. The model bench then stood tenth among the benches, after the four
+modulator benches, and the benches took 1005 s, about three minutes more than
+the model bench at typ. In 120c77b the model bench stands first and the
+modulator benches next; the model's folders were among the first written in
+that run, the benches took 912 s and CI 1716 s, within the 30 minutes. The figures
+were the same as in the run of 466cc8b.
 
 The summed CPU stays under the budget of 180 core-minutes, so CI fits its 120
 minutes on a machine with two cores. The model bench costs about 13
-core-minutes a corner (820, 855 and 762 s printed at typ, slow and fast in the
-CI run of 466cc8b), twice over with its fault. Earlier runs: b81f683
+core-minutes a corner (744, 773 and 676 s printed at typ, slow and fast in the
+CI run of 120c77b; 820, 855 and 762 s in that of 466cc8b), twice over with its
+fault. Earlier runs: b81f683
 (extracted integ1, Magic's netlist, no model) 1324 s and 133 core-minutes;
 a749cdb (schematic) 779 s and 82.5 core-minutes.
 

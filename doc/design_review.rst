@@ -331,8 +331,8 @@ and the datasheet raised the cases below.
      - minor
      - make check runs signoff with one job more than cores, three for each
        fault on 8 cores. CI then took 1830 s, 30 s over the 30 minutes aimed
-       at; the rest stays open as ci_time.
-     - the CI runs of design notes 1.2; signoff/pending (ci_time)
+       at, until the bench order of row 34.
+     - the CI runs of design notes 1.2
    * - 34
      - The model bench, the longest, stood tenth among the benches, after
        the four modulator benches, and the benches of shudsm.toml took
@@ -340,7 +340,8 @@ and the datasheet raised the cases below.
        the same run.
      - minor
      - The model bench stands first in signoff/shudsm.toml, then the
-       modulator benches, then the block benches.
+       modulator benches, then the block benches. The benches then took
+       912 s and CI 1716 s.
      - the CI run of design notes 1.2
    * - 35
      - The plan's noise budget gave the first opamp's flicker and thermal

@@ -59,7 +59,7 @@ The top-level ports of dsm are listed below.
 ## 3 Results
 
 The table below is copied from `build/signoff/shudsm/spec/table.md` of the CI
-run (`bash .ci/run` on a clean clone of 466cc8b, whose `make check` runs
+run (`bash .ci/run` on a clean clone of 120c77b, whose `make check` runs
 `signoff run` on signoff/integ1.toml and signoff/shudsm.toml) on 2026-12-23.
 signoff marks a status "on the schematic" whenever some block of a bench is a
 schematic. Rows marked "extracted integ1 and bootsw" come from benches that
@@ -105,10 +105,10 @@ row is met at every corner but the device stress row, which edge coupling of
 some tens of mV beyond a rail misses (design notes, section 3). Its three
 planted faults were caught: the opamp's cascode bias (opamp_gain), integ1's
 fourth reference switch on the wrong reference (model_agreement) and a comb
-delay in the decimator (decimator_bench). CI took 1830 s on 8 cores, with
-every transient complete, 30 s over the 30 minutes aimed at (design notes,
-1.2), and the simulations of both runs took 171 min 9 s of user and 53 s of
-system CPU, about 172 core-minutes of the 180 allowed. `signoff/pending` lists
+delay in the decimator (decimator_bench). CI took 1716 s on 8 cores, with
+every transient complete, within the 30 minutes aimed at (design notes, 1.2),
+and the simulations of both runs took 157 min 48 s of user and 49 s of system
+CPU, about 158.6 core-minutes of the 180 allowed. `signoff/pending` lists
 every open item with its figures and corners, and every CI run prints it.
 
 ## 4 Use
