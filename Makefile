@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CORNER  ?= typ
 BENCH   ?= wake
 
-.PHONY: all check test signoff pending layout extract plots curves flow demo probe robust crossings sim clean
+.PHONY: all check test signoff pending layout extract plots curves race flow demo probe robust crossings sim clean
 
 all: check
 
@@ -48,7 +48,12 @@ pending:
 	@cat signoff/pending
 
 #---- layout --------------------------------------------------------------------
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its preprocessed modules under fixed names in
+# the temporary folder and deletes them again, so two KLayout runs at once, such
+# as the layout builds of two planted faults, race on one file. Each run takes a
+# temporary folder of its own inside the build folder, named by its argument.
+klayout = mkdir -p build/tmp/$(1) && TMPDIR=$(CURDIR)/build/tmp/$(1) \
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 DRAWN := integ1 ota bootsw
 
@@ -56,7 +61,7 @@ layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: $(wildcard layout/*.py)
 	mkdir -p build/gds
-	$(KLAYOUT) -r layout/$*.py -rd out=$@
+	$(call klayout,$*) -r layout/$*.py -rd out=$@
 
 # The benches simulate each drawn block from Magic's extraction with the
 # fingers of each device merged back, as the schematic states them.
@@ -71,9 +76,9 @@ build/extracted/%_sim.spice: build/gds/%.gds tools/reduce_netlist.py cells/%.sp
 FLOW_GDS := build/flow/results/ihp-sg13g2/sinc3_dec/base/6_final.gds
 
 plots: layout
-	$(KLAYOUT) -r layout/plot.py -rd gds=build/gds/integ1.gds -rd png=doc/integ1_layout.png
+	$(call klayout,plot_integ1) -r layout/plot.py -rd gds=build/gds/integ1.gds -rd png=doc/integ1_layout.png
 	test -f $(FLOW_GDS) || flow/run.sh
-	$(KLAYOUT) -r layout/plot.py -rd gds=$(FLOW_GDS) -rd png=doc/decimator_routed.png
+	$(call klayout,plot_flow) -r layout/plot.py -rd gds=$(FLOW_GDS) -rd png=doc/decimator_routed.png
 
 # The datasheet's curves, from the run folders of the last signoff run.
 RUN    ?= build/signoff/shudsm/spec
@@ -84,6 +89,32 @@ curves:
 	$(PYTHON) tools/plots.py decimator $(RUN)/dec/typ doc/decimator_response.png "$(LABEL), dec"
 	$(PYTHON) tools/plots.py spectrum $(RUN)/model/typ doc/spectrum.png "$(LABEL), model at typ"
 	$(PYTHON) tools/plots.py levels $(RUN)/model/typ doc/sndr_levels.png "$(LABEL), model at typ"
+
+# Four layout builds started at once, each in a copy of the sources of its own,
+# as signoff builds the layouts of its planted faults side by side. Prints how
+# many failed, and fails if any did. RACE_PATCH, a patch for patch -p1, is
+# applied to each copy first.
+RACE_COPIES ?= 4
+RACE_PATCH  ?=
+
+race:
+	rm -rf build/race
+	for copy in $$(seq $(RACE_COPIES)); do \
+		mkdir -p build/race/$$copy; \
+		git ls-files -z | xargs -0 cp --parents -t build/race/$$copy; \
+		test -z "$(RACE_PATCH)" || patch -s -p1 -d build/race/$$copy -i $(abspath $(RACE_PATCH)) || exit 1; \
+	done
+	for copy in $$(seq $(RACE_COPIES)); do \
+		( $(MAKE) --no-print-directory -C build/race/$$copy -B layout > build/race/$$copy.log 2>&1; \
+		  echo $$? > build/race/$$copy.status ) & \
+	done; wait
+	failed=0; \
+	for copy in $$(seq $(RACE_COPIES)); do \
+		test "$$(cat build/race/$$copy.status)" = 0 || { failed=$$((failed + 1)); \
+			grep -m 1 -E "Error|error" build/race/$$copy.log; }; \
+	done; \
+	echo "race: $$failed of $(RACE_COPIES) layout builds failed"; \
+	test $$failed -eq 0
 
 #---- decimator flow ------------------------------------------------------------
 flow:

@@ -632,6 +632,37 @@ A looser abstol was tried first and dropped: it cut the iterations by another
 7% but stopped a wake deck at the release (1.3). The fault that followed is
 tests/faults/integ1_ref_switch.patch (section 5).
 
+2.28 Layout builds raced on the kit's temporary files
+-----------------------------------------------------
+
+Symptom: a CI run of b985192 on a clean clone failed with exit 2. The layout
+build of the planted fault ota_cascode_bias stopped with
+``FileNotFoundError: /tmp/via_stack_code_pre.py`` inside the kit's PCell
+library, while the build of integ1_ref_switch ran beside it.
+
+Cause: as KLayout starts, the kit's PCell library writes a preprocessed copy of
+each of its modules under a fixed name in the temporary folder, loads it and
+deletes it. Two KLayout runs that start together, such as the layout builds of
+two planted faults in their copies of the project, delete each other's files.
+
+Fix: every KLayout run of the Makefile takes a temporary folder of its own,
+build/tmp/TARGET inside the build folder of its copy. No fault was dropped and
+no build is run alone. ``make race`` copies the sources four times, starts
+``make -B layout`` in all four copies at once and prints how many failed.
+
+=========================================================  ==================
+run                                                        builds failed
+=========================================================  ==================
+``make race``, three times                                 0, 0 and 0 of 4
+``make race RACE_PATCH=tests/faults/klayout_shared_tmp.    1, 2 and 1 of 4
+patch`` (every run in /tmp again), three times
+=========================================================  ==================
+
+Runs: 2026-12-23, 8 cores, with nothing else running. The failures with the
+patch were each a missing ``*_code_pre.py`` or PCell module, as in the CI run.
+The target covers the Makefile's own KLayout runs only. KLayout runs that
+signoff starts itself (DRC and LVS) were not examined.
+
 3. Device stress
 ================
 
