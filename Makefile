@@ -151,7 +151,7 @@ crossings:
 	status=0; \
 	for bench in $(CROSSING_BENCHES); do \
 		at=""; test $$bench = wake && at="--at xin=0.25"; \
-		signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 $$at \
+		signoff sim runs/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 $$at \
 			-j $(CROSSING_JOBS) --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
 		grep -E "^(row|$$bench) " build/crossings/$$bench.log; \
 	done; \

@@ -208,7 +208,7 @@ running divider with 2 pF still gave 52 mV (power bench, typ, 2026-12-22).
 ---------------------------
 
 ``make crossings`` runs each block's shortest bench, and the modulator's wake
-bench at a quarter of full scale, at four corners of signoff/crossings.toml
+bench at a quarter of full scale, at four corners of runs/crossings.toml
 that the locked corners do not cover. Rows that ask for 0 and 70 C run at both
 temperatures. The table gives the worst figure at each crossing.
 

@@ -156,7 +156,7 @@ so one passing run shows nothing.
 `make crossings` runs each block's shortest bench and the wake bench at four
 corners that the locked corners leave out (slow devices cold at the highest
 supply, fast devices hot at the lowest, and each with the passives at the
-other extreme), from `signoff/crossings.toml`. It is not part of CI.
+other extreme), from `runs/crossings.toml`. It is not part of CI.
 
 `make flow` runs the decimator through the kit's OpenROAD flow (`flow/run.sh`,
 slow and fast Liberty, 5% derate) and prints routing violations and slack at
