@@ -11,11 +11,12 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "post"))
 
+import agreement                                                  # noqa: E402
 import spectrum                                                   # noqa: E402
 from wavedata import (BenchError, column, crossings, main_guard,  # noqa: E402
                       print_figure, read_table)
 
-ROOT         = os.getcwd()
+ROOT         = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL        = os.path.join(ROOT, "model", "dsm_model.sv")
 LEVELS       = [-40, -30, -20, -15, -10, -6, -4, -3, -2, -1, 0]    # dBFS
 WARMUP       = 100              # model cycles before each record
@@ -48,6 +49,7 @@ class Run:
         self.vrefp = float(environment("SIGNOFF_VREFP"))
         self.vrefn = float(environment("SIGNOFF_VREFN"))
         self.seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+        self.corner = os.environ.get("SIGNOFF_CORNER") or "an unnamed corner"
 
     def path(self, name):
         return os.path.join(self.folder, name)
@@ -168,6 +170,15 @@ def upper_cells():
     return text
 
 
+COMPARATOR_LOAD = """
+.subckt comparator vss out
+xmin     drain out  tail  vss   sg13_lv_nmos  w=2u  l=0.5u
+vdrain   drain vss  0.6
+vtail    tail  vss  0.15
+cwout    out   vss  10f
+.ends comparator
+"""
+
 SIDE = """
 .subckt side vdd vss vicm vref vg feedback sample hold  wci=31.6u wcs=18.2u
 xci      feedback vg     cap_cmim      w={wci}  l={wci}
@@ -201,13 +212,7 @@ ctestn   testn   inn   1
 
 *---- integrator network of one side --------------------------------------------
 """ + SIDE + """
-.subckt comparator vss out
-xmin     drain out  tail  vss   sg13_lv_nmos  w=2u  l=0.5u
-vdrain   drain vss  0.6
-vtail    tail  vss  0.15
-cwout    out   vss  10f
-.ends comparator
-
+""" + COMPARATOR_LOAD + """
 *---- one integrator in p2 --------------------------------------------------------
 .subckt integrating vdd vss ib vicm vocm vrefp vrefn outp outn bop bon
 + wci=31.6u wcs=18.2u wload=15.76u
@@ -303,40 +308,99 @@ wrdata opamp_noise.dat noise_density
 """
 
 OPAMP_STEP = """
-*---- first integrator in p2, bottom plates stepped ---------------------------------
+*---- each integrator in p2, bottom plates stepped ---------------------------------
 * A step far beyond the output range, so the output slews and then clips.
-""" + SIDE + """
+""" + SIDE + COMPARATOR_LOAD + """
 * With the sign-off options this deck stopped at its first step at slow and
 * fast ('timestep too small' at 2 ps); a tighter reltol passes all three.
 .option reltol=1e-5
 
-vdd      vdd   0  {vdd}
-vocm     vocm  0  {0.53*vdd}
-vicm     vicm  0  {0.25*vdd}
-iib      ib    0  5u
-vstepp   refp  0  pwl(0 {0.5*vdd} 20n {0.5*vdd} 21n {0.5*vdd - 2.5})
-vstepn   refn  0  pwl(0 {0.5*vdd} 20n {0.5*vdd} 21n {0.5*vdd + 2.5})
-
-xdut     vdd 0 0 ib inp inn outp outn vocm 0 vdd vdd 0  ota
-xsidep   vdd 0 vicm refp inp outn vdd 0  side
-xsiden   vdd 0 vicm refn inn outp vdd 0  side
-xloadp   outp  0   cap_cmim  w=15.76u  l=15.76u
-xloadn   outn  0   cap_cmim  w=15.76u  l=15.76u
+.subckt stepped vdd vss vicm vocm ib refp refn outp outn  wci=31.6u wcs=18.2u
+xdut     vdd vss vss ib inp inn outp outn vocm 0 vdd vdd 0  ota
+xsidep   vdd vss vicm refp inp outn vdd 0  side  wci={wci} wcs={wcs}
+xsiden   vdd vss vicm refn inn outp vdd 0  side  wci={wci} wcs={wcs}
 esp      servop  vicm  vol='-0.5*(v(outp)-v(outn))'
 esn      servon  vicm  vol='0.5*(v(outp)-v(outn))'
 lsp      servop  inp   1e9
 lsn      servon  inn   1e9
-ecm      servoc  0     vol='max(0.1, min(0.8, 0.5*(v(outp)+v(outn)) - v(vocm) + v(xdut.vbn)))'
+ecm      servoc  vss   vol='max(0.1, min(0.8, 0.5*(v(outp)+v(outn)) - v(vocm) + v(xdut.vbn)))'
 lcm      servoc  xdut.ctrl  1e9
+.ends stepped
+
+vdd      vdd   0  {vdd}
+vocm     vocm  0  {0.53*vdd}
+vicm     vicm  0  {0.25*vdd}
+iib1     ib1   0  5u
+iib2     ib2   0  5u
+vstepp   refp  0  pwl(0 {0.5*vdd} 20n {0.5*vdd} 21n {0.5*vdd - 2.5})
+vstepn   refn  0  pwl(0 {0.5*vdd} 20n {0.5*vdd} 21n {0.5*vdd + 2.5})
+
+*---- first integrator into Cs2, second into the comparator -----------------------
+xfirst   vdd 0 vicm vocm ib1 refp refn o1p o1n  stepped  wci=31.6u  wcs=18.2u
+xload1p  o1p   0   cap_cmim  w=15.76u  l=15.76u
+xload1n  o1n   0   cap_cmim  w=15.76u  l=15.76u
+xsecond  vdd 0 vicm vocm ib2 refp refn o2p o2n  stepped  wci=25.77u wcs=12.85u
+xcomp2p  0  o2p  comparator
+xcomp2n  0  o2n  comparator
 
 .control
 set num_threads=1
 tran 0.1n 1.5u
-let out = v(outp) - v(outn)
+let out1 = v(o1p) - v(o1n)
+let out2 = v(o2p) - v(o2n)
 set wr_singlescale
 set wr_vecnames
-wrdata opamp_step.dat out
+wrdata opamp_step.dat out1 out2
 .endc
+"""
+
+OPAMP_DC = """
+*---- each opamp in its integrator, output held by a DC servo ------------------------
+* The servo drives the inputs so that the differential output follows vx. The
+* input it needs is the opamp's error at that output. Each input stays within
+* 0.1 V of vicm, because far outside its range the pair's junctions conduct and
+* a second operating point appears. ecm stands for the settled CMFB charge, with
+* enough gain to hold the output common mode within a few mV. The sweeps of vx
+* and vy start at zero, so each follows the solution from the working point
+* outwards, up and down.
+""" + SIDE + """
+.option reltol=1e-6
+
+.subckt held vdd vss vicm vocm ib target outp outn  wci=31.6u wcs=18.2u
+xdut     vdd vss vss ib inp inn outp outn vocm 0 vdd vdd 0  ota
+xsidep   vdd vss vicm vss inp outn vdd 0  side  wci={wci} wcs={wcs}
+xsiden   vdd vss vicm vss inn outp vdd 0  side  wci={wci} wcs={wcs}
+esp      inp   vicm  vol='max(-0.1, min(0.1, -0.5*(v(outp)-v(outn)-v(target))))'
+esn      inn   vicm  vol='max(-0.1, min(0.1, 0.5*(v(outp)-v(outn)-v(target))))'
+ecm      servoc  vss   vol='max(0.1, min(0.8, 20*(0.5*(v(outp)+v(outn)) - v(vocm)) + v(xdut.vbn)))'
+rcm      servoc  xdut.ctrl  1
+.ends held
+
+vdd      vdd   0  {vdd}
+vocm     vocm  0  {0.53*vdd}
+vicm     vicm  0  {0.25*vdd}
+iib1     ib1   0  5u
+iib2     ib2   0  5u
+vx       x     0  0
+vy       y     0  0
+etarget  target  0  vol='v(x) - v(y)'
+
+xfirst   vdd 0 vicm vocm ib1 target o1p o1n  held  wci=31.6u  wcs=18.2u
+xsecond  vdd 0 vicm vocm ib2 target o2p o2n  held  wci=25.77u wcs=12.85u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+""" + "".join(f"""dc {source} 0 1.4 5m
+let out1 = v(o1p) - v(o1n)
+let in1 = v(xfirst.inp) - v(xfirst.inn)
+let out2 = v(o2p) - v(o2n)
+let in2 = v(xsecond.inp) - v(xsecond.inn)
+let common1 = 0.5*(v(o1p) + v(o1n)) - v(vocm)
+let common2 = 0.5*(v(o2p) + v(o2n)) - v(vocm)
+wrdata opamp_dc_{side}.dat out1 in1 out2 in2 common1 common2
+""" for side, source in (("up", "vx"), ("down", "vy"))) + """.endc
 """
 
 SWITCH = """
@@ -381,29 +445,28 @@ end
 .endc
 """
 
-COMPARATOR_STEPS = 20      # decisions each way
-COMPARATOR_SPAN = 1e-3     # differential input, each side of zero
+COMPARATOR_SPAN   = 1e-3      # differential input, each side of zero
+COMPARATOR_HALVES = 16        # bisection steps, a resolution of 31 nV
 
 
 def comparator_body():
-    # The differential input steps once a cycle, 400 ns before each rise of the
-    # clock, up across the span and back down.
-    step = 2 * COMPARATOR_SPAN / COMPARATOR_STEPS
-    levels = [-COMPARATOR_SPAN + step * k for k in range(COMPARATOR_STEPS + 1)]
-    levels += levels[-2::-1]
-    points_p = [f"0 {{vcm + {levels[0] / 2:.6e}}}"]
-    points_n = [f"0 {{vcm - {levels[0] / 2:.6e}}}"]
+    """A bisection on each threshold: the level at which the comparator turns to
+    1 after a 0, and to 0 after a 1. Each trial runs four cycles: -SPAN for a 0,
+    the trial level up, +SPAN for a 1, the trial level down. The input steps
+    400 ns before each rise of the clock."""
+    levels = ["{-span}", "{up}", "{span}", "{down}"]
+    points_p = [f"0 {{vcm + {levels[0]}/2}}"]
+    points_n = [f"0 {{vcm - {levels[0]}/2}}"]
     for cycle in range(1, len(levels)):
-        edge = cycle * 1000 - 400
+        edge = cycle * 1000 - 390
         for moment, level in ((edge, levels[cycle - 1]), (edge + 2, levels[cycle])):
-            points_p.append(f"{moment}n {{vcm + {level / 2:.6e}}}")
-            points_n.append(f"{moment}n {{vcm - {level / 2:.6e}}}")
-    stop = len(levels) * 1e-6
-    measures = "\n".join(f"meas tran q{k} find v(q) at={k + 0.45:.2f}u\n"
-                         f"echo \"decision = {levels[k]:.6e} $&q{k}\""
-                         for k in range(len(levels)))
+            points_p.append(f"{moment}n {{vcm + {level}/2}}")
+            points_n.append(f"{moment}n {{vcm - {level}/2}}")
     return f"""
-.param vcm = {{0.53*vdd}}
+.param vcm  = {{0.53*vdd}}
+.param span = {COMPARATOR_SPAN}
+.param up   = 0
+.param down = 0
 vdd   vdd   0  {{vdd}}
 vddl  vddl  0  {{vdd}}
 vclk  clk_src  0  pulse(0 {{vdd}} 10n 2n 2n 478n 1u)
@@ -423,10 +486,38 @@ cwq   q     0  5f
 
 .control
 set num_threads=1
-tran 2n {stop * 1e6:.0f}u
-{measures}
+let low_up = -{COMPARATOR_SPAN}
+let high_up = {COMPARATOR_SPAN}
+let low_down = -{COMPARATOR_SPAN}
+let high_down = {COMPARATOR_SPAN}
+let k = 0
+while k < {COMPARATOR_HALVES}
+  let trial_up = (low_up + high_up)/2
+  let trial_down = (low_down + high_down)/2
+  alterparam up = $&trial_up
+  alterparam down = $&trial_down
+  reset
+  tran 2n 4u
+  meas tran supply find v(vdd) at=0.45u
+  meas tran q0 find v(q) at=0.45u
+  meas tran q1 find v(q) at=1.45u
+  meas tran q2 find v(q) at=2.45u
+  meas tran q3 find v(q) at=3.45u
+  echo "trial = $&trial_up $&q1 $&trial_down $&q3 $&q0 $&q2 $&supply"
+  if q1 > supply/2
+    let high_up = trial_up
+  else
+    let low_up = trial_up
+  end
+  if q3 > supply/2
+    let high_down = trial_down
+  else
+    let low_down = trial_down
+  end
+  let k = k + 1
+end
 .endc
-""", levels
+"""
 
 
 def modulator_body(cycles):
@@ -455,6 +546,7 @@ xdut    vdd   0     inp   inn   vrefp vrefn clk   pd    bs    dsm
 xload   bsl   bs    vdd   0     sg13g2_inv_1
 
 .save v(clk) v(bs) v(vdd) v(xdut.p1) v(xdut.p2) v(xdut.p1d)
+.save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 .control
 set num_threads=1
 tran 10n {stop * 1e6:.2f}u
@@ -464,9 +556,39 @@ let vdd = v(vdd)
 let p1 = v(xdut.p1)
 let p1d = v(xdut.p1d)
 let p2 = v(xdut.p2)
+let o1 = v(xdut.o1p) - v(xdut.o1n)
+let o2 = v(xdut.o2p) - v(xdut.o2n)
 set wr_singlescale
 set wr_vecnames
-wrdata modulator.dat clk bs vdd p1 p1d p2
+wrdata modulator.dat clk bs vdd p1 p1d p2 o1 o2
+.endc
+"""
+
+
+CLOCK = """
+*---- clock generator with the phase loads of dsm ----------------------------------
+* The loads are the wire estimates of dsm with the gates of both integrators.
+vdd     vdd   0     {vdd}
+vclk    clks  0     pulse(0 {vdd} 0 2n 2n 498n 1u)
+rclk    clks  clk   50
+vpd     pd    0     0
+vq      q     0     0
+xclk    vdd   0     clk   pd    q     p1    p1b   p1d   p2    p2b   p2d   rp    rn    clkgen
+cp1     p1    0     60f
+cp1b    p1b   0     20f
+cp1d    p1d   0     40f
+cp2     p2    0     60f
+cp2b    p2b   0     20f
+cp2d    p2d   0     20f
+crp     rp    0     40f
+crn     rn    0     40f
+
+.control
+set num_threads=1
+tran 1n 5u
+let half = v(vdd)[0]/2
+meas tran width trig v(p2) val=$&half rise=3 targ v(p2) val=$&half fall=3
+echo "p2_width = $&width"
 .endc
 """
 
@@ -508,18 +630,76 @@ def opamp_figures(run):
                                    / math.log(BAND[1] / BAND[0]))
 
     step = table(run, "opamp_step.dat")
-    moment = column(step, "time")
-    output = column(step, "out")
+    up = table(run, "opamp_dc_up.dat")
+    down = table(run, "opamp_dc_down.dat")
+    for index in (1, 2):
+        result[f"slew{index}"] = slew(column(step, "time"), column(step, f"out{index}"), index)
+        grid, needed = opamp_curve(up, down, index)
+        result[f"curve{index}"] = (grid, needed)
+        result[f"swing{index}"] = float(min(-grid[0], grid[-1]))
+        result[f"knee{index}"] = knee(grid, needed)
+    return result
+
+
+def slew(moment, output, index):
+    """Slew rate from a step that drives the output into its clip, between a
+    quarter and three quarters of the final value."""
     final = output[-1]
     if abs(final) < 0.3:
-        raise BenchError(f"opamp step ended at {final:.3f} V, no clipping")
+        raise BenchError(f"opamp {index} step ended at {final:.3f} V, no clipping")
     early = crossings(moment, output / final, 0.25, rising=True)
     late = crossings(moment, output / final, 0.75, rising=True)
     if not len(early) or not len(late):
-        raise BenchError("opamp step does not cross a quarter and three quarters of its end")
-    result["slew1"] = 0.5 * abs(final) / (late[0] - early[0])
-    result["swing1"] = float(abs(final))
-    return result
+        raise BenchError(f"opamp {index} step does not cross a quarter and three quarters of its end")
+    return 0.5 * abs(final) / (late[0] - early[0])
+
+
+CURVE_STEP = 5e-3           # V, even output grid of the opamp curves
+
+
+def opamp_curve(up, down, index):
+    """Differential input that opamp index needs against its differential output,
+    from the two DC sweeps that start at zero output and run outwards. Each sweep
+    is kept while its output still moves outwards; the input is taken from its
+    value at zero output and laid on an even output grid."""
+    parts = []
+    for sweep, sign in ((down, -1), (up, 1)):
+        out = column(sweep, f"out{index}")
+        needed = column(sweep, f"in{index}")
+        if abs(out[0]) > 1e-3:
+            raise BenchError(f"opamp {index} sweep starts at {out[0]:.4f} V, not at zero")
+        stalled = np.nonzero(np.diff(sign * out) <= 1e-6)[0]
+        stop = stalled[0] + 1 if len(stalled) else len(out)
+        if stop < 10:
+            raise BenchError(f"opamp {index} output does not follow its sweep")
+        parts.append((out[:stop], needed[:stop]))
+    out = np.concatenate((parts[0][0][::-1], parts[1][0][1:]))
+    needed = np.concatenate((parts[0][1][::-1], parts[1][1][1:]))
+    first = math.ceil(out[0] / CURVE_STEP)
+    last = math.floor(out[-1] / CURVE_STEP)
+    grid = np.arange(first, last + 1) * CURVE_STEP
+    return grid, np.interp(grid, out, needed) - np.interp(0.0, out, needed)
+
+
+def knee(grid, needed):
+    """Smallest output, either way, at which the incremental gain has fallen by
+    6 dB from its value at zero output."""
+    gain = np.gradient(grid, needed)
+    centre = int(np.argmin(np.abs(grid)))
+    limits = []
+    for indices in (range(centre, len(grid)), range(centre, -1, -1)):
+        low = [k for k in indices if gain[k] < gain[centre] / 2]
+        if not low:
+            raise BenchError("opamp gain does not fall by 6 dB within its curve")
+        limits.append(abs(grid[low[0]]))
+    return float(min(limits))
+
+
+def write_curve(path, grid, needed, note):
+    with open(path, "w") as handle:
+        handle.write(f"# {note}\n")
+        for out, value in zip(grid, needed):
+            handle.write(f"{out:.6f} {value:.9e}\n")
 
 
 def unity(frequency, magnitude, what):
@@ -542,25 +722,50 @@ def switch_figures(values):
     return {"ron": float(middle), "ron_slope": float(slope), "ron_max": float(resistance.max())}
 
 
-def comparator_thresholds(log_text, levels, vdd):
-    pairs = re.findall(r"^decision = (\S+) (\S+)\s*$", log_text, re.M)
-    if len(pairs) != len(levels):
-        raise BenchError(f"comparator deck gave {len(pairs)} decisions, {len(levels)} expected")
-    inputs = np.array([float(a) for a, _ in pairs])
-    bits = np.array([float(b) > vdd / 2 for _, b in pairs])
-    half = COMPARATOR_STEPS
-    rising, falling = bits[:half + 1], bits[half:]
-    if rising[0] or not rising[-1] or not falling[0] or falling[-1]:
-        raise BenchError("comparator did not switch within the span")
-    up = np.argmax(rising)
-    down = np.argmax(~falling)
-    threshold_up = (inputs[up - 1] + inputs[up]) / 2
-    threshold_down = (inputs[half + down - 1] + inputs[half + down]) / 2
+def comparator_thresholds(log_text):
+    """Offset and hysteresis from the bisection trials of comparator_body.
+
+    Each trial line holds the level tried after a 0 and its decision, the level
+    tried after a 1 and its decision, the two priming decisions and the supply.
+    The thresholds lie between the last levels on either side of each bisection."""
+    trials = re.findall(r"^trial = (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", log_text, re.M)
+    if len(trials) != COMPARATOR_HALVES:
+        raise BenchError(f"comparator deck gave {len(trials)} trials, {COMPARATOR_HALVES} expected")
+    try:
+        values = np.array(trials, dtype=float)
+    except ValueError:
+        raise BenchError("comparator deck gave a trial that is not a number")
+    up, after_zero, down, after_one, primed_zero, primed_one, supply = values.T
+    half = supply / 2
+    if np.any(primed_zero > half) or np.any(primed_one < half):
+        raise BenchError("comparator did not decide the priming levels")
+    bounds = {}
+    for name, level, decision in (("up", up, after_zero > half), ("down", down, after_one > half)):
+        ones, zeros = level[decision], level[~decision]
+        if not len(ones) or not len(zeros):
+            raise BenchError(f"comparator threshold {name} lies outside the span")
+        if ones.min() <= zeros.max():
+            raise BenchError(f"comparator decisions {name} are not monotonic in the input")
+        bounds[name] = (zeros.max(), ones.min())
+    threshold_up = sum(bounds["up"]) / 2
+    threshold_down = sum(bounds["down"]) / 2
+    resolution = max(bounds["up"][1] - bounds["up"][0], bounds["down"][1] - bounds["down"][0])
     return {"comp_offset": (threshold_up + threshold_down) / 2,
-            "comp_hysteresis": threshold_up - threshold_down}
+            "comp_hysteresis": threshold_up - threshold_down,
+            "comp_resolution": resolution}
 
 
-def transistor_density(run):
+def clock_figures(values):
+    widths = values.get("p2_width", [])
+    if len(widths) != 1 or not 400e-9 < widths[0] < 500e-9:
+        raise BenchError(f"clock deck gave p2 widths {widths}")
+    return {"p2_width": widths[0]}
+
+
+def transistor_record(run):
+    """Ones-density of the transistors over DENSITY_BITS bits from WAIT cycles
+    after the release, the time of the first bit, and the integrator states of
+    the same cycles for the one-step agreement."""
     data = table(run, "modulator.dat")
     moment = data["time"]
     if moment[-1] < RELEASE + (WAIT + DENSITY_BITS) * 1e-6:
@@ -570,76 +775,34 @@ def transistor_density(run):
     samples = falls[falls > RELEASE + WAIT * 1e-6 - 0.5e-6][:DENSITY_BITS]
     if len(samples) < DENSITY_BITS:
         raise BenchError(f"only {len(samples)} bits in the modulator run")
-    bits = np.interp(samples, moment, column(data, "bs")) > np.interp(samples, moment, half)
-    rises = crossings(moment, column(data, "p2") - half, 0.0, rising=True)
-    ends = crossings(moment, column(data, "p2") - half, 0.0, rising=False)
-    ends = ends[ends > rises[0]]
-    count = min(len(rises), len(ends))
-    width = float(np.median(ends[:count] - rises[:count]))
-    return float(np.mean(bits)), width, samples[0]
+    rows = agreement.states(data, samples[0], DENSITY_BITS)
+    return float(np.mean(rows[:, 2])), samples[0], rows
 
 
 #==============================================================================
 # Model runs in Icarus
 #==============================================================================
-def model_testbench(run, parameters, first_bit_time, record=None):
-    """The DC density record when record is None, else the one tone record
-    (index, level), written to model_bits_INDEX.txt."""
-    overrides = ",\n    ".join(f".{name}({value})" for name, value in parameters.items())
-    # The first model bit is read at the same clock fall as the first transistor bit.
-    wait = int(round((first_bit_time - RELEASE) / 1e-6 - 0.5))
-    if record is None:
-        body = f"""    // DC density, released like the transistor run
-    #{RELEASE * 1e9:.0f};
-    pd = 1'b0;
-    ones = 0;
-    repeat ({wait}) @(negedge clk);
-    for (int n = 0; n < {DENSITY_BITS}; n++) begin
-      @(negedge clk);
-      #1;
-      ones += bs;
-    end
-    densityfile = $fopen("model_density.txt", "w");
-    $fwrite(densityfile, "%0d %0d\\n", ones, {DENSITY_BITS});
-    $fclose(densityfile);"""
-    else:
-        index, level = record
-        body = f"""    bitfile = $fopen("model_bits_{index}.txt", "w");
-    $fwrite(bitfile, "{level:.1f} ");
-    record({level:.1f}, {spectrum.RECORD});
-    $fwrite(bitfile, "\\n");
-    $fclose(bitfile);"""
+def overrides(parameters):
+    def value(item):
+        return f'"{item}"' if isinstance(item, str) and item.endswith(".txt") else item
+    return ",\n    ".join(f".{name}({value(item)})" for name, item in parameters.items())
+
+
+def testbench(run, parameters, body, tasks=""):
+    """A bench around dsm_model fed with the DC input at XIN, with the body as its
+    initial block after the input is set."""
     return f"""`timescale 1ns/1ps
 module bench;
   logic clk = 1'b1, pd = 1'b1, bs;
   real inp, inn, vcm, amplitude;
-  integer bitfile, densityfile, ones;
+  integer bitfile, densityfile, statefile, predictfile, ones;
 
   dsm_model #(
-    {overrides}
+    {overrides(parameters)}
   ) dut (.clk(clk), .pd(pd), .inp(inp), .inn(inn), .bs(bs));
 
   always #500 clk = ~clk;
-
-  // the input is set at each rise, half a cycle before it is sampled
-  task automatic record(input real level, input integer bits);
-    real phase;
-    amplitude = {run.vrefp - run.vrefn} * (10.0 ** (level / 20.0));
-    pd = 1'b1;
-    repeat (2) @(negedge clk);
-    pd = 1'b0;
-    for (int n = -{WARMUP}; n < bits; n++) begin
-      @(posedge clk);
-      #1;
-      phase = 2.0 * 3.14159265358979 * 41.0 * (n + 0.5) / 65536.0;
-      inp = vcm + amplitude / 2.0 * $sin(phase);
-      inn = vcm - amplitude / 2.0 * $sin(phase);
-      @(negedge clk);
-      #1;
-      if (n >= 0) $fwrite(bitfile, "%0d", bs);
-    end
-  endtask
-
+{tasks}
   initial begin
     vcm = {(run.vrefp + run.vrefn) / 2};
     inp = vcm + {XIN * (run.vrefp - run.vrefn) / 2};
@@ -651,28 +814,135 @@ endmodule
 """
 
 
-def run_model(run, parameters, first_bit_time):
-    """The DC density and each tone record are separate Icarus runs, each with a
-    seed of its own, run side by side; the records are then joined into
-    model_bits.txt."""
-    parts = [("model_density", None, parameters["seed"])]
-    parts += [(f"model_level{index}", (index, level), parameters["seed"] + 1 + index)
-              for index, level in enumerate(LEVELS)]
+def density_body(first_bit_time):
+    """The DC density, released like the transistor run. The first model bit is
+    read at the same clock fall as the first transistor bit."""
+    wait = int(round((first_bit_time - RELEASE) / 1e-6 - 0.5))
+    return f"""    #{RELEASE * 1e9:.0f};
+    pd = 1'b0;
+    ones = 0;
+    repeat ({wait}) @(negedge clk);
+    for (int n = 0; n < {DENSITY_BITS}; n++) begin
+      @(negedge clk);
+      #1;
+      ones += bs;
+    end
+    densityfile = $fopen("model_density.txt", "w");
+    $fwrite(densityfile, "%0d %0d\\n", ones, {DENSITY_BITS});
+    $fclose(densityfile);"""
+
+
+TONE_TASK = """
+  // the input is set at each rise, half a cycle before it is sampled
+  task automatic record(input real level, input real tone_bin, input integer length,
+                        input integer bits);
+    real phase;
+    amplitude = FULL_SCALE * (10.0 ** (level / 20.0));
+    pd = 1'b1;
+    repeat (2) @(negedge clk);
+    pd = 1'b0;
+    for (int n = -WARMUP; n < bits; n++) begin
+      @(posedge clk);
+      #1;
+      phase = 2.0 * 3.14159265358979 * tone_bin * (n + 0.5) / length;
+      inp = vcm + amplitude / 2.0 * $sin(phase);
+      inn = vcm - amplitude / 2.0 * $sin(phase);
+      @(negedge clk);
+      #1;
+      if (n >= 0) $fwrite(bitfile, "%0d", bs);
+    end
+  endtask
+"""
+
+
+def tone_task(run):
+    return (TONE_TASK.replace("FULL_SCALE", f"{run.vrefp - run.vrefn}")
+            .replace("WARMUP", str(WARMUP)))
+
+
+def tone_body(name, label, level, tone_bin, length, bits):
+    """One tone record of bits, a line of the bit file name: the label, then
+    the bits."""
+    return f"""    bitfile = $fopen("{name}", "w");
+    $fwrite(bitfile, "{label} ");
+    record({level:.2f}, {tone_bin}, {length}, {bits});
+    $fwrite(bitfile, "\\n");
+    $fclose(bitfile);"""
+
+
+# One step ahead: at each rise of the clock, where the model has just ended a
+# p2, the bench reads the model's outputs, then sets its integrators to the
+# transistors' outputs at the end of the same p2 and its bit to the
+# transistors' decision. The next p1 and p2 then start from the transistors'
+# own state.
+STEP_BODY = """    statefile = $fopen("agreement_states.txt", "r");
+    predictfile = $fopen("agreement_model.txt", "w");
+    if (statefile == 0) $fatal(1, "no agreement_states.txt");
+    #RELEASE_NS;
+    pd = 1'b0;
+    begin : steps
+      string line;
+      real v1, v2, previous;
+      integer decision, count;
+      count = 0;
+      previous = 0.0;
+      while ($fgets(line, statefile)) begin
+        if (line.len() == 0 || line[0] == "#") continue;
+        if ($sscanf(line, "%f %f %d", v1, v2, decision) != 3) $fatal(1, "bad state %s", line);
+        @(posedge clk);
+        #1;
+        if (count > 0) $fwrite(predictfile, "%.9e %.9e\\n", dut.v1, dut.v2);
+        #1;
+        dut.v1 = v1;
+        dut.v2 = v2;
+        dut.held1 = previous;
+        dut.held2 = previous;
+        dut.bs = decision;
+        previous = decision ? HALF_REF : -HALF_REF;
+        count = count + 1;
+      end
+    end
+    $fclose(predictfile);"""
+
+
+def step_body(run):
+    return (STEP_BODY.replace("RELEASE_NS", f"{RELEASE * 1e9:.0f}")
+            .replace("HALF_REF", f"{(run.vrefp - run.vrefn) / 2}"))
+
+
+def icarus(run, jobs):
+    """Compile and run each (name, bench text) in Icarus, side by side."""
     processes = []
-    for name, record, seed in parts:
+    for name, text in jobs:
         with open(run.path(name + ".sv"), "w") as handle:
-            handle.write(model_testbench(run, dict(parameters, seed=seed), first_bit_time, record))
+            handle.write(text)
         build = subprocess.run(["iverilog", "-g2012", "-o", name + ".vvp", name + ".sv", MODEL],
                                cwd=run.folder, capture_output=True, text=True)
         if build.returncode != 0:
             raise BenchError(f"iverilog failed on {name}: {build.stderr.strip()}")
-    for name, _, _ in parts:
+    for name, _ in jobs:
         with open(run.path(name + ".log"), "w") as log:
             processes.append((name, subprocess.Popen(["vvp", "-n", name + ".vvp"], cwd=run.folder,
                                                      stdout=log, stderr=subprocess.STDOUT)))
     failed = [name for name, process in processes if process.wait() != 0]
+    for name, _ in jobs:
+        if "FATAL" in open(run.path(name + ".log")).read():
+            failed.append(name)
     if failed:
-        raise BenchError(f"vvp failed on {', '.join(failed)}")
+        raise BenchError(f"vvp failed on {', '.join(sorted(set(failed)))}")
+
+
+def run_model(run, parameters, first_bit_time):
+    """The DC density and each tone record are separate Icarus runs, each with a
+    seed of its own, run side by side; the records are then joined into
+    model_bits.txt."""
+    jobs = [("model_density", testbench(run, parameters, density_body(first_bit_time)))]
+    for index, level in enumerate(LEVELS):
+        seeded = dict(parameters, seed=parameters["seed"] + 1 + index)
+        body = tone_body(f"model_bits_{index}.txt", f"{level:.1f}", level,
+                         spectrum.TONE_BIN, spectrum.RECORD, spectrum.RECORD)
+        jobs.append((f"model_level{index}", testbench(run, seeded, body, tone_task(run))))
+    icarus(run, jobs)
     try:
         ones, bits = (int(field) for field in open(run.path("model_density.txt")).read().split())
     except (OSError, ValueError):
@@ -688,42 +958,71 @@ def run_model(run, parameters, first_bit_time):
     return ones / bits, spectrum.read_records(run.path("model_bits.txt"))
 
 
+def one_step(run, parameters, rows, note):
+    """RMS step errors of the model, noise off, started at each cycle from the
+    transistor states rows, in % of full scale for each integrator."""
+    agreement.write_states(run.path("agreement_states.txt"), rows, note)
+    quiet = dict(parameters, thermal_noise="1'b0", opamp_density="0.0")
+    icarus(run, [("model_agreement", testbench(run, quiet, step_body(run)))])
+    predictions = agreement.read_predictions(run.path("agreement_model.txt"), len(rows))
+    return agreement.step_errors(rows, predictions)
+
+
+def write_parameters(path, parameters, note):
+    with open(path, "w") as handle:
+        handle.write(f"# {note}\n")
+        for name, value in parameters.items():
+            handle.write(f"{name} {value}\n")
+
+
+def read_parameters(path):
+    parameters = {}
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith("#") or not line.strip():
+                continue
+            name, value = line.split()
+            parameters[name] = int(value) if name == "seed" else value
+    return parameters
+
+
 #==============================================================================
 # Bench
 #==============================================================================
-def main():
-    run = Run()
-    begin = os.times()
+def characterise(run):
+    """Block figures at the corner: capacitors, opamps, switch and comparator."""
+    caps = capacitors(run)
+    run.deck("opamp_ac", "ota gain, bandwidth, loop margin and noise for the model bench",
+             OPAMP_AC)
+    run.spice("opamp_ac")
+    run.deck("opamp_step", "ota slew in each integrator for the model bench", OPAMP_STEP)
+    run.spice("opamp_step")
+    run.deck("opamp_dc", "ota input against output in each integrator for the model bench",
+             OPAMP_DC)
+    run.spice("opamp_dc")
+    opamp = opamp_figures(run)
 
-    # the long transistor run goes first, beside the block decks
-    run.deck("modulator", "dsm ones-density at a quarter of full scale for the model bench",
-             modulator_body(WAIT + DENSITY_BITS))
-    modulator = run.start("modulator")
-    try:
-        caps = capacitors(run)
+    run.deck("switch", "bootsw resistance over the input range for the model bench", SWITCH)
+    switch = switch_figures(run.spice("switch"))
 
-        run.deck("opamp_ac", "ota gain, bandwidth, loop margin and noise for the model bench",
-                 OPAMP_AC)
-        run.spice("opamp_ac")
-        run.deck("opamp_step", "ota slew and output range for the model bench", OPAMP_STEP)
-        run.spice("opamp_step")
-        opamp = opamp_figures(run)
+    body = kit_cell(run.header, "sg13g2_nor2_1") + "\n" + comparator_body()
+    run.deck("comparator", "comp offset and hysteresis for the model bench", body)
+    run.spice("comparator")
+    comparator = comparator_thresholds(open(run.path("comparator.log")).read())
 
-        run.deck("switch", "bootsw resistance over the input range for the model bench", SWITCH)
-        switch = switch_figures(run.spice("switch"))
+    run.deck("clock", "clkgen phase widths for the model bench", CLOCK)
+    clock = clock_figures(run.spice("clock"))
+    return caps, opamp, switch, comparator, clock
 
-        body, levels = comparator_body()
-        body = kit_cell(run.header, "sg13g2_nor2_1") + "\n" + body
-        run.deck("comparator", "comp offset and hysteresis for the model bench", body)
-        run.spice("comparator")
-        comparator = comparator_thresholds(open(run.path("comparator.log")).read(),
-                                           levels, run.vdd)
-    except BaseException:
-        modulator.kill()
-        raise
-    run.finish("modulator", modulator)
-    density_transistors, p2_width, first_bit = transistor_density(run)
 
+def model_parameters(run, caps, opamp, switch, comparator, clock):
+    """The model's parameters at the corner, with the opamp curves written to
+    curve1.txt and curve2.txt in the run folder."""
+    for index in (1, 2):
+        grid, needed = opamp[f"curve{index}"]
+        write_curve(run.path(f"curve{index}.txt"), grid, needed,
+                    f"opamp {index} input against output, written by benches/model.py "
+                    f"at {run.corner}")
     beta1 = opamp["crossover1"] / opamp["unity1"]
     beta2 = opamp["crossover2"] / opamp["unity2"]
     parameters = {
@@ -731,11 +1030,10 @@ def main():
         "cp1": max(0.0, caps["ci1"] / beta1 - caps["ci1"] - caps["cs1"]),
         "cp2": max(0.0, caps["ci2"] / beta2 - caps["ci2"] - caps["cs2"]),
         "vrefp": run.vrefp, "vrefn": run.vrefn,
-        "gain1": opamp["gain1"], "gain2": opamp["gain2"],
         "unity1_hz": opamp["unity1"], "unity2_hz": opamp["unity2"],
-        "slew1": opamp["slew1"], "slew2": opamp["slew1"],
-        "swing1": opamp["swing1"], "swing2": opamp["swing1"],
-        "gap_ns": 500.0 - p2_width * 1e9,
+        "slew1": opamp["slew1"], "slew2": opamp["slew2"],
+        "curve1": "curve1.txt", "curve2": "curve2.txt",
+        "gap_ns": 500.0 - clock["p2_width"] * 1e9,
         "ron": switch["ron"], "ron_slope": switch["ron_slope"],
         "thermal_noise": "1'b1", "temperature": run.temp,
         "opamp_density": math.sqrt(opamp["noise_white"]),
@@ -744,11 +1042,11 @@ def main():
         "comp_offset": comparator["comp_offset"],
         "comp_hysteresis": comparator["comp_hysteresis"],
     }
-    parameters = {name: (f"{value:.6e}" if isinstance(value, float) else value)
-                  for name, value in parameters.items()}
-    density_model, records = run_model(run, parameters, first_bit)
+    return {name: (f"{value:.6e}" if isinstance(value, float) else value)
+            for name, value in parameters.items()}
 
-    # block figures
+
+def print_blocks(run, caps, opamp, switch, comparator, clock):
     print_figure("cs1_pf", caps["cs1"] * 1e12)
     print_figure("ci1_pf", caps["ci1"] * 1e12)
     print_figure("cs2_pf", caps["cs2"] * 1e12)
@@ -758,15 +1056,17 @@ def main():
         print_figure(f"opamp{index}_unity_mhz", opamp[f"unity{index}"] / 1e6)
         print_figure(f"loop{index}_crossover_mhz", opamp[f"crossover{index}"] / 1e6)
         print_figure(f"loop{index}_pm_deg", opamp[f"margin{index}"])
-    print_figure("opamp_slew_v_per_us", opamp["slew1"] / 1e6)
-    print_figure("opamp_swing_v", opamp["swing1"])
+        print_figure(f"opamp{index}_slew_v_per_us", opamp[f"slew{index}"] / 1e6)
+        print_figure(f"opamp{index}_swing_v", opamp[f"swing{index}"])
+        print_figure(f"opamp{index}_knee_v", opamp[f"knee{index}"])
     print_figure("opamp_white_nv", math.sqrt(opamp["noise_white"]) * 1e9)
     print_figure("opamp_flicker_corner_hz", opamp["flicker_corner"])
     print_figure("ron_mid_kohm", switch["ron"] / 1e3)
     print_figure("ron_slope_kohm_per_v", switch["ron_slope"] / 1e3)
     print_figure("comp_offset_mv", comparator["comp_offset"] * 1e3)
     print_figure("comp_hysteresis_mv", comparator["comp_hysteresis"] * 1e3)
-    print_figure("p2_width_ns", p2_width * 1e9)
+    print_figure("comp_resolution_mv", comparator["comp_resolution"] * 1e3)
+    print_figure("p2_width_ns", clock["p2_width"] * 1e9)
 
     # noise budget referred to the input, in band (estimates from .noise)
     share = (BAND[1] - BAND[0]) / (1e6 / 2)
@@ -777,6 +1077,37 @@ def main():
     print_figure("ktc_noise_v2", ktc)
     print_figure("opamp_thermal_v2", thermal)
     print_figure("opamp_flicker_v2", flicker)
+
+
+def cpu_seconds():
+    now = os.times()
+    return now.children_user + now.children_system + now.user + now.system
+
+
+def main():
+    run = Run()
+    begin = cpu_seconds()
+
+    # the long transistor run goes first, beside the block decks
+    run.deck("modulator", "dsm ones-density at a quarter of full scale for the model bench",
+             modulator_body(WAIT + DENSITY_BITS))
+    modulator = run.start("modulator")
+    try:
+        blocks = characterise(run)
+    except BaseException:
+        modulator.kill()
+        raise
+    parameters = model_parameters(run, *blocks)
+    write_parameters(run.path("model_parameters.txt"), parameters,
+                     f"model parameters, written by benches/model.py at {run.corner}")
+    run.finish("modulator", modulator)
+    density_transistors, first_bit, rows = transistor_record(run)
+    density_model, records = run_model(run, parameters, first_bit)
+    step1, step2 = one_step(run, parameters, rows,
+                            f"transistor outputs at the end of each p2 and the next bit, "
+                            f"written by benches/model.py at {run.corner}")
+
+    print_blocks(run, *blocks)
 
     # model against transistors, and the spectrum
     figures = []
@@ -791,9 +1122,10 @@ def main():
     print_figure("density_transistors", density_transistors)
     print_figure("density_model", density_model)
     print_figure("density_error", abs(density_model - density_transistors))
-    end = os.times()
-    print_figure("cpu_s", (end.children_user + end.children_system + end.user + end.system)
-                 - (begin.children_user + begin.children_system + begin.user + begin.system))
+    print_figure("step_error1_pct", step1)
+    print_figure("step_error2_pct", step2)
+    print_figure("step_error_pct", max(step1, step2))
+    print_figure("cpu_s", cpu_seconds() - begin)
 
 
 if __name__ == "__main__":

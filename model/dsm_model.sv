@@ -17,14 +17,21 @@ module dsm_model #(
   parameter real    vrefn           = 0.3,
 
   // opamps, differential figures
-  parameter real    gain1           = 1.0e12,     // DC gain, V/V
+  parameter real    gain1           = 1.0e12,     // DC gain, V/V, where no curve is given
   parameter real    gain2           = 1.0e12,
   parameter real    unity1_hz       = 1.0e15,     // open-loop unity-gain frequency at its load
   parameter real    unity2_hz       = 1.0e15,
   parameter real    slew1           = 1.0e15,     // V/s
   parameter real    slew2           = 1.0e15,
-  parameter real    swing1          = 1.0e3,      // largest differential output, V
+  parameter real    swing1          = 1.0e3,      // largest differential output, V, where no curve is given
   parameter real    swing2          = 1.0e3,
+
+  // Input that each opamp needs against its differential output, from a DC sweep
+  // in its own integrator: a file of output and input pairs on an even output
+  // grid, the input taken from its value at zero output. The output clips at the
+  // ends of the curve.
+  parameter string  curve1          = "",
+  parameter string  curve2          = "",
 
   // clock
   parameter real    gap_ns          = 0.0,        // phase time lost to non-overlap
@@ -57,6 +64,7 @@ module dsm_model #(
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real PI        = 3.14159265358979;
   localparam int  POLES     = 12;                 // flicker poles, two a decade from 1 Hz
+  localparam int  POINTS    = 2048;               // largest opamp curve
 
   localparam real VREF      = vrefp - vrefn;
   localparam real VCM       = (vrefp + vrefn) / 2.0;
@@ -80,6 +88,13 @@ module dsm_model #(
   real    rise_time, fall_time;
   real    flicker [POLES];
   integer state;
+
+  // opamp curves, index 1 and 2; no points means a linear opamp
+  real    curve_first [1:2];
+  real    curve_step  [1:2];
+  integer curve_points [1:2];
+  real    input1 [0:POINTS-1];
+  real    input2 [0:POINTS-1];
   bit     running;                      // a p1 has started since release
   bit     sampled;                      // a p1 has ended, so p2 integrates
 
@@ -142,15 +157,109 @@ module dsm_model #(
     end
   endfunction
 
-  // Charge transfer with finite gain: settled output of an integrator in p2
-  function automatic real transfer(input real start, input real charge, input real cs,
-                                   input real ci, input real cp, input real gain);
-    transfer = (start * (ci + (ci + cp) / gain) + cs * charge) / (ci + (cs + ci + cp) / gain);
+  // Differential input that an opamp needs to hold its output
+  function automatic real opamp_input(input integer opamp, input real out);
+    real position, fraction, below, above;
+    integer k;
+    if (curve_points[opamp] == 0)
+      opamp_input = out / ((opamp == 1) ? gain1 : gain2);
+    else begin
+      position = (out - curve_first[opamp]) / curve_step[opamp];
+      k = $floor(position);
+      if (k < 0) k = 0;
+      if (k > curve_points[opamp] - 2) k = curve_points[opamp] - 2;
+      fraction = position - k;
+      below = (opamp == 1) ? input1[k] : input2[k];
+      above = (opamp == 1) ? input1[k + 1] : input2[k + 1];
+      opamp_input = below + fraction * (above - below);
+    end
   endfunction
 
-  function automatic real clip(input real value, input real limit);
-    clip = (value > limit) ? limit : (value < -limit) ? -limit : value;
+  function automatic real lowest(input integer opamp);
+    if (curve_points[opamp] == 0)
+      lowest = -((opamp == 1) ? swing1 : swing2);
+    else
+      lowest = curve_first[opamp];
   endfunction
+
+  function automatic real highest(input integer opamp);
+    if (curve_points[opamp] == 0)
+      highest = (opamp == 1) ? swing1 : swing2;
+    else
+      highest = curve_first[opamp] + (curve_points[opamp] - 1) * curve_step[opamp];
+  endfunction
+
+  // Slope of the input against the output, from the curve's segment at out
+  function automatic real opamp_slope(input integer opamp, input real out);
+    real step;
+    step = (curve_points[opamp] == 0) ? 1.0e-3 : curve_step[opamp];
+    opamp_slope = (opamp_input(opamp, out + 0.5 * step) - opamp_input(opamp, out - 0.5 * step))
+                  / step;
+  endfunction
+
+  // Charge transfer: settled output of an integrator in p2. Charge is conserved
+  // on the virtual ground, which sits at the opamp's input e(v):
+  //   ci v + (cs + ci + cp) e(v) = ci start + (ci + cp) e(start) + cs charge
+  // The left side rises with v, so Newton steps kept inside a shrinking bracket
+  // solve it, and a charge beyond either end leaves the output clipped there.
+  function automatic real transfer(input integer opamp, input real start, input real charge,
+                                   input real cs, input real ci, input real cp);
+    real goal, low, high, out, excess, next;
+    goal = ci * start + (ci + cp) * opamp_input(opamp, start) + cs * charge;
+    low = lowest(opamp);
+    high = highest(opamp);
+    if (ci * low + (cs + ci + cp) * opamp_input(opamp, low) >= goal)
+      return low;
+    if (ci * high + (cs + ci + cp) * opamp_input(opamp, high) <= goal)
+      return high;
+    out = (start < low) ? low : (start > high) ? high : start;
+    for (int k = 0; k < 60; k++) begin
+      excess = ci * out + (cs + ci + cp) * opamp_input(opamp, out) - goal;
+      if (excess > 0.0) high = out;
+      else low = out;
+      if (excess * excess < (1.0e-10 * ci) ** 2 || high - low < 1.0e-10) break;
+      next = out - excess / (ci + (cs + ci + cp) * opamp_slope(opamp, out));
+      out = (next > low && next < high) ? next : 0.5 * (low + high);
+    end
+    transfer = out;
+  endfunction
+
+  function automatic real clip(input integer opamp, input real value);
+    clip = (value > highest(opamp)) ? highest(opamp)
+         : (value < lowest(opamp)) ? lowest(opamp) : value;
+  endfunction
+
+  // Opamp curve from its file, which must hold an even grid of outputs. Lines
+  // that start with # are comments.
+  task automatic load_curve(input integer opamp, input string path);
+    integer file;
+    string  line;
+    real    out, needed, first, step;
+    curve_points[opamp] = 0;
+    if (path != "") begin
+      file = $fopen(path, "r");
+      if (file == 0) $fatal(1, "cannot open opamp curve %s", path);
+      while ($fgets(line, file)) begin
+        if (line.len() == 0 || line[0] == "#") continue;
+        if ($sscanf(line, "%f %f", out, needed) != 2)
+          $fatal(1, "%s: not an output and input pair: %s", path, line);
+        if (curve_points[opamp] >= POINTS) $fatal(1, "%s: over %0d points", path, POINTS);
+        if (curve_points[opamp] == 0) first = out;
+        if (curve_points[opamp] == 1) step = out - first;
+        if (curve_points[opamp] > 0
+            && (out - first - curve_points[opamp] * step) ** 2 > (1.0e-6 * step) ** 2)
+          $fatal(1, "%s: outputs not on an even grid at %g V", path, out);
+        if (opamp == 1) input1[curve_points[opamp]] = needed;
+        else            input2[curve_points[opamp]] = needed;
+        curve_points[opamp] = curve_points[opamp] + 1;
+      end
+      if (curve_points[opamp] < 2 || step <= 0.0)
+        $fatal(1, "%s: not a rising list of output and input pairs", path);
+      $fclose(file);
+      curve_first[opamp] = first;
+      curve_step[opamp] = step;
+    end
+  endtask
 
   //============================================================================
   // Reset and power-down
@@ -165,6 +274,8 @@ module dsm_model #(
   endtask
 
   initial begin
+    load_curve(1, curve1);
+    load_curve(2, curve2);
     state = seed;
     bs = 1'b0;
     clear_loop();
@@ -180,7 +291,7 @@ module dsm_model #(
   // End of p2 and comparator, at the rise of clk
   //============================================================================
   always @(posedge clk) begin
-    real time_now, duration, period, input1, input2, reference, target, threshold;
+    real time_now, duration, period, charge1, charge2, reference, target, threshold;
     time_now = $realtime * 1.0e-9;
     if (!pd) begin
       period = time_now - rise_time;
@@ -190,18 +301,17 @@ module dsm_model #(
         reference = bs ? VREF : -VREF;
 
         // integ1: input charge against the reference, with its noise
-        input1 = (sample1p - sample1n) - reference + ktc(cs1) + ktc(cs1)
+        charge1 = (sample1p - sample1n) - reference + ktc(cs1) + ktc(cs1)
                  + OPAMP_SIGMA * gauss() + flicker_step(period);
-        target = transfer(v1, input1, cs1, ci1, cp1, gain1);
+        target = transfer(1, v1, charge1, cs1, ci1, cp1);
 
         // integ2 integrates the v1 it sampled in p1
-        input2 = (sample2p - sample2n) - reference + ktc(cs2) + ktc(cs2);
+        charge2 = (sample2p - sample2n) - reference + ktc(cs2) + ktc(cs2);
 
         held1 = bs ? VREF / 2.0 : -VREF / 2.0;
         held2 = held1;
-        v2 = clip(settle(v2, transfer(v2, input2, cs2, ci2, cp2, gain2), TAU2, slew2, duration),
-                  swing2);
-        v1 = clip(settle(v1, target, TAU1, slew1, duration), swing1);
+        v2 = clip(2, settle(v2, transfer(2, v2, charge2, cs2, ci2, cp2), TAU2, slew2, duration));
+        v1 = clip(1, settle(v1, target, TAU1, slew1, duration));
       end
 
       threshold = comp_offset + (bs ? -comp_hysteresis / 2.0 : comp_hysteresis / 2.0);
