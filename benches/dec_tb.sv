@@ -24,8 +24,12 @@ module dec_tb;
   // when its strobe is seen: one capture, two integrator stages.
   localparam int  LAG        = 3;
 
-  // Words after a reset whose windows reach back into the cleared state.
-  localparam int  SKIP       = 3;
+  // Bit 0 is the bit sampled at the falling edge after the second rising edge
+  // that follows the release of rst_n. Word 0 ends on bit FIRST_END, and the
+  // first PARTIAL words reach back before bit 0, where the cleared integrators
+  // and combs stand for an input of zero.
+  localparam int  FIRST_END  = 28;
+  localparam int  PARTIAL    = 3;
 
   // Words after a change of pattern before the window holds only the new one.
   localparam int  SETTLE     = 4;
@@ -83,11 +87,15 @@ module dec_tb;
 
   //---- word check
   int     history [DEPTH];
-  int     newest      = -1;
-  int     failures    = 0;
-  int     checked     = 0;
-  int     since_reset = 0;
-  int     gap         = 0;
+  int     newest          = -1;
+  int     failures        = 0;
+  int     checked         = 0;
+  int     partial_checked = 0;
+  int     since_reset     = 0;
+  int     gap             = 0;
+  int     resets          = 0;
+  int     rises           = 0;
+  int     first_bit       = 0;
   int     last_word;
   int     last_end;
   event   word_seen;
@@ -95,7 +103,8 @@ module dec_tb;
   function automatic int expected_word(input int last);
     longint sum = 0;
     for (int k = 0; k < TAPS; k++)
-      sum += taps[k] * history[(last - k) & (DEPTH - 1)];
+      if (last - k >= first_bit)
+        sum += taps[k] * history[(last - k) & (DEPTH - 1)];
     return saturate(sum);
   endfunction
 
@@ -103,6 +112,9 @@ module dec_tb;
     failures++;
     if (failures <= 10) $display("# failure at %.0f ns: %s", $realtime, what);
   endtask
+
+  //---- rising edges since the release
+  always @(posedge clk) rises = (rst_n === 1'b1) ? rises + 1 : 0;
 
   always @(negedge clk) begin
     gap++;
@@ -112,11 +124,12 @@ module dec_tb;
       gap       = 0;
       last_word = int'(word);
       last_end  = newest - LAG;
-      if (since_reset >= SKIP) begin
-        checked++;
-        if ($isunknown(word) || last_word != expected_word(last_end))
-          fail($sformatf("word %0d, expected %0d", word, expected_word(last_end)));
-      end
+      if (since_reset == 0 && last_end != first_bit + FIRST_END)
+        fail($sformatf("first word after reset ends on bit %0d", last_end - first_bit));
+      checked++;
+      if (since_reset < PARTIAL) partial_checked++;
+      if ($isunknown(word) || last_word != expected_word(last_end))
+        fail($sformatf("word %0d after reset is %0d, expected %0d", since_reset, word, expected_word(last_end)));
       since_reset++;
       -> word_seen;
     end else if (valid !== 1'b0) begin
@@ -124,6 +137,7 @@ module dec_tb;
     end
 
     newest++;
+    if (rises == 2) first_bit = newest;
     history[newest & (DEPTH - 1)] = (stream === 1'b1) ? 1 : (stream === 1'b0) ? -1 : 0;
   end
 
@@ -132,6 +146,7 @@ module dec_tb;
     @(posedge clk);
     #(PERIOD / 4) rst_n = 1'b0;
     since_reset = 0;
+    resets++;
     repeat (3) @(posedge clk);
     #(PERIOD / 4) rst_n = 1'b1;
   endtask
@@ -281,15 +296,19 @@ module dec_tb;
 
     // reset while the stream runs
     reset_design();
-    repeat (SKIP + 10) @(word_seen);
+    repeat (PARTIAL + 10) @(word_seen);
 
     // modulator with tones at 3400 Hz and a low frequency
     read_tone(DROOP_AT, high_amplitude);
     read_tone(LOW_TONE, low_amplitude);
     droop_model_db = 20.0 * $log10(low_amplitude / high_amplitude);
 
+    if (partial_checked != PARTIAL * resets)
+      fail($sformatf("%0d partial words checked after %0d resets", partial_checked, resets));
+
     $display("failures = %0d", failures);
     $display("words_checked = %0d", checked);
+    $display("partial_words_checked = %0d", partial_checked);
     if (complete) $display("droop_db = %.4f", droop_db);
     $display("droop_model_db = %.4f", droop_model_db);
     if (!complete) $fatal(1, "impulse response incomplete, no droop");
