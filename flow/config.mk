@@ -16,10 +16,21 @@ export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 # Repair against both libraries at once. With the typical library alone the
 # flow leaves hold at the fast corner unrepaired.
 export CORNERS            = slow fast
-export SLOW_LIB_FILES     = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
-export FAST_LIB_FILES     = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
+
+#---- Liberty -------------------------------------------------------------------
+# The platform carries an older copy of the cell Liberty (revision 0.1.3), so
+# every library, synthesis included, is read from the installed kit (0.1.4).
+# Both have the same cells, pins and units, but their footprint names differ,
+# so none may be mixed in from the platform. The LEF, GDS and extraction rules
+# stay the platform's. Its cell LEF differs from the kit's only in the bus bit
+# characters, and its GDS is the same file.
+KIT_LIB_DIR               = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+export SLOW_LIB_FILES     = $(KIT_LIB_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES     = $(KIT_LIB_DIR)/sg13g2_stdcell_fast_1p32V_m40C.lib
+export TYP_LIB_FILES      = $(KIT_LIB_DIR)/sg13g2_stdcell_typ_1p20V_25C.lib
+export LIB_FILES          = $(TYP_LIB_FILES)
 
 #---- floorplan -----------------------------------------------------------------
 export DIE_AREA           = 0 0 250 250

@@ -4,6 +4,7 @@
 # openroad -no_init -exit flow/slack.tcl, with CORNER, RESULTS and WORK set
 set corner   $::env(CORNER)
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
+set library  $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
 # The flow carries one nominal set of extraction rules, so wire resistance and
 # capacitance are scaled up 11% at the slow corner and down 11% at the fast one.
@@ -14,7 +15,7 @@ set corners {
 lassign [dict get $corners $corner] liberty scale
 
 #---- design and constraints ----------------------------------------------------
-read_liberty $platform/lib/$liberty
+read_liberty $library/$liberty
 read_db      $::env(RESULTS)/6_final.odb
 read_sdc     [file dirname [info script]]/constraint.sdc
 set_propagated_clock [all_clocks]
