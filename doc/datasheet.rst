@@ -152,11 +152,34 @@ corner.
 The decimator integrates the bit stream as +1 and -1 at 1 MHz in three 17-bit
 integrators and differentiates it in three combs every 32 clock cycles. The
 gain is 32^3, so a stream of all ones gives 32767 and all zeros -32768 after
-saturation. valid is high for one clock cycle with each new word. Through the
-kit's OpenROAD flow (``flow/run.sh``, slow and fast Liberty, 5% derate) the
-routed block has no routing or DRC violation, a worst setup slack of 9.6 ns at
-the slow corner on the reset port's 10 ns bound and a worst hold slack of
-0.13 ns at the fast corner (flow bench, 2026-12-23).
+saturation. valid is high for one clock cycle with each new word, and word
+holds its value until the next.
+
+Clock edges and bits are counted from the release of rst_n. The first rising
+edge of clk after rst_n rises is edge 1, and bit n is the bit that bs carries
+at the falling edge after edge n + 2, so bit 0 is the first bit taken. The
+table below gives the timing of word k (k = 0, 1, 2, ...).
+
+==========================  ====================================
+quantity                    value
+==========================  ====================================
+newest bit in word k        bit 28 + 32k
+oldest bit in word k        bit 32k - 65
+valid asserted              at edge 34 + 32k, for one cycle
+==========================  ====================================
+
+Words 0, 1 and 2 reach back before bit 0, where the cleared integrators and
+combs count as an input of zero (mid-scale, not a run of 0 bits), so they are
+partial. An all-ones stream from bit 0 gives 4495, 26226 and 32767 in them.
+Word 3 is the first whose window holds 94 bits of the stream. The dec bench
+checks every word after each reset against this response, and the first word
+against this latency (RTL in Icarus, 2026-12-23).
+
+Through the kit's OpenROAD flow (``flow/run.sh``, the installed kit's slow and
+fast Liberty of revision 0.1.4, 5% derate) the routed block has no routing or
+DRC violation, a worst setup slack of 9.6 ns at the slow corner on the reset
+port's 10 ns bound and a worst hold slack of 0.12 ns at the fast corner (flow
+bench, 2026-12-23).
 
 .. image:: decimator_routed.png
 
