@@ -663,6 +663,38 @@ patch were each a missing ``*_code_pre.py`` or PCell module, as in the CI run.
 The target covers the Makefile's own KLayout runs only. KLayout runs that
 signoff starts itself (DRC and LVS) were not examined.
 
+2.29 Decimator start-up not checked
+-----------------------------------
+
+Symptom: with the first three words after each reset skipped, the dec bench
+printed no failure for six of seven start-up slips in copies of the RTL: the
+comb delays left out of the reset (all three, or delay3 alone), the word
+phase cleared to 1 or to 31, and a reset synchroniser of one or of three
+stages. Only integ3 left out of the reset failed it, through unknown words.
+
+Cause: the skipped words were the only ones that see the cleared state, and
+every later word was checked against the bits before its own strobe, so a
+decimator that starts a clock early or late but stays consistent passed.
+
+Fix: every word is checked against the response with zeros ahead of bit 0,
+the first word after each reset must end on bit 28, and the bench fails
+unless it checked three partial words after each reset. The slips then gave
+6, 2, 2, 2, 8 and 7 failures (Icarus, the RTL, 2026-12-23). The phase
+cleared to 1 fails on the latency check alone. The first slip is kept as the
+planted fault tests/faults/dec_delay_reset.patch (6 failures, ``signoff sim
+signoff/shudsm.toml dec`` on a patched copy, 2026-12-23).
+
+2.30 Flow timed against the platform's Liberty
+----------------------------------------------
+
+The flow read the OpenROAD platform's copy of the cell Liberty (revision
+0.1.3) instead of the installed kit's (0.1.4). Both hold the same 89 cells
+with the same pins and units; the footprint names differ, so every library is
+now the kit's, synthesis included, while the LEF, GDS and extraction rules
+stay the platform's. Slack moved from 9.637, 0.368, 9.854 and 0.126 ns to
+9.616, 0.362, 9.846 and 0.121 ns (setup and hold, slow and fast), with no
+violation (``signoff sim signoff/shudsm.toml flow``, 2026-12-23).
+
 3. Device stress
 ================
 
@@ -850,3 +882,104 @@ the model bench at typ gave a density error of 0.37 against the limit of
 0.02 (``signoff sim signoff/shudsm.toml model --corner typ``, 2026-12-23, with
 abstol=1e-9, since dropped); its entry in signoff/shudsm.toml fails
 spec:model_agreement.
+
+5.1 Opamps at large signal and the comparator
+---------------------------------------------
+
+The model first clipped each integrator at 1.18 V differential, read from a
+step driven past the rails, and used the small-signal gain up to that clip.
+integ2 took integ1's slew and swing. The first integrator reaches about 0.68 V
+differential at -3 dBFS, where the opamp's gain has already fallen.
+
+The model bench now sweeps each opamp at DC inside its own integrator network
+(Cs, Ci and the p2 switches of that integrator), with a servo that drives its
+inputs so that the differential output follows a target from zero out to both
+rails. The input that the opamp needs, less its value at zero output, is laid
+on a 5 mV grid of the output and handed to the model as that opamp's curve.
+The model's charge transfer conserves charge on the virtual ground with that
+input, ci v + (cs + ci + cp) e(v) = ci start + (ci + cp) e(start) + cs charge,
+and solves it by Newton steps inside a bracket, so the gain falls with the
+output as it does on transistors and the output clips at the ends of the
+curve. Each opamp's slew is read from a step of its own integrator into its
+own load (Cs2 for the first, the comparator for the second).
+
+The table gives the figures of each corner. The knee is the smallest output,
+either way, at which the incremental gain has fallen by 6 dB from its value at
+zero output. The two opamps are one cell, so their curves agree. Their slews
+differ with their loads.
+
+============================  ===========  ===========  ===========
+figure                        typ          slow         fast
+============================  ===========  ===========  ===========
+swing, differential           1.135 V      1.075 V      1.250 V
+knee, differential            0.865 V      0.820 V      0.895 V
+slew, first opamp             6.98 V/us    6.49 V/us    7.60 V/us
+slew, second opamp            9.00 V/us    7.95 V/us    10.16 V/us
+comparator offset             -0.05 uV     0.03 uV      -0.03 uV
+comparator hysteresis         1.46 uV      1.37 uV      1.07 uV
+peak SNDR                     80.0 dB      80.7 dB      79.5 dB
+============================  ===========  ===========  ===========
+
+Run: ``signoff sim signoff/shudsm.toml model --corner typ,slow,fast -j 3``,
+2026-12-23, the block decks on the schematic and the transistor record with
+the extracted integ1 and bootsw. At -3 dBFS and slow the first integrator's
+0.68 V peak lies at 83% of the knee, where the gain has fallen by about 2 dB.
+The peak SNDR moved by -0.4, +0.2 and -0.2 dB against the CI run of 120c77b,
+within the spread that the seeds of the records give.
+
+The comparator's threshold was read from a staircase of 0.1 mV steps, which
+could not resolve the offset of 0 and hysteresis of 0.1 mV that it printed.
+The bench now bisects each threshold, the one after a decision of 0 and the
+one after a 1, for 16 halvings of a 2 mV span (31 nV), each trial primed by a
+full-span decision the other way. Both thresholds lie within 2 uV of zero at
+every corner.
+
+5.2 Agreement one step ahead
+----------------------------
+
+The locked row model_agreement compares ones-densities over 200 cycles at a
+quarter of full scale. There any loop with the right feedback levels settles
+into a period-8 pattern with 5 ones, so the row holds with Cs1 or Cs2 doubled,
+an opamp gain of 30 or a 0.3 MHz bandwidth. A replay of the transistors' bits
+into the model runs open-loop, and a DC difference d grows in integ2 as about
+1670 d over 200 cycles, so a 0.1 mV offset and Cs2 doubled cannot be told
+apart either.
+
+The model bench therefore saves both integrators' differential outputs of the
+same transistor record at the end of every p2, with the bit decided just
+after it. The model, with its noise off, starts each cycle from those outputs
+and that bit, runs one p1 and one p2, and its outputs are compared with the
+transistors' at the end of that p2. The figure is the RMS difference of each
+integrator over the 199 steps, in % of the 0.6 V differential full scale, and
+the row model_step_agreement of signoff/shudsm.toml judges the larger one at
+every corner.
+
+A sound model cannot agree exactly, and the terms it leaves out are each
+small at a DC input:
+
+- the transient's own tolerance, reltol of 1e-4 on outputs near 0.6 V, about
+  60 uV a state or 0.01%;
+- charge injection and feedthrough of the 1 um top-plate switches, about
+  1 fC of channel charge a switch, which lands in Ci as a few tenths of a mV
+  of common mode, with only its unequal share differential;
+- a systematic input offset of the opamp, 0.06% for each mV;
+- settling beyond the single pole with slewing, which the settle row bounds
+  at 0.1% within 125 ns of a 480 ns phase, so well below 0.01% at its end.
+
+Together they come to about 0.1% RMS, and the bench measured 0.084%, 0.066%
+and 0.075% for the first integrator and 0.044%, 0.050% and 0.029% for the
+second at typ, slow and fast (run of 5.1). On the recorded typ cycles the
+wrong models gave 32.4% with Cs1 doubled, 20.5% with Cs2 doubled, 16.7% with
+a 0.3 MHz unity-gain frequency and 1.19% with an opamp gain of 30 dB. The gain
+slip is the smallest that the row must catch, so the limit is 0.5%: six times
+the worst sound figure and 2.4 times below that slip.
+
+tests/test_model.py runs the model one step ahead on that record
+(tests/cases/agreement_typ, written by benches/model.py at typ in the run of
+5.1): the real model passes and each of the four wrong models fails the
+limit. The row cannot see noise (the model's is off and the transistors' is
+silent in a transient), the comparator (the bit is the transistors'), input
+tracking and the switch resistance's signal dependence (the input is DC), a
+slip shared by the model and the circuit, or a wrong opamp gain above about
+38 dB, where the step error, which goes as the inverse of the gain, falls
+below the limit.
