@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CORNER  ?= typ
 BENCH   ?= wake
 
-.PHONY: all check test signoff pending layout extract plots curves race flow demo probe robust crossings sim clean
+.PHONY: all check test signoff pending layout extract plots curves race flow sine demo probe robust crossings sim clean
 
 all: check
 
@@ -119,6 +119,21 @@ race:
 #---- decimator flow ------------------------------------------------------------
 flow:
 	flow/run.sh
+
+#---- sine record ---------------------------------------------------------------
+# The whole modulator with a -3 dBFS sine at the slow corner, where integ1 swings
+# nearest the rails, for 3066 cycles (about 4 CPU hours), outside CI. The
+# fit of its harmonics and the closest approach of integ1's outputs to a rail
+# are printed at the end.
+SINE_RUN := build/sine/spec/sine/slow
+
+sine: layout extract
+	mkdir -p build
+	status=0; \
+	signoff sim runs/long.toml sine --corner slow --out build/sine || status=1; \
+	echo "---- sine record at slow ($(SINE_RUN)) ----"; \
+	grep -E '^[a-z0-9_]+ = ' $(SINE_RUN)/post.log || status=1; \
+	exit $$status
 
 #---- design runs ---------------------------------------------------------------
 demo:
