@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CORNER  ?= typ
 BENCH   ?= wake
 
-.PHONY: all check test signoff pending layout extract plots curves race flow sine demo probe robust crossings sim clean
+.PHONY: all check test signoff pending layout extract plots curves race flow sine sine-model demo probe robust crossings sim clean
 
 all: check
 
@@ -122,18 +122,27 @@ flow:
 
 #---- sine record ---------------------------------------------------------------
 # The whole modulator with a -3 dBFS sine at the slow corner, where integ1 swings
-# nearest the rails, for 3066 cycles (about 4 CPU hours), outside CI. The
-# fit of its harmonics and the closest approach of integ1's outputs to a rail
-# are printed at the end.
-SINE_RUN := build/sine/spec/sine/slow
+# nearest the rails, for 3066 cycles (about 4 CPU hours), outside CI, and the
+# model with the same input and the block figures of the same corner, its noise
+# off and then on with 24 seeds. Both are fitted the same way, and the figures
+# of both are printed at the end. sine-model runs the model's side alone.
+SINE_RUN       := build/sine/spec/sine/slow
+SINE_MODEL_RUN := build/sine_model/spec/sine_model/slow
 
 sine: layout extract
 	mkdir -p build
 	status=0; \
+	$(MAKE) --no-print-directory sine-model > build/sine_model.log 2>&1 & model=$$!; \
 	signoff sim runs/long.toml sine --corner slow --out build/sine || status=1; \
-	echo "---- sine record at slow ($(SINE_RUN)) ----"; \
+	wait $$model || status=1; \
+	echo "---- sine record at slow, transistors ($(SINE_RUN)) ----"; \
 	grep -E '^[a-z0-9_]+ = ' $(SINE_RUN)/post.log || status=1; \
+	echo "---- the same record on the model ($(SINE_MODEL_RUN)) ----"; \
+	grep -E '^(quiet_[a-z0-9_]+|[a-z0-9_]+_(median|std)) = ' $(SINE_MODEL_RUN)/command.log || status=1; \
 	exit $$status
+
+sine-model: layout extract
+	signoff sim runs/long.toml sine_model --corner slow --out build/sine_model
 
 #---- design runs ---------------------------------------------------------------
 demo:

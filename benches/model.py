@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "post"))
 
 import agreement                                                  # noqa: E402
+import sine                                                       # noqa: E402
 import spectrum                                                   # noqa: E402
 from wavedata import (BenchError, column, crossings, main_guard,  # noqa: E402
                       print_figure, read_table)
@@ -910,6 +911,59 @@ def step_body(run):
             .replace("HALF_REF", f"{(run.vrefp - run.vrefn) / 2}"))
 
 
+SINE_TASK = """
+  // The input is set at each rise of the clock to its value at the next fall,
+  // where p1 samples it, and the bit is read at each fall, as on transistors.
+  task automatic sine_record(input real level, input real tone_hz, input integer bits);
+    real moment;
+    amplitude = FULL_SCALE * (10.0 ** (level / 20.0));
+    inp = vcm + amplitude / 2.0 * $sin(2.0 * 3.14159265358979 * tone_hz * 0.5e-6);
+    inn = vcm - amplitude / 2.0 * $sin(2.0 * 3.14159265358979 * tone_hz * 0.5e-6);
+    #RELEASE_NS;
+    pd = 1'b0;
+    for (int n = 0; n < bits; n++) begin
+      @(negedge clk);
+      #1;
+      $fwrite(bitfile, "%0d", bs);
+      @(posedge clk);
+      moment = $realtime * 1.0e-9 + 0.5e-6;
+      inp = vcm + amplitude / 2.0 * $sin(2.0 * 3.14159265358979 * tone_hz * moment);
+      inn = vcm - amplitude / 2.0 * $sin(2.0 * 3.14159265358979 * tone_hz * moment);
+    end
+  endtask
+"""
+
+
+def sine_body(name, label, level, tone_hz, bits):
+    return f"""    bitfile = $fopen("{name}", "w");
+    $fwrite(bitfile, "{label} ");
+    sine_record({level:.2f}, {tone_hz}, {bits});
+    $fwrite(bitfile, "\\n");
+    $fclose(bitfile);"""
+
+
+def sine_records(run, parameters, seeds):
+    """The sine record of benches/sine.sp on the model: one with its noise off,
+    then one for each seed with its noise on. Returns the two bit files."""
+    task = (SINE_TASK.replace("FULL_SCALE", f"{run.vrefp - run.vrefn}")
+            .replace("RELEASE_NS", f"{sine.RELEASE * 1e9:.0f}"))
+    quiet = dict(parameters, thermal_noise="1'b0", opamp_density="0.0")
+    jobs = [("model_sine_quiet", testbench(run, quiet, sine_body(
+        "model_sine_quiet.txt", "quiet", sine.LEVEL_DBFS, sine.TONE_HZ, sine.RECORD_CYCLES), task))]
+    for seed in seeds:
+        body = sine_body(f"model_sine_{seed}.txt", f"seed{seed}", sine.LEVEL_DBFS, sine.TONE_HZ,
+                         sine.RECORD_CYCLES)
+        jobs.append((f"model_sine_{seed}", testbench(run, dict(parameters, seed=seed), body, task)))
+    icarus(run, jobs)
+    with open(run.path("model_sine_seeds.txt"), "w") as joined:
+        for seed in seeds:
+            try:
+                joined.write(open(run.path(f"model_sine_{seed}.txt")).read())
+            except OSError:
+                raise BenchError(f"model wrote no sine record for seed {seed}")
+    return run.path("model_sine_quiet.txt"), run.path("model_sine_seeds.txt")
+
+
 def icarus(run, jobs):
     """Compile and run each (name, bench text) in Icarus, side by side."""
     processes = []
@@ -1128,5 +1182,35 @@ def main():
     print_figure("cpu_s", cpu_seconds() - begin)
 
 
+SINE_SEEDS = 24
+
+
+def main_sine():
+    """The model with the sine input of benches/sine.sp at the corner, with the
+    block figures of the same corner: the record with its noise off, and the
+    median and spread of SINE_SEEDS records with their noise on."""
+    run = Run()
+    begin = cpu_seconds()
+    blocks = characterise(run)
+    parameters = model_parameters(run, *blocks)
+    print_blocks(run, *blocks)
+    quiet, seeded = sine_records(run, parameters, range(run.seed, run.seed + SINE_SEEDS))
+    (_, bits), = sine.read_records(quiet)
+    for name, value in sine.fit(bits).items():
+        print_figure(f"quiet_{name}", value)
+    results = [sine.fit(bits) for _, bits in sine.read_records(seeded)]
+    for name, value in sine.spread(results).items():
+        print_figure(name, value)
+    print_figure("cpu_s", cpu_seconds() - begin)
+
+
+def command():
+    modes = {(): main, ("--sine",): main_sine}
+    mode = modes.get(tuple(sys.argv[1:]))
+    if mode is None:
+        raise BenchError("usage: model.py [--sine]")
+    mode()
+
+
 if __name__ == "__main__":
-    main_guard(main)
+    main_guard(command)
