@@ -354,3 +354,103 @@ and the datasheet raised the cases below.
        more tail current; the peak SNDR clears 72 dB by 7.7 dB.
      - the model bench's noise figures at each corner; signoff/pending
        (opamp_noise)
+
+
+7. Review of the built specification
+====================================
+
+The design was reviewed again once every row of the specification but device
+stress was met, from a clean-clone CI run, the model against an ideal loop,
+the decimator against its own reference and flow, the stress bench at typ and
+a transistor record with a sine input. Rows 36 to 41 are repairs of the built
+design. Rows 42 to 46 come from a reading of the plan for the drawn modulator
+and the low-power mode, and were fixed in the plan before that work starts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - CI on a clean clone failed: the layout builds of two planted faults
+       ran at once, and the kit's PCell library deleted the other's
+       temporary module (via_stack_code_pre.py).
+     - serious
+     - Every KLayout run of the Makefile takes a temporary folder of its own
+       in its build folder. No fault is dropped and no build runs alone.
+     - make race, four layout builds at once, 0 of 4 failed three times and
+       1 to 2 of 4 with the fix removed by a patch (design notes 2.28); every
+       CI run
+   * - 37
+     - The locked density row holds for Cs1 or Cs2 doubled, a gain of 30 or
+       a 0.3 MHz bandwidth, because any loop with the right feedback levels
+       falls into the same period-8 pattern at a quarter of full scale; a
+       replay of the bits runs open-loop and cannot tell an offset from a
+       capacitor slip.
+     - serious
+     - A row of the project's own compares the integrator outputs one step
+       ahead, the model started each cycle from the transistors' own state
+       and bit, noise off; limit 0.5% from the analysis of design notes 5.2.
+     - model_step_agreement in signoff/shudsm.toml at every corner;
+       tests/test_model.py, where the four wrong models fail it on a recorded
+       run and the real model passes
+   * - 38
+     - The model carried the small-signal gain up to a clip 45 mV from each
+       rail, and integ2 borrowed integ1's slew and swing, while integ1
+       swings 0.68 V differential at -3 dBFS.
+     - minor
+     - The model bench sweeps each opamp at DC in its own integrator and the
+       model conserves charge with that curve; each opamp has its own slew
+       and swing; the comparator's thresholds are bisected to 31 nV.
+     - the model bench's curve, knee, swing, slew and comparator figures at
+       each corner (design notes 5.1); tests/test_model.py
+   * - 40
+     - Word k of the decimator ends on bit 28 + 32k after reset and the first
+       three words are partial, which the datasheet did not give and the dec
+       bench skipped; the flow read the platform's Liberty (revision 0.1.3),
+       not the kit's (0.1.4).
+     - minor
+     - The datasheet gives the latency and the partial words; the dec bench
+       checks every word against zeros ahead of bit 0; the flow reads the
+       kit's Liberty.
+     - dec bench and the planted fault dec_delay_reset (design notes 2.29);
+       flow bench (design notes 2.30)
+   * - 41
+     - No transistor record with a sine input existed, and the record taken
+       at review, at typ and -6 dBFS, kept integ1 0.28 V from a rail, where
+       no compression shows.
+     - minor
+     - make sine: the whole modulator at the slow corner, -3 dBFS, 500 Hz,
+       3066 cycles, beside the model with the same input, noise off and
+       with 24 seeds, both through one least-squares fit.
+     - make sine, recorded in design notes 5.3 and the datasheet;
+       tests/test_sine.py
+   * - 42
+     - The CPU table of the plan for the drawn modulator summed to 190 of
+       180 core-minutes, and the split model bench would leave the
+       reference-switch fault uncaught.
+     - serious
+     - The model-moving fault becomes a slip that the block figures see, on
+       the short bench, and a probe of the extracted modulator sets the plan.
+     - not built yet: signoff/pending (dsm_drawn, cpu_budget)
+   * - 43
+     - The wake bench reads integ2's opamp and iref by device name and
+       weighs integ1's gate voltages by the same device in integ2, so it
+       cannot run once every block is extracted.
+     - serious
+     - The finger merge carries the schematic's device names from the LVS
+       correspondence, and the wake bench reads every current by name.
+     - not built yet: signoff/pending (dsm_drawn)
+   * - 44
+     - The low-power goal of 80 uW does not follow from halving the p1
+       currents, and sinks left fixed would step the tops at every p1 and
+       move integ1's output common mode by some 20 mV.
+     - minor
+     - The sinks switch with the tail, the static bias overhead and the
+       running divider are cut, and the power is budgeted branch by branch.
+     - not built yet: signoff/pending (low_power_mode)
+

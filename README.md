@@ -133,14 +133,20 @@ bench at one corner while designing.
 
 Every bench but one is a plain ngspice deck under `benches/`, and
 `signoff/shudsm.toml` lists them. The model bench is a command,
-`benches/model.py`. At each corner it writes and runs its own decks for the
-opamp (gain, bandwidth, loop margin, slew, output range and noise), the
-bootstrapped switch and the comparator, reads the capacitors from the netlist,
-runs dsm on transistors for 206 cycles at +1/4 full scale, and then runs the
-SystemVerilog model `model/dsm_model.sv` in Icarus with those figures. It
-prints the peak SNDR over eleven levels from -40 to 0 dBFS (65536 bits each,
-`benches/post/spectrum.py`) and the ones-density of the model against the
-transistors. Its opamp noise figures are estimates from .noise. The simulator options in its `[spice]` table (gear integration,
+`benches/model.py`. At each corner it writes and runs its own decks for each
+opamp in its own integrator (gain, bandwidth, loop margin, slew, .noise, and
+the input it needs against its output from a DC sweep, which the model uses in
+its charge transfer), the bootstrapped switch, the comparator (offset and
+hysteresis by bisection to 31 nV) and the clock generator's phase width, reads
+the capacitors from the netlist, runs dsm on transistors for 206 cycles at +1/4
+full scale, and then runs the SystemVerilog model `model/dsm_model.sv` in
+Icarus with those figures. It prints the peak SNDR over eleven levels from -40
+to 0 dBFS (65536 bits each, `benches/post/spectrum.py`), the ones-density of
+the model against the transistors, and the model's integrator outputs one
+cycle ahead of the transistors' own (`benches/post/agreement.py`): each cycle
+the model starts from the transistors' outputs and bit, its noise off, and the
+RMS difference in % of full scale is the project's row model_step_agreement.
+Its opamp noise figures are estimates from .noise. The simulator options in its `[spice]` table (gear integration,
 reltol 1e-4) add 100 GOhm from every node to ground (rshunt), so that the DC
 operating point converges with nodes that float in power-down. The modulator
 benches take a maximum time step of 10 ns. With a 20 ns step, long runs stopped
@@ -152,6 +158,19 @@ steps of 3e-4 and prints how many stopped. A stop is deterministic but chaotic,
 so one passing run shows nothing.
 
 `make probe` runs the 10-cycle CPU probe of the whole modulator at each corner.
+
+`make sine` runs the whole modulator at the slow corner with a 500 Hz sine at
+-3 dBFS for 3066 cycles (about 4 CPU hours), and the model with the same input
+and the block figures of the same corner, its noise off and with 24 seeds
+(`make sine-model` alone). `benches/post/sine.py` fits the fundamental,
+harmonics 2 to 5 and DC to each band-limited record and prints the fundamental
+in dBFS, the harmonics in dBc and the in-band residual. Both runs are
+configured in `runs/long.toml` and are not part of CI.
+
+`make race` starts four layout builds at once, each in a copy of the sources,
+and prints how many failed. Every KLayout run has a temporary folder of its
+own, because the kit's PCell library writes and deletes its modules under
+fixed names there.
 
 `make crossings` runs each block's shortest bench and the wake bench at four
 corners that the locked corners leave out (slow devices cold at the highest
