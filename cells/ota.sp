@@ -6,11 +6,17 @@
 *---- power-down --------------------------------------------------------------
 * One switch feeds the source of every PMOS, so it opens every bias branch. The
 * drop is common to all mirror devices and does not upset their ratios.
-xmsw     vdds  pd    vdd   vdd   sg13_lv_pmos  w=20u   l=0.13u  ng=4   $ 45 uA for a few mV of drop
-xmpdi    pdb   pd    vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u
-xmpdip   pdb   pd    vdd   vdd   sg13_lv_pmos  w=0.3u  l=0.13u
-xmpuib   ib    pdb   vdd   vdd   sg13_lv_pmos  w=0.3u  l=0.13u
-xmputp   vtp   pdb   vdd   vdd   sg13_lv_pmos  w=0.3u  l=0.13u
+* At release pd reaches the switch through a resistor, so vdds rises from its
+* floating 0.7 V over a few ns instead of 0.5 ns, and the pdb inverter, on the
+* same slow node, lets the ib and vtp ties go only once vdds is up. Stepped
+* at once, vdds kicked ib, vtp and the phase lines beyond vdd, and pdb then
+* rose into vcp and vtp as the ties let go.
+xrpd     pd    pdl   vss           rhigh         w=0.5u  l=8u    b=11   $ about 300 kOhm, with the switch gate a few ns
+xmsw     vdds  pdl   vdd   vdd   sg13_lv_pmos  w=20u   l=0.13u  ng=4   $ 45 uA for a few mV of drop
+xmpdi    pdb   pdl   vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u
+xmpdip   pdb   pdl   vdd   vdd   sg13_lv_pmos  w=0.3u  l=0.13u
+xmpuib   ib    pdb   vdd   vdd   sg13_lv_pmos  w=4u    l=0.13u          $ holds ib within a few mV as vdds rises under 0.3 pF of gates
+xmputp   vtp   pdb   vdd   vdd   sg13_lv_pmos  w=1u    l=0.13u          $ holds vtp likewise
 xmpdbn   vbn   pd    vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u
 
 * In power-down the control node sits at the inputs, which the integrator ties
@@ -33,6 +39,7 @@ xmpbn    vbn   ib    vdds  vdd   sg13_lv_pmos  w=4u    l=2u     ng=2
 xmbn     vbn   vbn   vss   vss   sg13_lv_nmos  w=2u    l=2u            $ density of the folded sinks
 xmpcn    vcn   ib    vdds  vdd   sg13_lv_pmos  w=4u    l=2u     ng=2
 xmdcn    vcn   vcn   vss   vss   sg13_lv_nmos  w=0.4u  l=2u            $ vgs of cascode plus 130 mV
+xcvcn    vcn   vss   cap_cmim      w=6.5u  l=6.5u                  $ 65 fF, holds vcn above vss while ib falls after release
 xmncp    vcp   vbn   vss   vss   sg13_lv_nmos  w=2u    l=2u
 xmdcp    vcp   vcp   vdds  vdd   sg13_lv_pmos  w=0.5u  l=1u            $ 150 mV across the top sources
 

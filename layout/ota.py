@@ -11,7 +11,8 @@ import draw
 #==== floorplan ================================================================
 # Rows from the bottom: small NMOS (E), NMOS signal and bias (D), PMOS with the
 # input pair in its own well (C), CMFB-set tops (T), ib mirror (B), output
-# loads (A).
+# loads (A). The power-down resistor and the vcn capacitor fill the left end,
+# where the vdd well starts above the channel between rows C and T.
 
 WIDTH    = 88.0
 AXIS     = WIDTH / 2
@@ -39,16 +40,19 @@ VBN_Y    = 7.1
 VCN_Y    = 7.7
 
 # channel between rows C and B
-# A vdd line lies between vtp and p1b. Without it p1b coupled 7.5 fF into pdb,
-# whose 0.3 um driver let each clock edge lift it 0.1 V over vdd. pdb lies
-# away from vtp, which its rise at release lifted 0.18 V over vdd.
+# vdd shields (0.2 um wide) lie between pdb and vcp, vtp and p1b, and p1b and
+# p2b, and vdds between vcp and vtp. Side by side, pdb and vcp (9.5 fF) and vcp
+# and vtp (8.5 fF) carried the rise of pdb at release into vtp, vdds coupled
+# 7.4 fF into p1b, and 1.8 fF from p1b lifted p2b 20 mV over vdd.
 PDB_Y    = 20.85
-VCP_Y    = 21.36
-VTP_Y    = 21.87
-SHIELD_Y = 22.33       # 0.2 um wide
-P1B_Y    = 22.8
-VDDS_Y   = 23.5
-P2B_Y    = 24.2
+SH1_Y    = 21.31
+VCP_Y    = 21.77
+VDDS_Y   = 22.28
+VTP_Y    = 22.79
+SH2_Y    = 23.25
+P1B_Y    = 23.71
+SH3_Y    = 24.17
+P2B_Y    = 24.63
 
 # channel between rows B and A
 IB_Y0    = 29.8
@@ -61,6 +65,12 @@ SWITCH_X = 12.26       # left transmission gate of the p side
 CC_MIM   = (AXIS - 23.5, 5.38, AXIS - 1.0, 27.88)
 CS_MIM   = (9.5, 17.0, 18.4, 25.9)
 CR_MIM   = (9.5, 5.5, 18.4, 14.4)
+CN_MIM   = (1.4, 18.6, 7.9, 25.1)   # vcn to vss
+
+# power-down resistor, legs upward, both heads at the bottom
+RES_X    = 0.9
+RES_Y    = 8.9
+NOTCH_X  = 11.4        # left edge of the vdd well below the channel
 
 
 METALS   = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
@@ -288,7 +298,7 @@ def build(ly):
 
     # vdd well, notched around the tail well
     tail_well = (AXIS - 11.14, ROW_C - 5.31, AXIS + 11.14, ROW_C + 0.31)
-    s.rect("NWell", 1.0, tail_well[1], tail_well[0] - 1.8, HEIGHT - 0.06)
+    s.rect("NWell", NOTCH_X, tail_well[1], tail_well[0] - 1.8, HEIGHT - 0.06)
     s.rect("NWell", tail_well[2] + 1.8, tail_well[1], WIDTH - 1.0, HEIGHT - 0.06)
     s.rect("NWell", 1.0, tail_well[3] + 1.8, WIDTH - 1.0, HEIGHT - 0.06)
     s.rect("NWell", *tail_well)
@@ -423,11 +433,11 @@ def build(ly):
     cmd = pmos(s, 2, 1, 1, 23.43, 0, ["vdds", "vtp"], "vtp", top=ROW_C)
     dcp = pmos(s, 0.5, 1, 1, mirrored(wg, cmd.x0), 0, ["vcp", "vdds"], "vcp", top=ROW_C)
     ws = mos_width(0.13, 4)
-    switch = pmos(s, 20, 0.13, 4, cmd.x0 - 1.5 - ws, 0, ["vdd", "vdds"], "pd", top=ROW_C)
+    switch = pmos(s, 20, 0.13, 4, cmd.x0 - 1.5 - ws, 0, ["vdd", "vdds"], "pdl", top=ROW_C)
     wm = mos_width(0.13, 1)
-    pdip = pmos(s, 0.3, 0.13, 1, switch.x0 - 0.7 - wm, 0, ["pdb", "vdd"], "pd", top=ROW_C)
-    puib = pmos(s, 0.3, 0.13, 1, pdip.x0 - 0.7 - wm, 0, ["ib", "vdd"], "pdb", top=ROW_C)
-    putp = pmos(s, 0.3, 0.13, 1, puib.x0 - 0.7 - wm, 0, ["vtp", "vdd"], "pdb", top=ROW_C)
+    pdip = pmos(s, 0.3, 0.13, 1, switch.x0 - 0.7 - wm, 0, ["pdb", "vdd"], "pdl", top=ROW_C)
+    puib = pmos(s, 4, 0.13, 1, pdip.x0 - 0.7 - wm, 0, ["ib", "vdd"], "pdb", top=ROW_C)
+    putp = pmos(s, 1, 0.13, 1, puib.x0 - 0.7 - wm, 0, ["vtp", "vdd"], "pdb", top=ROW_C)
     for dev in (cas_p, cas_n, cmd, dcp, switch, pdip, puib, putp):
         dev.bar("top")
 
@@ -492,18 +502,18 @@ def build(ly):
         for yv in (VDDS_Y, yb_s, ya_s):
             s.via(m2, m3, xv, yv, "vdds")
     s.via(m2, m3, AXIS, yt_s, "vdds")
-    s.hwire(m2, x_vdds, mirror(x_vdds), VDDS_Y, "vdds", width=0.5)
+    s.hwire(m2, x_vdds, mirror(x_vdds), VDDS_Y, "vdds")
 
     x_vdd = switch.col(4)
     s.via(m2, m3, x_vdd, y_small, "vdd")
     s.vwire(m3, x_vdd, y_small, HEIGHT - 0.7, "vdd")
     s.via(m2, m3, x_vdd, HEIGHT - 0.7, "vdd")
 
+    # pdl runs down a Metal3 column from the switch gate to the pdb inverter
+    # in row E, and takes a Metal2 jog from the resistor at the left end.
     pdip.extend_bar(switch.bar_x[0])
-    x_pd = (pdip.x1 + switch.x0) / 2
-    s.via(m1, m3, x_pd, switch.bar_y, "pd", pad="h")
-    s.vwire(m3, x_pd, PD_Y, switch.bar_y, "pd")
-    s.via(m2, m3, x_pd, PD_Y, "pd")
+    x_pdl = (pdip.x1 + switch.x0) / 2
+    s.via(m1, m3, x_pdl, switch.bar_y, "pdl", pad="h")
 
     for dev, net in ((pdip, "pdb"), (puib, "ib"), (putp, "vtp")):
         dev.reach(0, y_low)
@@ -642,8 +652,13 @@ def build(ly):
     s.vwire(m3, x_pdb_d, cms.bar_y, PDB_Y, "pdb")
     s.via(m2, m3, x_pdb_d, PDB_Y, "pdb")
     s.hwire(m2, putp.gate_center(0), x_pdb_d, PDB_Y, "pdb")
-    s.hwire(m2, putp.gate_center(0) - 0.5, x_pdb_d + 0.5, SHIELD_Y, "vdd", width=0.2)
-    s.via(m2, m3, x_vdd, SHIELD_Y, "vdd")
+
+    # shields, each tied to the vdd column beside the switch
+    s.hwire(m2, putp.gate_center(0) - 0.5, max(x_pdb_d, dcp.gate_center(0)) + 0.5, SH1_Y, "vdd", width=0.2)
+    for y in (SH2_Y, SH3_Y):
+        s.hwire(m2, 1.4, mirror(12.4), y, "vdd", width=0.2)
+    for y in (SH1_Y, SH2_Y, SH3_Y):
+        s.via(m2, m3, x_vdd, y, "vdd")
 
     # bias lines from row B
     for dev, net, y_line in ((pbn, "vbn", VBN_Y), (pcn, "vcn", VCN_Y)):
@@ -653,13 +668,18 @@ def build(ly):
         s.via(m2, m3, xb, y_line, net)
 
     #---- row E: power-down and CMFB switches -----------------------------------
-    pdi = nmos(s, 0.3, 0.13, 1, pdip.x0, ROW_E, ["pdb", "vss"], "pd")
+    pdi = nmos(s, 0.3, 0.13, 1, pdip.x0, ROW_E, ["pdb", "vss"], "pdl")
     pdbn = nmos(s, 0.3, 0.13, 1, bn.x0, ROW_E, ["vbn", "vss"], "pd")
     pdcp = nmos(s, 0.3, 0.13, 1, x_inp - 0.15, ROW_E, ["inp", "ctrl"], "pd")
     pdcn = nmos(s, 0.3, 0.13, 1, mirrored(wm, pdcp.x0), ROW_E, ["ctrl", "inn"], "pd")
     for dev in (pdi, pdbn, pdcp, pdcn):
         dev.bar("top")
-        dev.stub(dev.gate_center(0), PD_Y)
+        if dev is pdi:
+            dev.extend_bar(x_pdl)
+            s.via(m1, m3, x_pdl, dev.bar_y, "pdl", pad="h")
+            s.vwire(m3, x_pdl, dev.bar_y, switch.bar_y, "pdl")
+        else:
+            dev.stub(dev.gate_center(0), PD_Y)
         for i, net in enumerate(dev.nets):
             if net == "vss":
                 dev.reach(i, RAIL - 0.1)
@@ -729,7 +749,36 @@ def build(ly):
     s.hwire(m2, 9.9, mirror(9.9), RB_Y, "rb")
     s.hwire(m2, 10.5, mirror(10.5), CTRL_Y, "ctrl")
     s.hwire(m2, pbn.cols("vbn")[0], 66.15, VBN_Y, "vbn")
-    s.hwire(m2, dcn.gate_center(0), pcn.cols("vcn")[0], VCN_Y, "vcn")
+    s.hwire(m2, RES_X + 3.85, pcn.cols("vcn")[0], VCN_Y, "vcn")
+
+    #---- left end: power-down resistor and vcn capacitor -----------------------
+    # pd reaches the switch gate, the pdb inverter and the ties through about
+    # 300 kOhm, so the switch turns on over a few ns and the ties let go only
+    # once vdds is up.
+    res = draw.pcell(ly, "rhigh", w="0.5u", l="8u", b="11")
+    draw.place(s.cell, res, RES_X, RES_Y)
+    x_head_pd, x_head_pdl = RES_X + 0.25, RES_X + 7.73
+    y_head = RES_Y - 0.3
+    s.via(m1, m3, x_head_pd, y_head, "pd")
+    s.vwire(m3, x_head_pd, PD_Y, y_head, "pd")
+    s.via(m2, m3, x_head_pd, PD_Y, "pd")
+    s.via(m1, m2, x_head_pdl, y_head, "pdl")
+    s.hwire(m2, x_head_pdl, x_pdl, y_head, "pdl")
+    s.via(m2, m3, x_pdl, y_head, "pdl")
+
+    # The capacitor holds vcn while ib falls after the release. Its diode does
+    # not conduct below vss, and the ib mirror's overlap alone pushed vcn
+    # 30 mV under vss.
+    cap(s, CN_MIM, 1)
+    x_cn = RES_X + 3.85
+    s.via(m2, m3, x_cn, VCN_Y, "vcn")
+    s.vwire(m3, x_cn, VCN_Y, CN_MIM[1] - 1.4, "vcn")
+    s.via(m3, "TopMetal1", x_cn, CN_MIM[1] - 1.4, "vcn")
+    s.rect("TopMetal1", x_cn - 0.82, CN_MIM[1] - 1.4, x_cn + 0.82, CN_MIM[1] + 1.0)
+    x_cn_vss = CN_MIM[0] + 0.5
+    s.via(m3, "Metal5", x_cn_vss, CN_MIM[1] + 0.6, "vss")
+    s.vwire(m3, x_cn_vss, RAIL / 2, CN_MIM[1] + 0.6, "vss")
+    s.via(m2, m3, x_cn_vss, RAIL / 2, "vss")
 
     #---- capacitors ------------------------------------------------------------
     for sign in (1, -1):
