@@ -38,11 +38,12 @@ xp1d2   p1     cdn    vss    vss    sg13_lv_nmos  w=1u     l=0.13u
 xp1d3   p1     runb   vss    vss    sg13_lv_nmos  w=1u     l=0.13u
 xp1bu   p1b    p1     vdd    vdd    sg13_lv_pmos  w=0.5u   l=0.13u  $ slow p1b edge, less overshoot on p1d
 xp1bd   p1b    p1     vss    vss    sg13_lv_nmos  w=0.3u   l=0.13u
-xp1d    p1d    p1b    vdd    vss                  sg13g2_inv_2
+xp1du   p1d    p1b    vdd    vdd    sg13_lv_pmos  w=0.5u   l=0.13u  $ weak, 1.5 to 2 ns p1d edges
+xp1dd   p1d    p1b    vss    vss    sg13_lv_nmos  w=0.3u   l=0.13u
 
 * In power-down run is low and p1top floats, and the falling clkb and cdn edges
 * kicked it 0.44 V below vss at every cycle of a running clock.
-xp1hold p1top  pd     vss    vss    sg13_lv_nmos  w=0.3u   l=0.13u
+xp1hold p1top  pd     vss    vss    sg13_lv_nmos  w=1u     l=0.13u  $ holds p1top within a few mV
 
 *---- phase 2 -------------------------------------------------------------------
 xp2u1   p2top  clk    run    vdd    sg13_lv_pmos  w=3u     l=0.13u
@@ -61,10 +62,10 @@ xp2d    p2d    p2b    vdd    vss                  sg13g2_inv_2
 xqn     qn     q      vdd    vss                  sg13g2_inv_1
 xrnu    rn     q      p2d    vdd    sg13_lv_pmos  w=0.5u   l=0.13u
 xrnd1   rn     q      vss    vss    sg13_lv_nmos  w=0.3u   l=0.13u
-xrnd2   rn     p2b    vss    vss    sg13_lv_nmos  w=0.7u   l=0.13u
+xrnd2   rn     p2b    vss    vss    sg13_lv_nmos  w=0.3u   l=0.13u  $ weak, slow rn fall
 xrpu    rp     qn     p2d    vdd    sg13_lv_pmos  w=0.5u   l=0.13u
 xrpd1   rp     qn     vss    vss    sg13_lv_nmos  w=0.3u   l=0.13u
-xrpd2   rp     p2b    vss    vss    sg13_lv_nmos  w=0.7u   l=0.13u
+xrpd2   rp     p2b    vss    vss    sg13_lv_nmos  w=0.3u   l=0.13u  $ weak, slow rp fall
 
 *---- wire estimate -------------------------------------------------------------
 cw1   cdn    vss  2f

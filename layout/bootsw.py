@@ -38,7 +38,8 @@ A_DRAIN = 3.35
 B_X     = 13.0
 CTL_X   = 9.3
 EN_X    = 10.0
-ENB_X   = 10.9
+SHIELD_X = 10.5               # vss, 0.2 um wide, between en and enb
+ENB_X   = 11.0
 
 
 def gate_contact(cell, x, edge, up=True):
@@ -289,6 +290,12 @@ def draw_bootsw(ly):
     rect(cell, "Metal2", ENB_X - 0.145, ROW_VDD + 0.15, 11.695, ROW_VDD + 0.35)
     via(cell, "Metal2", "Metal3", ENB_X, ROW_VDD + 0.25)
     rect(cell, "Metal3", ENB_X - 0.15, 3.65, ENB_X + 0.15, ROW_VDD + 0.35)
+
+    # A vss column shields enb from en. The two columns ran side by side with
+    # 1.3 fF between them, and each edge of en pushed enb 20 to 60 mV beyond
+    # a rail through the weak enable inverter.
+    rect(cell, "Metal3", SHIELD_X - 0.1, 0.3, SHIELD_X + 0.1, ROW_VDD + 0.45)
+    via(cell, "Metal2", "Metal3", SHIELD_X, RAIL / 2)
 
     return cell
 
