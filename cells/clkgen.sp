@@ -23,7 +23,7 @@ xclkb   clkb   clk    vdd    vss                  sg13g2_inv_1
 xrun    run    runb   vdd    vss                  sg13g2_inv_2
 xcrun   run    vss                  cap_cmim      w=8.9u   l=8.9u   $ holds run as p1 and p2 rise
 xkeepp  runb   run    vdd    vdd    sg13_lv_pmos  w=0.15u  l=0.5u   $ weak, the set stack overrides it
-xkeepn  runb   run    pd     vss    sg13_lv_nmos  w=0.5u   l=0.13u
+xkeepn  runb   run    pd     vss    sg13_lv_nmos  w=1u     l=0.13u  $ holds runb against the clk edges
 xclear  run    pd     vss    vss    sg13_lv_nmos  w=1u     l=0.13u
 xsetc   runb   clk    arm    vss    sg13_lv_nmos  w=0.3u   l=0.3u
 xsetd   arm    cdn    pd     vss    sg13_lv_nmos  w=0.3u   l=0.3u  $ falls only while clk is high
@@ -49,7 +49,7 @@ xp1hold p1top  pd     vss    vss    sg13_lv_nmos  w=1u     l=0.13u  $ holds p1to
 xp2u1   p2top  clk    run    vdd    sg13_lv_pmos  w=3u     l=0.13u
 xp2u2   p2     cd     p2top  vdd    sg13_lv_pmos  w=1u     l=0.13u
 xp2d1   p2     clk    vss    vss    sg13_lv_nmos  w=1.5u   l=0.13u  $ sets the fall at clk high
-xp2d2   p2     cd     vss    vss    sg13_lv_nmos  w=0.3u   l=0.13u  $ small, cd falls slowly
+xp2d2   p2     cd     vss    vss    sg13_lv_nmos  w=1u     l=0.13u  $ holds p2 in the gap after clk falls
 xp2d3   p2     runb   vss    vss    sg13_lv_nmos  w=1u     l=0.13u
 xp2bu   p2b    p2     vdd    vdd    sg13_lv_pmos  w=0.5u   l=0.13u  $ slow p2b edge, less overshoot on p2d
 xp2bd   p2b    p2     vss    vss    sg13_lv_nmos  w=0.3u   l=0.13u

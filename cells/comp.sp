@@ -8,6 +8,14 @@ xtail  tail  clk   vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u  ng=1   $ slow enou
 xinp   dp    inp   tail  vss   sg13_lv_nmos  w=4u    l=0.5u   ng=2   $ 2 um2 each for a few mV of offset
 xinn   dn    inn   tail  vss   sg13_lv_nmos  w=4u    l=0.5u   ng=2
 
+* The capacitors on the pair drains, the latch outputs and q and qb slow the
+* reset and the output edges, whose overshoot beyond the rails at the bench's
+* 2 ns clock reached 14 to 25 mV in the buffers, the set-reset latch and the
+* clock generator's inverter of q. A decision at 1 mV takes 4.3 ns at typ and
+* 6.6 ns at slow instead of 1.5 and 2.0 ns, well inside the half cycle.
+xcdp   dp    vss   cap_cmim      w=4u    l=4u             $ 25 fF
+xcdn   dn    vss   cap_cmim      w=4u    l=4u
+
 *---- cross-coupled latch -------------------------------------------------------
 xlnm   outm  outp  dp    vss   sg13_lv_nmos  w=1u    l=0.26u  ng=1   $ longer than minimum for matching
 xlnp   outp  outm  dn    vss   sg13_lv_nmos  w=1u    l=0.26u  ng=1
@@ -25,6 +33,8 @@ xrdp   dn    clk   vdd   vdd   sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
 * The low output rises fast at reset and couples the high one 60 mV above vdd
 * through the latch gates. The equaliser shares that charge between the two.
 xeq    outm  clk   outp  vdd   sg13_lv_pmos  w=0.2u  l=0.13u  ng=1
+xcom   outm  vss   cap_cmim      w=6u    l=6u             $ 57 fF, clock feedthrough of the reset devices under 10 mV
+xcop   outp  vss   cap_cmim      w=6u    l=6u
 
 *---- output buffers ------------------------------------------------------------
 * Inverters isolate outm and outp from the latch gates. Driven straight from the
@@ -50,6 +60,8 @@ xkpq   q     qb    vdd   vdd   sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
 xknq   q     qb    vss   vss   sg13_lv_nmos  w=1u    l=0.13u  ng=1   $ holds the low side against the reset edge of the set signals
 xkpqb  qb    q     vdd   vdd   sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
 xknqb  qb    q     vss   vss   sg13_lv_nmos  w=1u    l=0.13u  ng=1
+xcq    q     vss   cap_cmim      w=6u    l=6u             $ 57 fF, q edges of about 1 ns
+xcqb   qb    vss   cap_cmim      w=6u    l=6u
 
 *---- wire estimate -------------------------------------------------------------
 cw1   tail  vss  2f

@@ -17,7 +17,7 @@ xmpdi    pdb   pdl   vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u
 xmpdip   pdb   pdl   vdd   vdd   sg13_lv_pmos  w=0.3u  l=0.13u
 xmpuib   ib    pdb   vdd   vdd   sg13_lv_pmos  w=4u    l=0.13u          $ holds ib within a few mV as vdds rises under 0.3 pF of gates
 xmputp   vtp   pdb   vdd   vdd   sg13_lv_pmos  w=1u    l=0.13u          $ holds vtp likewise
-xmpdbn   vbn   pd    vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u
+xmpdbn   vbn   pdl   vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u
 
 * In power-down the control node sits at the inputs, which the integrator ties
 * to vicm, while it ties both outputs to vocm. The sense capacitors then hold

@@ -191,6 +191,14 @@ def draw_integ1(ly):
             stub(cell, x, 0, y)
             draw.pin(cell, "Metal3", net, x - STUB / 2, 0, x + STUB / 2, 0.6)
 
+    # A vss shield runs between the p1b and p2b jogs to the opamp, and stops
+    # short of the opamp's own vdd shield.
+    p1b_box, p2b_box = amp.pins["p1b"][1], amp.pins["p2b"][1]
+    y_shield = (p1b_box[1] + p1b_box[3] + p2b_box[1] + p2b_box[3]) / 4
+    x_vss = amp.box[0] - 1.5 * (columns.index("p2b"))     # the vss column beside p2b
+    draw.rect(cell, "Metal2", x_vss - 0.15, y_shield - 0.1, amp.box[0] - 0.3, y_shield + 0.1)
+    draw.via(cell, "Metal2", "Metal3", x_vss, y_shield)
+
     # supply straps at both sides
     for outer, step, end in ((left, 1, switches[0]), (right, -1, switches[-1])):
         vss_x = outer + step * SUPPLY_W / 2

@@ -656,7 +656,7 @@ def build(ly):
     # shields, each tied to the vdd column beside the switch
     s.hwire(m2, putp.gate_center(0) - 0.5, max(x_pdb_d, dcp.gate_center(0)) + 0.5, SH1_Y, "vdd", width=0.2)
     for y in (SH2_Y, SH3_Y):
-        s.hwire(m2, 1.4, mirror(12.4), y, "vdd", width=0.2)
+        s.hwire(m2, 0.15, mirror(12.4), y, "vdd", width=0.2)
     for y in (SH1_Y, SH2_Y, SH3_Y):
         s.via(m2, m3, x_vdd, y, "vdd")
 
@@ -669,7 +669,7 @@ def build(ly):
 
     #---- row E: power-down and CMFB switches -----------------------------------
     pdi = nmos(s, 0.3, 0.13, 1, pdip.x0, ROW_E, ["pdb", "vss"], "pdl")
-    pdbn = nmos(s, 0.3, 0.13, 1, bn.x0, ROW_E, ["vbn", "vss"], "pd")
+    pdbn = nmos(s, 0.3, 0.13, 1, bn.x0, ROW_E, ["vbn", "vss"], "pdl")
     pdcp = nmos(s, 0.3, 0.13, 1, x_inp - 0.15, ROW_E, ["inp", "ctrl"], "pd")
     pdcn = nmos(s, 0.3, 0.13, 1, mirrored(wm, pdcp.x0), ROW_E, ["ctrl", "inn"], "pd")
     for dev in (pdi, pdbn, pdcp, pdcn):
@@ -678,6 +678,8 @@ def build(ly):
             dev.extend_bar(x_pdl)
             s.via(m1, m3, x_pdl, dev.bar_y, "pdl", pad="h")
             s.vwire(m3, x_pdl, dev.bar_y, switch.bar_y, "pdl")
+        elif dev is pdbn:
+            dev.extend_bar(x_pdl)
         else:
             dev.stub(dev.gate_center(0), PD_Y)
         for i, net in enumerate(dev.nets):
@@ -749,7 +751,7 @@ def build(ly):
     s.hwire(m2, 9.9, mirror(9.9), RB_Y, "rb")
     s.hwire(m2, 10.5, mirror(10.5), CTRL_Y, "ctrl")
     s.hwire(m2, pbn.cols("vbn")[0], 66.15, VBN_Y, "vbn")
-    s.hwire(m2, RES_X + 3.85, pcn.cols("vcn")[0], VCN_Y, "vcn")
+    s.hwire(m2, 0.35, pcn.cols("vcn")[0], VCN_Y, "vcn")
 
     #---- left end: power-down resistor and vcn capacitor -----------------------
     # pd reaches the switch gate, the pdb inverter and the ties through about
@@ -762,20 +764,26 @@ def build(ly):
     s.via(m1, m3, x_head_pd, y_head, "pd")
     s.vwire(m3, x_head_pd, PD_Y, y_head, "pd")
     s.via(m2, m3, x_head_pd, PD_Y, "pd")
+    y_jog = y_head + 0.7                    # clear of the vcn line
     s.via(m1, m2, x_head_pdl, y_head, "pdl")
-    s.hwire(m2, x_head_pdl, x_pdl, y_head, "pdl")
-    s.via(m2, m3, x_pdl, y_head, "pdl")
+    s.vwire(m2, x_head_pdl, y_head, y_jog, "pdl")
+    s.hwire(m2, x_head_pdl, x_pdl, y_jog, "pdl")
+    s.via(m2, m3, x_pdl, y_jog, "pdl")
 
     # The capacitor holds vcn while ib falls after the release. Its diode does
     # not conduct below vss, and the ib mirror's overlap alone pushed vcn
-    # 30 mV under vss.
+    # 30 mV under vss. vcn climbs to it along the left edge, clear of the
+    # resistor, whose pd end falls fast at release.
     cap(s, CN_MIM, 1)
-    x_cn = RES_X + 3.85
+    x_cn = 0.35
+    y_cn = CN_MIM[1] - 1.3
     s.via(m2, m3, x_cn, VCN_Y, "vcn")
-    s.vwire(m3, x_cn, VCN_Y, CN_MIM[1] - 1.4, "vcn")
-    s.via(m3, "TopMetal1", x_cn, CN_MIM[1] - 1.4, "vcn")
-    s.rect("TopMetal1", x_cn - 0.82, CN_MIM[1] - 1.4, x_cn + 0.82, CN_MIM[1] + 1.0)
-    x_cn_vss = CN_MIM[0] + 0.5
+    s.vwire(m3, x_cn, VCN_Y, y_cn, "vcn")
+    x_top = CN_MIM[0] + 1.0
+    s.hwire(m3, x_cn, x_top, y_cn, "vcn")
+    s.via(m3, "TopMetal1", x_top, y_cn, "vcn")
+    s.rect("TopMetal1", x_top - 0.82, y_cn - 0.82, x_top + 0.82, CN_MIM[1] + 1.0)
+    x_cn_vss = CN_MIM[2] - 0.5
     s.via(m3, "Metal5", x_cn_vss, CN_MIM[1] + 0.6, "vss")
     s.vwire(m3, x_cn_vss, RAIL / 2, CN_MIM[1] + 0.6, "vss")
     s.via(m2, m3, x_cn_vss, RAIL / 2, "vss")
