@@ -667,37 +667,163 @@ signoff starts itself (DRC and LVS) were not examined.
 ================
 
 The row switch_stress judges the supply less the largest gate-source,
-gate-drain or drain-source voltage of any MOS of dsm at any time point, so a
-few mV of edge coupling beyond a rail fails it. Three designs were measured on
-the stress bench, each after a change aimed at its largest terms.
+gate-drain or drain-source voltage of any MOS of dsm at any time point, through
+power-down with the clock running, the release and 20 cycles at full-scale
+input. Every switching CMOS output overshoots its rail by about its holding
+resistance times its gate-drain capacitance times the edge rate of its input,
+so the row cannot reach exactly 0 mV. Section 3.2 measures that floor, and the
+row is held against it.
 
-=====================================================  ==================  ======================
-design                                                 worst margin        largest term
-=====================================================  ==================  ======================
-first landing, stack pins of the comparator latch      -297 mV (typ),      CMFB control node at
-swapped                                                -212 (slow),        release, kit NOR and
-                                                       -152 (fast)         AND-OR stack nodes
-CMFB control node held at the inputs in power-down,    -185 mV (typ)       clock generator's kit
-output-stage gates grounded                                                NOR stack nodes
-comparator latch and clock generator gates written     -62.7 mV (slow),    CMFB device at release
-as transistors, bootsw rebuilt, p1 stack node held     -63.1 (typ),        (slow), virtual-ground
-in power-down                                          -53.5 (fast)        switches at full scale
-the same with the extracted integ1 (section 4),        -98.2 mV (slow),    integ1's CMFB device
-phase lines shielded (note 2.18)                       -61.3 (typ),        xmcm as vtp rises at
-                                                       -80.7 (fast)        release
-=====================================================  ==================  ======================
+3.1 Release and clock edges
+---------------------------
 
-Runs: the stress bench at typ on 2026-12-22 for the first two, and the CI run
-of 1.2 for the third, schematic; the fourth ``signoff sim signoff/shudsm.toml
-stress --corner typ,slow,fast -j 3`` on 2026-12-23 with the extracted integ1. What is left is coupling at clock
-edges of a few tens of mV, the CMFB control node and the reference bias branch
-as the biases come up at release, and the top plates of the second integrator
-while the first saturates at full-scale input. A chain of two kit inverters
-driven by the bench's 2 ns edges already reads -13 mV under this measure at typ
-(a scratch deck of the comparator bench, 2026-12-22), so no circuit with CMOS
-logic meets a limit of 0 mV as measured. The row stays in the pending list
-with its best figure.
+At the release of power-down the blocks come up in a fixed order.
 
+- The opamp's supply switch xmsw takes pd through about 300 kOhm of rhigh
+  (pdl), so vdds rises from its floating 0.7 V over about 3 ns instead of
+  0.5 ns. The pdb inverter, the vbn clamp and the switch share pdl, so the ib
+  and vtp ties (4 um and 1 um) let go, and xmcms closes, only once vdds is up.
+- A 65 fF capacitor holds vcn, whose diode does not conduct below vss, while ib
+  falls from vdd to its working level.
+- The reference's core switches, clamps and start-up take pd through about
+  0.5 MOhm, and its output switches close at once through an inverter of their
+  own, while vn is still clamped.
+
+In the drawn opamp vdd shields lie between pdb and vcp, between vtp and p1b and
+between p1b and p2b, and vdds lies between vcp and vtp. The couplings that carried
+the release into vtp, pdb to vcp (9.5 fF) and vcp to vtp (8.5 fF), are now
+below 0.5 fF, vdds to p1b and p2b fell from 7.4 and 7.9 fF to 0.5 and 0.9 fF,
+and p1b to p2b from 1.8 to 0.4 fF, with a vss shield between the p1b and p2b
+jogs in integ1 (extraction of 469fdb9).
+
+At the clock edges the p1d driver is a weak inverter (0.5 and 0.3 um), whose
+edges take 1.5 to 2 ns, rp and rn fall through 0.3 um devices, and a vss
+column inside bootsw separates enb from en, which coupled 1.3 fF into it and
+now 0.2 fF. Capacitors of 25 to 57 fF on the comparator's pair drains, latch
+outputs and q and qb keep its reset feedthrough and its output edges, and
+with them the clock generator's inverter of q, within about 10 mV of the
+rails. A decision at 1 mV then takes 4.3 ns at typ and 6.6 ns at slow (comp
+bench, 2026-12-23). Wider hold devices keep p2 in the gap after clk falls,
+runb against the clk edges and the p1 stack node in power-down.
+
+3.2 Floor
+---------
+
+tests/cases/floor.sp drives one kit inverter (sg13g2_inv_1) from the
+modulator benches' clock source (50 Ohm, 2 ns edges) and a second from the
+first, each with a fan-out of four, and judges both stages with the stress
+script, as the row judges dsm. The second stage sees the edges that a kit
+stage makes inside the design, as the clock generator's stages do. The deck
+runs with ``signoff sim runs/long.toml floor --corner typ,slow,fast`` and
+prints the margin of the worse stage. The first stage alone was read from the
+same waveform files. The table below gives both (2026-12-23, kit cells only).
+
+======  ===================  ===================  ==========================
+corner  first stage, 2 ns    second stage         worst device and pair
+        input edges          (printed margin)
+======  ===================  ===================  ==========================
+typ     -1.5 mV              -7.2 mV              second PMOS, drain-source
+slow    -3.6 mV              -12.0 mV             second NMOS, drain-source
+fast    -1.1 mV              -8.0 mV              second NMOS, drain-source
+======  ===================  ===================  ==========================
+
+A kit stage at the benches' edges stays within a few mV of the rails, and any
+stage that follows one reads -7 to -12 mV. That is the floor of a design whose
+clock and control paths pass through CMOS stages.
+
+3.3 Attempts
+------------
+
+Each attempt was measured with ``signoff sim signoff/shudsm.toml stress
+--corner typ,slow,fast -j 3`` on 2026-12-23, with the extracted integ1 and
+bootsw and the other blocks from their schematics. The table gives the
+margin, the worst device with its terminal pair and the time of each corner.
+Extracted devices are named by their schematic names.
+
+=====================================  ======  =========  ========================================
+design                                 corner  margin     worst device, pair, time
+=====================================  ======  =========  ========================================
+before (239aa63)                       typ     -60.3 mV   integ1 opamp xmcm, drain-source, 3.252 us
+                                       slow    -95.4 mV   integ1 opamp xmcm, drain-source, 3.253 us
+                                       fast    -80.8 mV   integ1 opamp xmncp, drain-source,
+                                                          3.252 us
+1: release order, opamp couplings,     typ     -16.4 mV   clkgen inverter of q, drain-source,
+slow p1d, rp and rn edges, enb                            10.005 us
+shield (dab772c, b4fa279)              slow    -25.1 mV   comp buffer xbp, drain-source, 8.502 us
+                                       fast    -13.7 mV   clkgen xp2bu, gate-drain, 4.502 us
+2: as 1 with comparator capacitors,    typ     -10.5 mV   comp reset xrdp, gate-drain, 12.502 us
+p1b and p2b shield in integ1, p2 and   slow    -10.3 mV   clkgen xp1u2, gate-source, 22.501 us
+runb holds                             fast    -10.4 mV   integ1 opamp xmpcn, gate-source,
+                                                          3.264 us
+3: as 2 with the p1 stack node held    typ     -244.1 mV  clkgen xp1u2, gate-source, 2.001 us
+by clkb instead of pd (undone)         slow    -254.2 mV  clkgen xp1u2, gate-source, 1.002 us
+                                       fast    -208.6 mV  clkgen xp1u2, gate-source, 2.001 us
+4: as 2 with pair-drain capacitors,    typ     -9.8 mV    integ1 opamp xmpcn, gate-source,
+vcn and pdl rerouted, vbn clamp on                        3.256 us
+pdl (469fdb9)                          slow    -10.2 mV   clkgen xp1u2, gate-source, 21.501 us
+                                       fast    -8.5 mV    clkgen xp1bu, gate-source, 3.250 us
+=====================================  ======  =========  ========================================
+
+Before, every corner was set at the release: vdds stepped 0.5 V in 0.5 ns
+and kicked vtp, ib, p1b and p2b, and pdb then rose into vcp, which lifted vtp
+over vdd just as xmcms pulled cms to vss.
+
+Attempt 1 removed the release from the top of the list. What remained were
+edges: the comparator's buffers and set-reset latch, the clock generator's
+inverter of q, and p2b, which p1b still reached through 1.8 fF.
+
+Attempt 2 brought every corner to about -10 mV. What was left at release was
+ib, 6 mV over vdd as vdds rose, and vcn, 5 mV under vss as pd fell, next to
+the 8.8 fF of the vbn line, whose clamp let go on the fast pd edge.
+
+Attempt 3 showed that the p1 stack node must be held in power-down: with its
+hold on clkb it floats while clk is high and run low, and the cdn edge pushed
+it 0.24 V below vss.
+
+Attempt 4 is the design. At typ the worst term is still ib and vcn of integ1's
+opamp at release, at slow the p1 stack node, lifted 10 mV over vdd by the rise
+of clkb as p1 falls, and at fast p1, pulled 8.5 mV under vss by the pd edge
+through 18 fF in integ1. The design reads -9.8, -10.2 and -8.5 mV against a
+floor of -7.2, -12.0 and -8.0 mV (3.2), so it stands within 2.6 mV of the floor
+at typ and fast and above it at slow. The aim of -10 mV is met at typ and fast
+and missed by 0.2 mV at slow, and the row stays open at about its floor.
+
+Tried on scratch decks and not kept (2026-12-23):
+
+- A transmission gate of long devices in place of the resistor. Its channel
+  charge lifted pdl 0.11 V over vdd as pd fell.
+- A clamp of vcn on pdl in place of the capacitor. Its own channel charge took
+  vcn to -35 mV at typ and -46 mV at slow as it let go.
+- Reset devices of the comparator 0.5 um long. Their feedthrough lifted the
+  latch outputs 53 mV over vdd at each rise of p1.
+- The p1 stack node held by runb. It was still held as run rose, and the first
+  p1 after the release pulled it 63 mV below vss at slow.
+
+The comparator is slower by its capacitors, the opamp gains a resistor and a
+capacitor, and the reference a resistor and two devices (329 MOS in dsm). The
+other rows after attempt 4 are given below (2026-12-23, extracted integ1 and
+bootsw where the bench simulates dsm or integ1).
+
+====================================  ==================  ===================
+figure (limit)                        worst               run
+====================================  ==================  ===================
+power at typ (350 uW)                 118.2 uW            power, typ
+power-down current (2 uA)             1.41 uA             pd, fast
+wake bias settling (20 us)            1.75 us typ,        wake, xin=0.25
+                                      2.75 us slow
+wake ones-density (0.595 to 0.655)    0.63 typ, 0.62      wake, xin=0.25
+                                      slow
+settle, extracted integ1 (400 ns)     124.8 ns            settle, slow, 70 C
+clkgen smallest gap                   1.97, 3.14 and      clkgen, typ, slow
+                                      1.40 ns             and fast
+opamp gain (60 dB)                    68.4 dB             ota, fast, 70 C
+loop phase margin (60 deg)            79.4 deg            loop, fast, 70 C
+CMFB phase margin (45 deg)            94.1 deg            loop, fast, 0 C
+reference start-up (20 us)            2.01 us             iref, typ, 70 C
+====================================  ==================  ===================
+
+The smallest gaps were 1.94, 3.10 and 1.37 ns before. The settle row and DRC
+and LVS ran from signoff/integ1.toml, the others from signoff/shudsm.toml.
 4. Layout of the first integrator
 =================================
 
