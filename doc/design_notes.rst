@@ -690,11 +690,11 @@ At the release of power-down the blocks come up in a fixed order.
   own, while vn is still clamped.
 
 In the drawn opamp vdd shields lie between pdb and vcp, between vtp and p1b and
-between p1b and p2b, and vdds lies between vcp and vtp. The couplings that carried
-the release into vtp, pdb to vcp (9.5 fF) and vcp to vtp (8.5 fF), are now
-below 0.5 fF, vdds to p1b and p2b fell from 7.4 and 7.9 fF to 0.5 and 0.9 fF,
-and p1b to p2b from 1.8 to 0.4 fF, with a vss shield between the p1b and p2b
-jogs in integ1 (extraction of 469fdb9).
+between p1b and p2b, and vdds lies between vcp and vtp. pdb to vcp (9.5 fF)
+and vcp to vtp (8.5 fF), which carried the release into vtp, fell below
+0.2 fF, vdds to p1b and p2b from 7.4 and 7.9 fF to 0.1 and 0.9 fF, and p1b to
+p2b from 1.8 to 0.4 fF, with a vss shield between the p1b and p2b jogs in
+integ1 (extraction of 469fdb9).
 
 At the clock edges the p1d driver is a weak inverter (0.5 and 0.3 um), whose
 edges take 1.5 to 2 ns, rp and rn fall through 0.3 um devices, and a vss
@@ -824,6 +824,9 @@ reference start-up (20 us)            2.01 us             iref, typ, 70 C
 
 The smallest gaps were 1.94, 3.10 and 1.37 ns before. The settle row and DRC
 and LVS ran from signoff/integ1.toml, the others from signoff/shudsm.toml.
+``make robust`` (slow corner, xin 0.25 to 0.2521, extracted integ1) stopped
+none of its eight decks, with the same ones-density and bias settling as
+before.
 4. Layout of the first integrator
 =================================
 
