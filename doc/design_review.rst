@@ -408,6 +408,20 @@ and the low-power mode, and were fixed in the plan before that work starts.
        and swing; the comparator's thresholds are bisected to 31 nV.
      - the model bench's curve, knee, swing, slew and comparator figures at
        each corner (design notes 5.1); tests/test_model.py
+   * - 39
+     - The stress row was called out of reach on a -13 mV inverter-chain
+       deck that was not kept, while -60 to -95 mV came from the release:
+       the opamp's supply switch stepped vdds 0.5 V in 0.5 ns, and pdb
+       coupled through vcp into vtp as its tie let go; the rest came from
+       0.3 ns phase edges into the switches' enable inverters.
+     - serious
+     - The supply switch, the ties and the reference release in order
+       through rhigh feeds; shields in the drawn opamp; slower p1d, rp and
+       rn edges and comparator edges. -9.8, -10.2 and -8.5 mV against a
+       committed floor deck of -7.2, -12.0 and -8.0 mV.
+     - switch_stress (stress bench, open in signoff/pending at about its
+       floor); tests/cases/floor.sp through ``signoff sim
+       runs/long.toml floor``; design notes section 3
    * - 40
      - Word k of the decimator ends on bit 28 + 32k after reset and the first
        three words are partial, which the datasheet did not give and the dec
