@@ -17,10 +17,10 @@ only a bench and a corner, the run is ``signoff sim signoff/shudsm.toml BENCH
 1.1 CPU time per clock cycle
 ----------------------------
 
-The whole modulator has 327 MOS devices: iref 21, clkgen 40, comp 24 and 121 in
-each integrator (ota 47, six bootsw of 11, four plain switches and four
-power-down clamps). The first landing had 399, with bootsw of 17 and clkgen of
-52. The probe below ran before the power-down hold of the clock generator's p1
+The whole modulator had 327 MOS devices when the probes below ran: iref 21,
+clkgen 40, comp 24 and 121 in each integrator (ota 47, six bootsw of 11, four plain switches and four
+power-down clamps). The release order of section 3 added two to iref, for 329.
+The first landing had 399, with bootsw of 17 and clkgen of 52. The probe below ran before the power-down hold of the clock generator's p1
 stack node was added, with one device fewer. The 10-cycle probe of dsm (0.25 us of power-down, then 9.75 cycles
 running, one ngspice thread each, three runs at once) measured the following.
 
@@ -222,8 +222,8 @@ ota gain (60 dB)            70.3 dB         67.8 dB         69.6 dB         68.4
 loop phase margin (60)      80.7 deg        79.4 deg        79.7 deg        80.5 deg
 CMFB phase margin (45)      97.2 deg        93.6 deg        92.4 deg        97.8 deg
 switch ron (10 kOhm)        1.09 kOhm       1.26 kOhm       1.49 kOhm       1.02 kOhm
-comp resolve, 16 of 16      1.60 ns         1.33 ns         2.00 ns         1.14 ns
-clkgen smallest gap         2.39 ns         1.59 ns         2.54 ns         1.68 ns
+comp resolve, 16 of 16      5.05 ns         3.71 ns         5.78 ns         3.61 ns
+clkgen smallest gap         2.43 ns         1.61 ns         2.58 ns         1.70 ns
 settle (400 ns)             110 ns          80.6 ns         86.1 ns         116 ns
 wake bias settle (20 us)    2.75 us         1.75 us         3.75 us         3.75 us
 wake ones-density           0.63            0.63            0.63            0.63
@@ -235,7 +235,11 @@ wake density, extracted     0.63            0.63            0.63            0.63
 Runs: ``make crossings`` on 2026-12-23, schematic (integ1 was not drawn yet),
 and ``make crossings CROSSING_BENCHES="settle wake"`` with the extracted integ1
 of section 4 for the last three lines, the same day; for switch ron at the first crossing ``signoff sim signoff/crossings.toml
-ron --corner slow_cold_high`` after the fix of note 2.19. The comparator
+ron --corner slow_cold_high`` after the fix of note 2.19. The comparator and
+clock generator lines come from ``make crossings CROSSING_BENCHES="comp
+clkgen"`` after the changes of section 3 (2026-12-23, schematic), which slowed
+the comparator's decisions by its output capacitors; the other lines predate
+those changes. The comparator
 decided all 16 cases and the clock generator gave no runt at every crossing.
 Every block works and every row holds. The one run that failed, a stop of the
 ron bench at the first crossing (note 2.19), is kept as the project's own row
