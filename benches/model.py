@@ -914,11 +914,15 @@ def step_body(run):
 SINE_TASK = """
   // The input is set at each rise of the clock to its value at the next fall,
   // where p1 samples it, and the bit is read at each fall, as on transistors.
-  task automatic sine_record(input real level, input real tone_hz, input integer bits);
+  // shift moves the tone's start by whole cycles, to draw another trajectory of
+  // the same loop with its noise off.
+  task automatic sine_record(input real level, input real tone_hz, input integer bits,
+                             input real shift);
     real moment;
     amplitude = FULL_SCALE * (10.0 ** (level / 20.0));
-    inp = vcm + amplitude / 2.0 * $sin(2.0 * 3.14159265358979 * tone_hz * 0.5e-6);
-    inn = vcm - amplitude / 2.0 * $sin(2.0 * 3.14159265358979 * tone_hz * 0.5e-6);
+    moment = 0.5e-6 + shift;
+    inp = vcm + amplitude / 2.0 * $sin(2.0 * 3.14159265358979 * tone_hz * moment);
+    inn = vcm - amplitude / 2.0 * $sin(2.0 * 3.14159265358979 * tone_hz * moment);
     #RELEASE_NS;
     pd = 1'b0;
     for (int n = 0; n < bits; n++) begin
@@ -926,7 +930,7 @@ SINE_TASK = """
       #1;
       $fwrite(bitfile, "%0d", bs);
       @(posedge clk);
-      moment = $realtime * 1.0e-9 + 0.5e-6;
+      moment = $realtime * 1.0e-9 + 0.5e-6 + shift;
       inp = vcm + amplitude / 2.0 * $sin(2.0 * 3.14159265358979 * tone_hz * moment);
       inn = vcm - amplitude / 2.0 * $sin(2.0 * 3.14159265358979 * tone_hz * moment);
     end
@@ -934,34 +938,43 @@ SINE_TASK = """
 """
 
 
-def sine_body(name, label, level, tone_hz, bits):
+def sine_body(name, label, level, tone_hz, bits, shift=0):
     return f"""    bitfile = $fopen("{name}", "w");
     $fwrite(bitfile, "{label} ");
-    sine_record({level:.2f}, {tone_hz}, {bits});
+    sine_record({level:.2f}, {tone_hz}, {bits}, {shift * 1e-6:.1e});
     $fwrite(bitfile, "\\n");
     $fclose(bitfile);"""
 
 
-def sine_records(run, parameters, seeds):
-    """The sine record of benches/sine.sp on the model: one with its noise off,
-    then one for each seed with its noise on. Returns the two bit files."""
+def sine_records(run, parameters, count):
+    """The sine record of benches/sine.sp on the model, count times with its
+    noise off, the tone started 0 to count - 1 cycles late, and count times with
+    its noise on, each with a seed of its own. Returns the two bit files."""
     task = (SINE_TASK.replace("FULL_SCALE", f"{run.vrefp - run.vrefn}")
             .replace("RELEASE_NS", f"{sine.RELEASE * 1e9:.0f}"))
     quiet = dict(parameters, thermal_noise="1'b0", opamp_density="0.0")
-    jobs = [("model_sine_quiet", testbench(run, quiet, sine_body(
-        "model_sine_quiet.txt", "quiet", sine.LEVEL_DBFS, sine.TONE_HZ, sine.RECORD_CYCLES), task))]
-    for seed in seeds:
-        body = sine_body(f"model_sine_{seed}.txt", f"seed{seed}", sine.LEVEL_DBFS, sine.TONE_HZ,
-                         sine.RECORD_CYCLES)
-        jobs.append((f"model_sine_{seed}", testbench(run, dict(parameters, seed=seed), body, task)))
+    jobs, parts = [], {"quiet": [], "seeds": []}
+    for k in range(count):
+        name = f"model_sine_quiet{k}"
+        jobs.append((name, testbench(run, quiet, sine_body(
+            name + ".txt", f"quiet{k}", sine.LEVEL_DBFS, sine.TONE_HZ, sine.RECORD_CYCLES, k), task)))
+        parts["quiet"].append(name)
+        seed = run.seed + k
+        name = f"model_sine_seed{seed}"
+        jobs.append((name, testbench(run, dict(parameters, seed=seed), sine_body(
+            name + ".txt", f"seed{seed}", sine.LEVEL_DBFS, sine.TONE_HZ, sine.RECORD_CYCLES), task)))
+        parts["seeds"].append(name)
     icarus(run, jobs)
-    with open(run.path("model_sine_seeds.txt"), "w") as joined:
-        for seed in seeds:
-            try:
-                joined.write(open(run.path(f"model_sine_{seed}.txt")).read())
-            except OSError:
-                raise BenchError(f"model wrote no sine record for seed {seed}")
-    return run.path("model_sine_quiet.txt"), run.path("model_sine_seeds.txt")
+    files = []
+    for kind, names in parts.items():
+        files.append(run.path(f"model_sine_{kind}.txt"))
+        with open(files[-1], "w") as joined:
+            for name in names:
+                try:
+                    joined.write(open(run.path(name + ".txt")).read())
+                except OSError:
+                    raise BenchError(f"model wrote no sine record {name}")
+    return files
 
 
 def icarus(run, jobs):
@@ -1187,16 +1200,19 @@ SINE_SEEDS = 24
 
 def main_sine():
     """The model with the sine input of benches/sine.sp at the corner, with the
-    block figures of the same corner: the record with its noise off, and the
-    median and spread of SINE_SEEDS records with their noise on."""
+    block figures of the same corner: the record with its noise off, the median
+    and spread of SINE_SEEDS such records with the tone started later, and those
+    of SINE_SEEDS records with their noise on, each with a seed of its own."""
     run = Run()
     begin = cpu_seconds()
     blocks = characterise(run)
     parameters = model_parameters(run, *blocks)
     print_blocks(run, *blocks)
-    quiet, seeded = sine_records(run, parameters, range(run.seed, run.seed + SINE_SEEDS))
-    (_, bits), = sine.read_records(quiet)
-    for name, value in sine.fit(bits).items():
+    quiet, seeded = sine_records(run, parameters, SINE_SEEDS)
+    results = [sine.fit(bits) for _, bits in sine.read_records(quiet)]
+    for name, value in results[0].items():
+        print_figure(f"quiet_{name}", value)
+    for name, value in sine.spread(results).items():
         print_figure(f"quiet_{name}", value)
     results = [sine.fit(bits) for _, bits in sine.read_records(seeded)]
     for name, value in sine.spread(results).items():
