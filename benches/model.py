@@ -584,11 +584,13 @@ cp2d    p2d   0     20f
 crp     rp    0     40f
 crn     rn    0     40f
 
+* The width is read from the first rise of p2 after 2.2 us, so that the state
+* the operating point leaves p2 in at the start does not matter
 .control
 set num_threads=1
 tran 1n 5u
 let half = v(vdd)[0]/2
-meas tran width trig v(p2) val=$&half rise=3 targ v(p2) val=$&half fall=3
+meas tran width trig v(p2) val=$&half td=2.2u rise=1 targ v(p2) val=$&half td=2.2u fall=1
 echo "p2_width = $&width"
 .endc
 """

@@ -52,7 +52,7 @@ xnext   vdd   0     pd    ib2   vicm  vocm  outp  outn  vrefp vrefn o2p   o2n
 +       p1    p1b   p1d   p2    p2b   p2d   rp    rn    integ2
 xcomp   vdd   0     p1    o2p   o2n   cq    cqb   comp
 
-.save v(p2) v(vdd) v(outp) v(outn)
+.save v(p2) v(vdd) v(outp) v(outn) v(vrp) v(vrn)
 
 .control
 tran 2n 14.2u
@@ -60,8 +60,10 @@ let p2 = v(p2)
 let vdd = v(vdd)
 let outp = v(outp)
 let outn = v(outn)
+let vrp = v(vrp)
+let vrn = v(vrn)
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat p2 vdd outp outn
+wrdata settle.dat p2 vdd outp outn vrp vrn
 .endc
 .end

@@ -600,6 +600,12 @@ slope measured the wrong-way kick at the start of p2; both are now measured
 as section 5 says. The opamp step deck stopped at its first time step at slow
 and fast in the first CI run with the model bench ('timestep too small' at
 2 ps); reltol=1e-5 in that deck alone passes all three corners.
+After the release order and the slower phase edges of section 3, the clock
+deck's operating point leaves p2 high at the start instead of low, and the
+width read from the third rise to the third fall of p2 came out at -503 ns, so
+the bench stopped and every row of the model bench went unmeasured in the CI
+run of 5f18d38. The width is now read from the first rise and the first fall
+after 2.2 us, whatever state p2 starts in.
 
 2.27 Second circuit fault past the CPU budget
 ---------------------------------------------
@@ -698,6 +704,73 @@ now the kit's, synthesis included, while the LEF, GDS and extraction rules
 stay the platform's. Slack moved from 9.637, 0.368, 9.854 and 0.126 ns to
 9.616, 0.362, 9.846 and 0.121 ns (setup and hold, slow and fast), with no
 violation (``signoff sim signoff/shudsm.toml flow``, 2026-12-23).
+
+2.31 Sign-off CPU past its budget with the model-moving fault
+-------------------------------------------------------------
+
+Cause: the CI run of 5f18d38 took 163 core-minutes of summed CPU while the
+model bench stopped within a minute at typ, both among the benches and under
+the planted fault integ1_ref_switch (note 2.26), and ran whole at slow and
+fast. The model bench now also runs the opamps' DC sweeps, the comparator's
+bisection and the one-step record, and printed cpu_s = 902 at typ (``signoff
+sim signoff/shudsm.toml model --corner typ``, 2026-12-24, with one other
+simulation beside it), against 744 s in the CI run of 120c77b. Its two
+missing runs at typ would have taken the sign-off run to about 190
+core-minutes, past the 180 that keep CI within 120 minutes on two cores. A
+tally by bench at typ gives the same: the wake bench's eleven 106-cycle runs
+about 67 core-minutes, the model bench twice at three corners about 90, the
+twelve settle runs about 12 (60 s each), power, pd and stress about 10, and
+the block benches, flow and builds about 10.
+
+Fix: the fault integ1_ref_switch fails a row of the project's own on the
+settle bench, integ1_step, instead of spec:model_agreement. A planted fault
+reruns its row at every corner, and a settle run costs about 60 s of CPU (120 s
+for the two temperatures at typ, ``signoff sim signoff/shudsm.toml settle
+--corner typ``, 2026-12-24) against about 900 s for the model bench. The
+wake density row was tried first: on a patched copy the wake bench at typ
+stopped with 'only 7 bits after the bias settles', since the output branches
+follow the loop that the slip leaves drifting, and a stop is no catch
+(``signoff sim signoff/shudsm.toml wake --corner typ``, 2026-12-24).
+
+The row integ1_step reads the two held integrating phases of the settle bench
+(note 2.16). Each integrates a full-scale sample less the opposite reference,
+so each steps by Cs1/Ci1 times 2 (vrefp - vrefn), 0.4 V differential, up and
+then down; the figure is the larger error of the two against that step, signed,
+in percent. Expected: the unit capacitors' ratio within about 0.1%, the gain
+error 1/(A beta) about 0.05%, and the top-plate switches' charge, which adds a
+few tenths of a mV to every step in the same direction. The limit of 1% lies
+below the smallest capacitor slip, one unit of Cs1 (4) or Ci1 (12) missing on
+one side, which moves the differential step by 4.5% at the least. Figures of
+the extracted integ1 (``signoff sim signoff/shudsm.toml settle``, 2026-12-24;
+at slow and fast read from the runs' settle.dat by the same formula, with the
+nominal 0.6 V reference, before the script printed the figure):
+
+========  ==============  ===============
+corner    up step, 0 C    down step, 0 C
+          and 70 C        and 70 C
+========  ==============  ===============
+typ       -0.19, -0.17%   -0.59, -0.57%
+slow      -0.19, -0.20%   -0.30, -0.33%
+fast      -0.13, -0.14%   -0.68, -0.65%
+========  ==============  ===============
+
+On the patched copy the row read 51.0% at typ, at both temperatures (the same
+command, 2026-12-24). Its unit tests give the known step, a coefficient 0.5%
+low, a factor of two, the worst of two unequal errors in both orders, one
+reference lost (50%), an integrator of the wrong sign (200%) and a missing
+reference column, which fails. The row cannot see integ2's coefficient, a
+ratio error common to Cs1 and Ci1, an error under 1%, or an offset alone; the
+settling of a normal phase is the settle row's.
+
+Tried first and not kept: the model's charge transfer reading the input and
+the slope from one segment of the opamp curve gave the same bits of a tone
+record at typ and saved about 0.5 of its 11 s of Icarus, with other runs
+beside it, so the twelve tone records of a corner (about 140 s) are not where
+the budget lies. The model bench cannot be split into a short bench for the
+SNDR and a long one for the agreement rows while both locked rows name figures
+of the bench called model, so a fault on a model figure reruns the whole
+bench. The specification's circuit fault that moves a figure of the model is
+listed in signoff/pending until a short bench can carry it.
 
 3. Device stress
 ================
@@ -1013,8 +1086,9 @@ lvs,drc`` on a patched copy, 2026-12-23). The feedback then steps between
 model, written from the loop's equations, keeps (1 + xin)/2. On a patched copy
 the model bench at typ gave a density error of 0.37 against the limit of
 0.02 (``signoff sim signoff/shudsm.toml model --corner typ``, 2026-12-23, with
-abstol=1e-9, since dropped); its entry in signoff/shudsm.toml fails
-spec:model_agreement.
+abstol=1e-9, since dropped). Its entry in signoff/shudsm.toml failed
+spec:model_agreement until the CPU of note 2.31 moved it to the row
+integ1_step of the settle bench, which the same slip fails by 51% at typ.
 
 5.1 Opamps at large signal and the comparator
 ---------------------------------------------

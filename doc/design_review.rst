@@ -468,3 +468,17 @@ and the low-power mode, and were fixed in the plan before that work starts.
        running divider are cut, and the power is budgeted branch by branch.
      - not built yet: signoff/pending (low_power_mode)
 
+   * - 45
+     - With the one-step record, the DC sweeps and the comparator's
+       bisection, the model bench costs about 900 s a corner, and rerun at
+       every corner under the reference-switch fault it takes the sign-off
+       run to about 190 core-minutes; its clock deck also stopped at typ
+       once the operating point left p2 high.
+     - serious
+     - The reference-switch fault fails integ1_step, a row of the settle
+       bench (about a minute a run) on the first integrator's step against
+       Cs1/Ci1; the clock deck reads p2 after 2.2 us. No planted fault
+       moves a figure of the model until a short bench can carry one.
+     - the CI run's summed CPU (design notes, 1.2 and 2.31); the planted
+       fault integ1_ref_switch; tests/test_post.py; signoff/pending
+       (model_fault)

@@ -189,7 +189,10 @@ STARTS = [0, 1, 2, 3, 4, 5, 6, 10, 14]
 END    = 14.2e-6
 
 
-def settle_columns(tau, step, tail_tau=None, tail=0.0):
+def settle_columns(tau, step, tail_tau=None, tail=0.0, held=(None, None)):
+    """Outputs that step by step each cycle, alternately up and down, or by the
+    signed steps held[0] and held[1] in the two held phases where those are
+    given; each p2 starts from the level the last one reached."""
     time = np.arange(0, END, 1e-9)
     starts = np.array(STARTS) * 1e-6
     index = np.searchsorted(starts, time, side="right") - 1
@@ -197,12 +200,20 @@ def settle_columns(tau, step, tail_tau=None, tail=0.0):
     p2 = np.where(time - start >= 0.5e-6, 1.2, 0.0)
     since = np.clip(time - start - 0.5e-6, 0, None)
     sign = np.where(index % 2 == 0, 1.0, -1.0)
+    steps = np.array([(1.0 if n % 2 == 0 else -1.0) * step for n in range(len(STARTS))])
+    for position, value in zip((6, 7), held):
+        if value is not None:
+            steps[position] = value
+    ends = np.cumsum(steps) - step / 2
+    before = np.concatenate(([-step / 2], ends[:-1]))
     approach = (1 - tail) * np.exp(-since / tau)
     if tail_tau is not None:
         approach = approach + tail * np.exp(-since / tail_tau)
-    level = np.where(p2 > 0, sign * step / 2 * (1 - 2 * approach), -sign * step / 2)
+    level = np.where(p2 > 0, ends[index] + (before[index] - ends[index]) * approach,
+                     before[index])
     return {"time": time, "p2": p2, "vdd": np.full_like(time, 1.2),
-            "outp": 0.6 + level / 2, "outn": 0.6 - level / 2}
+            "outp": 0.6 + level / 2, "outn": 0.6 - level / 2,
+            "vrp": np.full_like(time, 0.9), "vrn": np.full_like(time, 0.3)}
 
 
 def test_settle_known_answer(tmp_path):
@@ -232,12 +243,60 @@ def test_settle_slow_tail_beyond_a_normal_phase(tmp_path):
 
 
 def test_settle_swapped_outputs(tmp_path):
+    # the settling is the same; an integrator of the wrong sign steps the
+    # wrong way, 200% of its step from the right one
     columns = settle_columns(40e-9, 0.4)
     columns["outp"], columns["outn"] = columns["outn"], columns["outp"]
     write_table(tmp_path / "settle.dat", columns)
     code, figures = run("settle.py", tmp_path)
     assert code == 0
     assert figures["settle_ns"][0] == pytest.approx(40 * np.log(1000), rel=0.03)
+    assert figures["step_error_pct"][0] == pytest.approx(200.0, abs=0.1)
+
+
+#---- step of the held phases against Cs1/Ci1 -----------------------------------
+def settle_case(tmp_path, **options):
+    write_table(tmp_path / "settle.dat", settle_columns(40e-9, 0.4, **options))
+    code, figures = run("settle.py", tmp_path)
+    assert code == 0
+    return figures
+
+
+def test_step_known_answer(tmp_path):
+    figures = settle_case(tmp_path)
+    assert figures["step_error_pct"][0] == pytest.approx(0.0, abs=0.02)
+
+
+def test_step_coefficient_half_a_percent_low(tmp_path):
+    figures = settle_case(tmp_path, held=(0.398, -0.398))
+    assert figures["step_error_pct"][0] == pytest.approx(0.5, abs=0.02)
+
+
+def test_step_factor_two(tmp_path):
+    figures = settle_case(tmp_path, held=(0.8, -0.8))
+    assert figures["step_error_pct"][0] == pytest.approx(100.0, abs=0.1)
+
+
+def test_step_worst_of_both_orders(tmp_path):
+    first = settle_case(tmp_path, held=(0.404, -0.398))
+    assert first["step_error_pct"][0] == pytest.approx(1.0, abs=0.02)
+    second = settle_case(tmp_path, held=(0.398, -0.404))
+    assert second["step_error_pct"][0] == pytest.approx(1.0, abs=0.02)
+
+
+def test_step_one_reference_lost(tmp_path):
+    # one reference switch on the wrong rail: the down step integrates the
+    # sample alone, half the step
+    figures = settle_case(tmp_path, held=(0.4, -0.2))
+    assert figures["step_error_pct"][0] == pytest.approx(50.0, abs=0.1)
+
+
+def test_step_missing_reference(tmp_path):
+    columns = settle_columns(40e-9, 0.4)
+    del columns["vrn"]
+    write_table(tmp_path / "settle.dat", columns)
+    code, figures = run("settle.py", tmp_path)
+    assert code != 0 and "step_error_pct" not in figures
 
 
 def test_settle_no_step(tmp_path):

@@ -1,5 +1,6 @@
 #------------------------------------------------------------------------------
-# settle.py  -  integrator settling to 0.1% in held integrating phases
+# settle.py  -  integrator settling to 0.1% in held integrating phases, and the
+#               step of each held phase against Cs1/Ci1
 #------------------------------------------------------------------------------
 import numpy as np
 
@@ -11,6 +12,8 @@ HELD_PHASES = 2           # held integrating phases, one step each way
 HELD_LEAST  = 2e-6        # an integrating phase at least this long is held
 LEAST_STEP  = 0.05        # V, a smaller step means the bench is not stepping
 FINAL_LEAD  = 2e-9        # final value taken this long before p2 falls
+COEFFICIENT = 0.5 / 1.5   # Cs1 / Ci1 as cells/integ1.sp sizes them
+DIRECTIONS  = (1.0, -1.0) # the held phases step up, then down
 
 
 def settle_time(time, signal, start, stop):
@@ -44,6 +47,15 @@ def main():
     if np.sign(results[0][1]) == np.sign(results[1][1]):
         raise BenchError("both held phases step the same way")
     print_figure("settle_ns", max(seconds for seconds, _ in results) * 1e9)
+
+    # Each held phase integrates a full-scale sample less the opposite
+    # reference, 2 (vrefp - vrefn) differential, scaled by Cs1/Ci1.
+    reference = column(table, "vrp") - column(table, "vrn")
+    errors = []
+    for (start, _), (_, step), direction in zip(held, results, DIRECTIONS):
+        expected = direction * COEFFICIENT * 2 * np.interp(start, time, reference)
+        errors.append((step - expected) / abs(expected))
+    print_figure("step_error_pct", max(abs(error) for error in errors) * 100)
 
 
 if __name__ == "__main__":
