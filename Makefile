@@ -24,9 +24,9 @@ test:
 # is the CPU of every simulation of both runs (user and system, children).
 # signoff shares its jobs among the planted faults, which run side by side, so
 # with one job a core (8) the model bench under its fault ran two corners and
-# then the third. One job more than cores gives each of the three faults three
-# on 8 cores, so the model's corners run side by side, and stretches the other
-# runs less than half as many again (design notes, 1.2).
+# then the third. One job more than cores gave each of three faults three on 8
+# cores, and stretches the other runs less than half as many again. No fault
+# reruns the model bench now, and each of the four has two (design notes, 1.2).
 CONFIGS      := signoff/integ1.toml $(CONFIG)
 SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 

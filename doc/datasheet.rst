@@ -77,7 +77,7 @@ benches also at 0 and 70 C on every corner.
 =============================
 
 The table below gives the worst figure over the corners that each row names,
-from the CI run of 120c77b on 2026-12-23. The source column says whether a
+from the CI run of 9123015 on 2026-12-24. The source column says whether a
 figure comes from the model, from schematics alone, or from benches that
 simulate the extracted layouts of integ1 and bootsw with the other blocks from
 their schematics.
@@ -87,42 +87,50 @@ characteristic                                         limit           worst    
 =====================================================  ==============  ============  ==========================
 peak SNDR, 300 to 3400 Hz                              >= 72 dB        79.7 dB       model, fast
 ones-density, model against transistors, 200 cycles    <= 0.02         0             model and extracted
+one-step outputs, model against transistors (RMS)      <= 0.5%         0.084%        model and extracted, typ
 bias within 1% after power-down release                <= 20 us        2.75 us       extracted, slow
 ones-density at +1/4 full scale                        0.595 to 0.655  0.62 to 0.63  extracted, every corner
-the same over 5 mismatch samples                       0.595 to 0.655  0.62 to 0.63  extracted, typ
+the same over 5 mismatch samples                       0.595 to 0.655  0.61 to 0.63  extracted, typ
 DC transfer error, xin -0.5, 0, 0.5                    <= 0.03         0.01          extracted, typ
-power without decimator                                <= 350 uW       117.8 uW      extracted, typ
+power without decimator                                <= 350 uW       118.2 uW      extracted, typ
 power-down current, clock held                         <= 2 uA         1.41 uA       extracted, fast
-integ1 settling to 0.1%                                <= 400 ns       124.7 ns      extracted, slow, 70 C
+integ1 settling to 0.1%                                <= 400 ns       125.6 ns      extracted, slow, 70 C
+integ1 step against Cs1/Ci1                            <= 1%           0.68%         extracted, fast, 0 C
 opamp DC gain                                          >= 60 dB        68.4 dB       schematic, fast, 70 C
 loop phase margin                                      >= 60 deg       79.4 deg      schematic, fast, 70 C
-CMFB phase margin                                      >= 45 deg       94.0 deg      schematic, fast, 0 C
+CMFB phase margin                                      >= 45 deg       94.1 deg      schematic, fast, 0 C
 reference start-up                                     <= 20 us        2.02 us       schematic, slow, 70 C
-switch resistance, 0 V to supply                       <= 10 kOhm      1.64 kOhm     extracted, slow
-device stress margin                                   >= 0 mV         -95.4 mV      extracted, slow (missed)
+switch resistance, 0 V to supply                       <= 10 kOhm      1.65 kOhm     extracted, slow
+the same at 1.26 V                                     <= 10 kOhm      1.24 kOhm     extracted, slow, 1.26 V
+device stress margin                                   >= 0 mV         -10.2 mV      extracted, slow (missed)
 decimator droop at 3.4 kHz                             0.50 to 0.52    0.509 dB      RTL
+decimator setup and hold slack, 5% derate              >= 0 ns         0.121 ns      routed, fast library hold
 =====================================================  ==============  ============  ==========================
 
-The device stress row is missed by edge coupling of some tens of mV beyond a
-rail at the release of power-down (design notes, section 3).
+The device stress row misses 0 mV by 8.5 to 10.2 mV over the corners, about
+the floor that the benches' 2 ns edges set for any CMOS stage that follows
+another: a chain of two kit inverters judged the same way reads -7.2 to
+-12.0 mV (design notes, section 3).
 
 5. Typical curves
 =================
 
 The bias currents of the reference and of the second integrator's opamp settle
 within 3 us of the release of power-down, and the bit stream starts at the
-first clock cycle (wake bench, typ, xin 0.25, extracted integ1).
+first clock cycle (wake bench, typ, xin 0.25, extracted integ1, CI run of
+9123015).
 
 .. image:: wake.png
 
-The model's SNDR peaks at 80.4 dB at -3 dBFS at typ and falls off above
--1 dBFS, where the second integrator clips (model bench, typ).
+The model's SNDR peaks at 80.0 dB at -2 and -3 dBFS at typ and falls to
+75.4 dB at -1 dBFS and 48.2 dB at 0 dBFS, where the loop overloads (model
+bench, typ, CI run of 9123015, 2026-12-24).
 
 .. image:: sndr_levels.png
 
 At the peak the in-band floor is flat at about -110 dBFS a bin, set by kT/C
 and opamp noise, and the shaped quantisation noise rises above the band
-(model bench, typ).
+(model bench, typ, the same run).
 
 .. image:: spectrum.png
 
@@ -203,7 +211,8 @@ benches and sign-off         benches/, signoff/
 =============
 
 The open items stand in signoff/pending with their figures. The device stress
-row is missed at every corner by some tens of mV of coupling beyond a rail. The
-CPU of one simulated clock cycle of the whole modulator is about twice its
+row misses 0 mV by 8.5 to 10.2 mV, about the floor of the benches' edges. The
+CPU of one simulated clock cycle of the whole modulator is nearly twice its
 budget of 2 s. The opamp's flicker noise is twice its share of the noise
-budget.
+budget. No planted circuit fault moves a figure of the model. The blocks other
+than integ1 are not drawn yet, and the low-power mode is not built.

@@ -102,7 +102,10 @@ by 8% and stopped none of eight wake decks at slow, with the input of the
 deck that stopped under abstol=1e-9 among them, so it is kept. With it the
 probe gave 3.78 s, 4.61 s and 4.32 s a cycle at typ, slow and fast (558, 586
 and 511 points; ``signoff sim signoff/shudsm.toml probe --corner
-typ,slow,fast -j 3``, 2026-12-23, extracted integ1), against 2 s.
+typ,slow,fast -j 3``, 2026-12-23, extracted integ1), against 2 s. After the
+release order and edges of section 3 the same command gave 3.46, 3.54 and
+3.17 s a cycle (571, 592 and 536 points), with five simulations running at
+once (2026-12-23).
 
 1.2 CI time and summed CPU
 --------------------------
@@ -111,8 +114,9 @@ typ,slow,fast -j 3``, 2026-12-23, extracted integ1), against 2 s.
 folder beside it, here on 8 cores. It draws and extracts integ1, ota and
 bootsw, then runs ``signoff run`` on signoff/integ1.toml and on
 signoff/shudsm.toml: the benches, the model bench at three corners, the
-decimator benches, the flow, and the three planted faults of shudsm.toml, one
-of which runs the model bench again at three corners. The CPU is the
+decimator benches, the flow, and the planted faults of shudsm.toml (three
+until 120c77b, one of which ran the model bench again at three corners; four
+since note 2.31, none of which does). The CPU is the
 children's line of ``times``, which ``make check`` prints after the runs.
 
 =========  ========  ========  =============  ===========  ==================
@@ -124,17 +128,17 @@ d877a69    8         2386 s    987 s          1267 s       167 core-minutes
 ae559c9    12        1870 s    1040 s         715 s        171.7 core-minutes
 466cc8b    9         1830 s    1005 s         697 s        172.0 core-minutes
 120c77b    9         1716 s    912 s          692 s        158.6 core-minutes
+9123015    9         1606 s    1274 s         182 s        156.2 core-minutes
 =========  ========  ========  =============  ===========  ==================
 
-Runs: 2026-12-23, every transient complete and every figure of the last three
-the same. 114be28 had one circuit fault, the wake deck of 127 us and a 5 ns
+Runs: 2026-12-23 (9123015 on 2026-12-24), every transient complete, and
+every figure of 466cc8b, ae559c9 and 120c77b the same. 114be28 had one circuit fault, the wake deck of 127 us and a 5 ns
 step; d877a69 added the second circuit fault and the changes of note 2.27.
 signoff gives each planted fault the jobs divided by the number of faults, so
 with 8 jobs the model bench under its fault ran two corners and then the third
 (21 minutes). With 12 jobs each fault had four, but the benches ran one and a
 half to a core and the model bench took 15 to 17 minutes instead of 11 to
-13. With 9 jobs
-each fault has three.
+13. With 9 jobs each of three faults had three, and each of four has two.
 
 With 9 jobs CI took 1830 s, 30 s over the 30 minutes that the specification
 aims at. The model bench with its 207 transistor cycles takes 11 to 14 minutes
@@ -147,11 +151,18 @@ modulator benches next; the model's folders were among the first written in
 that run, the benches took 912 s and CI 1716 s, within the 30 minutes. The figures
 were the same as in the run of 466cc8b.
 
+9123015 has the model bench with its opamp curves, comparator bisection and
+one-step record (946.7, 1026.9 and 885.8 s printed at typ, slow and fast),
+the four faults of note 2.31, the release order and edges of section 3, and
+the settle bench's step row; one long simulation of ``make sine`` ran beside it
+on one of the 8 cores. Its benches took 1274 s, their critical path the model
+bench at slow, and its faults 182 s, since none reruns the model bench now.
+
 The summed CPU stays under the budget of 180 core-minutes, so CI fits its 120
-minutes on a machine with two cores. The model bench costs about 13
+minutes on a machine with two cores. The model bench cost about 13
 core-minutes a corner (744, 773 and 676 s printed at typ, slow and fast in the
 CI run of 120c77b; 820, 855 and 762 s in that of 466cc8b), twice over with its
-fault. Earlier runs: b81f683
+fault, and about 16 in that of 9123015, once. Earlier runs: b81f683
 (extracted integ1, Magic's netlist, no model) 1324 s and 133 core-minutes;
 a749cdb (schematic) 779 s and 82.5 core-minutes.
 
@@ -196,11 +207,12 @@ fails the run.
 
 The power bench prints vicm and vocm over 20 us at a quarter of full scale at
 typ. With the running divider of note 2.12 and 8 pF on vicm, vicm averaged
-0.2961 V (0.2468 of vdd), spanned 16.8 mV peak to peak and moved 0.12 mV at
-the end of the sampling phases, where the top plates leave it. The span is a
+0.2958 V (0.2465 of vdd), spanned 16.8 mV peak to peak and moved about 0.1 mV
+at the end of the sampling phases, where the top plates leave it. The span is a
 spike of a few ns at each rise of p1, while the two input switches of an
-integrator close at slightly different times. vocm spanned 1.5 mV. Run: the
-power bench of the CI run of 1.2. The first
+integrator close at slightly different times. vocm spanned 5.4 mV (0.6283 to
+0.6337 V around 0.6324 V). Run: the power bench of the CI run of 9123015
+(1.2). The first
 landing's review measured 0.318 to 0.376 V (58 mV) around 0.332 V, and the
 running divider with 2 pF still gave 52 mV (power bench, typ, 2026-12-22).
 
@@ -716,7 +728,9 @@ bisection and the one-step record, and printed cpu_s = 902 at typ (``signoff
 sim signoff/shudsm.toml model --corner typ``, 2026-12-24, with one other
 simulation beside it), against 744 s in the CI run of 120c77b. Its two
 missing runs at typ would have taken the sign-off run to about 190
-core-minutes, past the 180 that keep CI within 120 minutes on two cores. A
+core-minutes, past the 180 that keep CI within 120 minutes on two cores. With
+the fault on the settle bench the CI run of 9123015 took 156.2 core-minutes
+(1.2). A
 tally by bench at typ gives the same: the wake bench's eleven 106-cycle runs
 about 67 core-minutes, the model bench twice at three corners about 90, the
 twelve settle runs about 12 (60 s each), power, pd and stress about 10, and
@@ -967,7 +981,7 @@ channels, with Metal3 stubs to the block pins and Metal3 supply straps at both
 sides. vss tracks lie between the phase tracks (note 2.18).
 
 ``signoff run signoff/integ1.toml`` in the CI run of 1.2 found no DRC error in the
-kit's deck and an LVS match of 177 devices and 20 ports, and the settle row on
+kit's deck and an LVS match of 179 devices and 20 ports, and the settle row on
 the extracted integ1 gave the figures below. The planted layout fault
 tests/faults/caps_rim_side.patch, which puts the bottom-plate vias of the p
 side's integrating units on the wrong rim, fails LVS.
@@ -975,9 +989,9 @@ side's integrating units on the wrong rim, fails LVS.
 ======  ==============  ===============
 corner  settle at 0 C   settle at 70 C
 ======  ==============  ===============
-typ     92.0 ns         94.8 ns
-slow    114.1 ns        124.7 ns
-fast    73.6 ns         72.1 ns
+typ     93.3 ns         95.7 ns
+slow    114.9 ns        124.8 ns
+fast    74.3 ns         71.6 ns
 ======  ==============  ===============
 
 The extracted wiring is larger than the estimates that the schematic carried,
