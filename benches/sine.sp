@@ -42,7 +42,9 @@ xload   bsl   bs    vdd   0     sg13g2_inv_1
 * operating point, so it starts from q low.
 .ic v(bs)=0 v(xdut.bsb)={vdd}
 
-.save v(clk) v(bs) v(vdd) v(xdut.o1p) v(xdut.o1n)
+* o2p and o2n let the second integrator's steps be checked against the model
+* (design notes, 5.3); the fit reads only bs and the first integrator's rails.
+.save v(clk) v(bs) v(vdd) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 
 *---- 3066 clock falls after the release ----------------------------------------
 .control

@@ -112,6 +112,29 @@ the floor that the benches' 2 ns edges set for any CMOS stage that follows
 another: a chain of two kit inverters judged the same way reads -7.2 to
 -12.0 mV (design notes, section 3).
 
+Distortion at the SNDR peak, slow corner (1.14 V, 0 C), a 500 Hz sine at
+-3 dBFS, 2200 cycles fitted after 866 (``make sine``; transistors with the
+extracted integ1 and bootsw, run ended 2026-12-24; model with the block
+figures of the same corner, 24 records each, median and standard deviation,
+2026-12-23):
+
+======================  ===========  ==============  ==============
+figure                  transistors  model, noise    model, noise
+                                     off             on
+======================  ===========  ==============  ==============
+fundamental, dBFS       -3.003       -3.002          -3.002
+H2, dBc                 -113.7       -110.0 +- 4.6   -92.4 +- 4.8
+H3, dBc                 -91.2        -94.0 +- 1.8    -91.2 +- 3.9
+H4, dBc                 -96.6        -100.1 +- 6.3   -92.4 +- 3.6
+H5, dBc                 -103.9       -99.8 +- 6.2    -92.7 +- 4.5
+in-band residual, dBFS  -81.7        -86.0 +- 1.6    -82.5 +- 2.3
+======================  ===========  ==============  ==============
+
+The transistors carry no noise in a transient. Their integrators follow the
+model within 18 uV a step, and their H3 and residual lie within the range of
+24 model records perturbed by a white noise of 26 uV a step at the input; no
+distortion mechanism beyond the model's was found (design notes, 5.3).
+
 5. Typical curves
 =================
 

@@ -675,12 +675,13 @@ no build is run alone. ``make race`` copies the sources four times, starts
 =========================================================  ==================
 run                                                        builds failed
 =========================================================  ==================
-``make race``, three times                                 0, 0 and 0 of 4
-``make race RACE_PATCH=tests/faults/klayout_shared_tmp.    1, 2 and 1 of 4
-patch`` (every run in /tmp again), three times
+``make race``                                               0, 0 and 0 of 4
+``make race`` with tests/faults/klayout_shared_tmp.patch    1, 2 and 1 of 4
 =========================================================  ==================
 
-Runs: 2026-12-23, 8 cores, with nothing else running. The failures with the
+Each row ran three times; the patch, given as RACE_PATCH, puts every run's
+temporary folder in /tmp again. Runs: 2026-12-23, 8 cores, with nothing else
+running. The failures with the
 patch were each a missing ``*_code_pre.py`` or PCell module, as in the CI run.
 The target covers the Makefile's own KLayout runs only. KLayout runs that
 signoff starts itself (DRC and LVS) were not examined.
@@ -1152,8 +1153,12 @@ The comparator's threshold was read from a staircase of 0.1 mV steps, which
 could not resolve the offset of 0 and hysteresis of 0.1 mV that it printed.
 The bench now bisects each threshold, the one after a decision of 0 and the
 one after a 1, for 16 halvings of a 2 mV span (31 nV), each trial primed by a
-full-span decision the other way. Both thresholds lie within 2 uV of zero at
-every corner.
+full-span decision the other way. Both thresholds lay within 2 uV of zero at
+every corner. With the comparator capacitors of section 3 they lie within
+0.1 uV: the CI run of 9123015 printed an offset of -15, 0 and -15 nV and a
+hysteresis of 61, 92 and 61 nV at typ, slow and fast, two and three steps of
+the 31 nV resolution, so the hysteresis is resolved to about a third and the
+offset only as under 31 nV. More halvings were not tried.
 
 5.2 Agreement one step ahead
 ----------------------------
@@ -1204,3 +1209,88 @@ tracking and the switch resistance's signal dependence (the input is DC), a
 slip shared by the model and the circuit, or a wrong opamp gain above about
 38 dB, where the step error, which goes as the inverse of the gain, falls
 below the limit.
+
+5.3 Distortion at the SNDR peak
+-------------------------------
+
+``make sine`` runs dsm with the extracted integ1 and bootsw at the slow
+corner (1.14 V, 0 C), where the first integrator's outputs come nearest the
+rails at the SNDR peak, with a 500 Hz sine at -3 dBFS through the benches'
+50 ohm sources, pd released at 0.25 us with the clock running, for 3066
+cycles. benches/post/sine.py drops the first 100 bits, band-limits the rest
+with a 767-tap filter and fits DC, the fundamental and harmonics 2 to 5 to the
+last 2200 filtered samples; the in-band residual is what the fit leaves. The
+model runs the same input, length and corner with the block figures of that
+corner, 24 times with its noise off and the tone started a cycle later each
+time, and 24 times with its noise on and a seed each (figures: median and
+standard deviation).
+
+======================  =============  =============  ==============  ==============
+figure                  transistors,   transistors,   model, noise    model, noise
+                        before         after          off             on
+                        section 3      section 3
+======================  =============  =============  ==============  ==============
+fundamental, dBFS       -3.003         -3.003         -3.002          -3.002
+H2, dBc                 -115.2         -113.7         -110.0 +- 4.6   -92.4 +- 4.8
+H3, dBc                 -89.6          -91.2          -94.0 +- 1.8    -91.2 +- 3.9
+H4, dBc                 -100.2         -96.6          -100.1 +- 6.3   -92.4 +- 3.6
+H5, dBc                 -88.9          -103.9         -99.8 +- 6.2    -92.7 +- 4.5
+in-band residual, dBFS  -82.4          -81.7          -86.0 +- 1.6    -82.5 +- 2.3
+o1p, o1n from a rail    185.7, 181.8   190.4, 190.8
+                        mV             mV
+CPU a cycle             3.89 s         3.64 s
+======================  =============  =============  ==============  ==============
+
+Runs: before section 3, ``signoff sim runs/long.toml sine --corner slow`` in
+a clone of 21084a6, 2026-12-23; after it, the same command in a clone of
+01c5e29, whose cells are those of main, started on 2026-12-23 and ended on
+2026-12-24 (3 h 6 min of CPU); the model's records from ``make sine-model`` at
+5f18d38 (the same model and cells), 2026-12-23. An earlier start of the
+record after section 3 ended with the session that ran it and left no figure.
+
+The fundamentals agree to 0.001 dB. Against the quiet model's medians, the
+transistors' H3 lies 2.4 and 1.6 standard deviations above (before and after
+section 3), H5 1.8 above before and 0.7 below after, and the residual 2.3 and
+2.7 above; no figure lies more than one standard deviation above the noisy
+model's median. The
+transistors carry no noise in a transient, so the quiet records are their
+nearest match, and the excess was traced stage by stage, in scripts that
+are not committed, on the records' own waveforms:
+
+- First integrator, one step ahead as in 5.2: from its output at the end of
+  each p2 and the bit, the model's charge transfer with the slow corner's
+  opamp curve and capacitors (CI run of 9123015) predicts the output at the
+  end of the next p2 within 17.6 and 17.5 uV RMS over 2915 steps of the two
+  records, with outputs from -0.66 to +0.65 V. Fitted on its output, input,
+  bit and their squares and cubes, the error keeps 8.7 uV, the transient's
+  own scatter. Referred to the input, the whole error series carries its
+  third harmonic at -107 dBc, 16 dB below the transistors' H3.
+- Second integrator and comparator, on a short copy of the sine deck at
+  3125 Hz for 430 us that also saves o2 (2026-12-24): the first integrator
+  again within 17.6 uV, the second within 6.1 uV RMS over 329 steps, and
+  every decision equals the sign of the second integrator's output at the
+  end of p2 but the first, at 0 V. A step error of the second integrator
+  reaches the input scaled by about 0.11 at 1.5 kHz, where the first
+  integrator's gain divides it.
+- The quiet model is deterministic: a loop this close to the transistors
+  still departs from it, since its bit pattern hangs on every microvolt. The
+  model run with the transistors' fitted step errors of both integrators (from
+  the short record) added to each step and a white input noise of 26 uV a step (three times the
+  first integrator's 8.7 uV scatter, referred to its input) gave, over 24
+  seeds, H3 -94.0 +- 2.7 dBc (-100.4 to -89.7) and a residual of
+  -85.6 +- 1.5 dBFS; with the noise alone, H3 -93.6 +- 2.0 dBc (-98.8 to
+  -91.4) and a residual of -83.8 +- 2.0 dBFS (-88.4 to -81.5). The quiet
+  model's spread from shifting its tone therefore understates the error of
+  one record.
+
+No stage of the transistors departs from the model by more than a few tens of
+microvolts a step, and the largest such departure gives H3 at -107 dBc, so no
+mechanism was found to mend or to give the model. The transistors' H3 and
+residual lie inside the spread of model records perturbed at the
+transistors' own step errors, but the residual of -81.7 dBFS lies at the
+edge of the noise-only set and 2.7 deviations above the set with the fitted
+errors; what sets the residual of one record to within 2 dB is not shown.
+At the SNDR peak the noisy model's residual, -82.5 dBFS, is the one that
+counts, and the transistors' -81.7 and -82.4 dBFS equal it within its
+spread. The first integrator's outputs stay 190 mV from either rail at the
+slow corner after section 3 (186 and 182 mV before it).
