@@ -199,8 +199,7 @@ def settle_columns(tau, step, tail_tau=None, tail=0.0, held=(None, None)):
     start = starts[index]
     p2 = np.where(time - start >= 0.5e-6, 1.2, 0.0)
     since = np.clip(time - start - 0.5e-6, 0, None)
-    sign = np.where(index % 2 == 0, 1.0, -1.0)
-    steps = np.array([(1.0 if n % 2 == 0 else -1.0) * step for n in range(len(STARTS))])
+    steps = np.where(np.arange(len(STARTS)) % 2 == 0, step, -step)
     for position, value in zip((6, 7), held):
         if value is not None:
             steps[position] = value
