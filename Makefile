@@ -68,7 +68,7 @@ build/gds/%.gds: $(wildcard layout/*.py)
 extract: $(DRAWN:%=build/extracted/%_sim.spice)
 
 build/extracted/%_sim.spice: build/gds/%.gds tools/reduce_netlist.py cells/%.sp
-	signoff extract signoff/integ1.toml $*
+	signoff extract signoff/dsm.toml $*
 	$(PYTHON) tools/reduce_netlist.py build/extracted/$*.spice $@
 
 # The committed pictures of the layouts, made from the GDS just drawn and from
