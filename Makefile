@@ -55,7 +55,7 @@ pending:
 klayout = mkdir -p build/tmp/$(1) && TMPDIR=$(CURDIR)/build/tmp/$(1) \
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-DRAWN := integ1 ota bootsw
+DRAWN := integ1 integ2 ota bootsw
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
@@ -64,12 +64,13 @@ build/gds/%.gds: $(wildcard layout/*.py)
 	$(call klayout,$*) -r layout/$*.py -rd out=$@
 
 # The benches simulate each drawn block from Magic's extraction with the
-# fingers of each device merged back, as the schematic states them.
+# fingers of each device merged back, as the schematic states them, and named
+# as in the schematic where LVS leaves their nets unambiguous.
 extract: $(DRAWN:%=build/extracted/%_sim.spice)
 
-build/extracted/%_sim.spice: build/gds/%.gds tools/reduce_netlist.py cells/%.sp
+build/extracted/%_sim.spice: build/gds/%.gds tools/reduce_netlist.py $(wildcard cells/*.sp)
 	signoff extract signoff/dsm.toml $*
-	$(PYTHON) tools/reduce_netlist.py build/extracted/$*.spice $@
+	$(PYTHON) tools/reduce_netlist.py build/extracted/$*.spice $@ cells
 
 # The committed pictures of the layouts, made from the GDS just drawn and from
 # the routed decimator of the last flow run (one is made if none is there).

@@ -62,14 +62,4 @@ xmpgn   vgn   pd    vicm  vss   sg13_lv_nmos  w=0.3u   l=0.13u
 xmpop   outp  pd    vocm  vss   sg13_lv_nmos  w=0.3u   l=0.13u
 xmpon   outn  pd    vocm  vss   sg13_lv_nmos  w=0.3u   l=0.13u
 
-*---- wire estimate -----------------------------------------------------------
-cw1    vgp   vss   6f
-cw2    vgn   vss   6f
-cw3    outp  vss   10f
-cw4    outn  vss   10f
-cw5    cpl   vss   5f
-cw6    cnl   vss   5f
-cw7    cpr   vss   3f
-cw8    cnr   vss   3f
-
 .ends integ2

@@ -80,10 +80,13 @@ class Placed:
 # Integrator
 #==============================================================================
 def draw_integ1(ly):
-    cell = ly.create_cell("integ1")
-    switch = draw_bootsw(ly)
-    caps = draw_integ1_caps(ly)
-    opamp = draw_ota(ly)
+    return draw_integrator(ly, "integ1", draw_integ1_caps(ly), draw_ota(ly), SWITCHES)
+
+
+def draw_integrator(ly, name, caps, opamp, switch_row):
+    """Opamp, capacitor array and switch row of an integrator, joined."""
+    cell = ly.create_cell(name)
+    switch = ly.cell("bootsw") or draw_bootsw(ly)
 
     sw_w = draw.bbox_um(switch)[2] - draw.bbox_um(switch)[0]
     sw_h = draw.bbox_um(switch)[3] - draw.bbox_um(switch)[1]
@@ -92,7 +95,7 @@ def draw_integ1(ly):
     ota_box = draw.bbox_um(opamp)
     ota_w, ota_h = ota_box[2] - ota_box[0], ota_box[3] - ota_box[1]
 
-    width = max(len(SWITCHES) * sw_w, caps_w, ota_w)
+    width = max(len(switch_row) * sw_w, caps_w, ota_w)
     low_tracks = ["vgp", "vgn", "outp", "outn", "vicm", "vocm", "pd", "p1", "shield", "p2"]
     ota_y = 0.0
     caps_y = ota_y + ota_h + 2 * MARGIN + TRACK * (len(low_tracks) - 1)
@@ -102,9 +105,9 @@ def draw_integ1(ly):
     amp = Placed(cell, opamp, (width - ota_w) / 2 - ota_box[0], ota_y - ota_box[1])
     array = Placed(cell, caps, (width - caps_w) / 2 - draw.bbox_um(caps)[0],
                    caps_y - draw.bbox_um(caps)[1])
-    row_x = (width - len(SWITCHES) * sw_w) / 2
+    row_x = (width - len(switch_row) * sw_w) / 2
     switches = [Placed(cell, switch, row_x + k * sw_w - draw.bbox_um(switch)[0],
-                       row_y - draw.bbox_um(switch)[1]) for k in range(len(SWITCHES))]
+                       row_y - draw.bbox_um(switch)[1]) for k in range(len(switch_row))]
 
     left, right = -2 * SUPPLY_W - 2.0, width + 2 * SUPPLY_W + 2.0
 
@@ -128,7 +131,7 @@ def draw_integ1(ly):
     for net in ("vrefp", "vrefn"):
         track(cell, left, right, lanes[net])
         port(cell, net, left, lanes[net])
-    for placed, (name, enable, source, plate) in zip(switches, SWITCHES):
+    for placed, (name, enable, source, plate) in zip(switches, switch_row):
         drop(cell, placed.x("a"), placed.edge("a", False), lanes[source])
 
     # phase lines over the switch row, with vss shields between them
@@ -139,7 +142,7 @@ def draw_integ1(ly):
         port(cell, net, left, y)
     for y in (high + TRACK, high + 3 * TRACK):
         shield(cell, left, right, y)
-    for placed, (name, enable, source, plate) in zip(switches, SWITCHES):
+    for placed, (name, enable, source, plate) in zip(switches, switch_row):
         drop(cell, placed.x("en"), placed.edge("en", True), phases[enable])
 
     # p2d passes integ1 unused, so its port is a bare pin

@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# integ1_caps.py  -  capacitor array and small switches of integ1
+# integ1_caps.py  -  capacitor arrays and small switches of the integrators
 #------------------------------------------------------------------------------
 import os
 import sys
@@ -31,14 +31,26 @@ GROUPS = {
 SWAP     = {"A": "B", "B": "A", "C": "D", "D": "C"}
 NET_SWAP = {"cpr": "cnr", "vgn": "vgp", "vgp": "vgn", "outp": "outn"}
 
-# TopMetal1 wires of the channels left of column 0 to right of column 7.
-CHANNELS = [
+
+class Array:
+    """Columns, rows, the TopMetal1 wires of each channel (left of column 0 to
+    right of the last) and the unit count of each group."""
+
+    def __init__(self, columns, rows, channels, counts):
+        self.columns, self.rows, self.channels, self.counts = columns, rows, channels, counts
+
+
+# integ1: Cs 4 units and Ci 12 units a side
+INTEG1 = Array(8, 4, [
     ["cpr"], ["cnr", "vgn"], ["vgp"], ["vgn"], ["vgp", "vgn"],
     ["vgp"], ["vgn"], ["vgp", "cpr"], ["cnr"],
-]
+], {"A": 4, "B": 4, "C": 12, "D": 12})
 
-COLUMNS = 8
-ROWS    = 4
+# integ2: Cs 2 units and Ci 8 units a side, in two rows
+INTEG2 = Array(10, 2, [
+    ["cpr"], ["cnr", "vgn"], ["vgp"], ["vgn"], ["vgp"], ["vgn", "vgp"],
+    ["vgn"], ["vgp"], ["vgn"], ["vgp", "cpr"], ["cnr"],
+], {"A": 2, "B": 2, "C": 8, "D": 8})
 
 #==============================================================================
 # Bottom and top wiring levels
@@ -53,32 +65,32 @@ LINE_ORDER = ["vicm", "vocm", "p1", "p2", "pd"]
 LINE_W    = 0.4
 LINE_Y    = {net: DEVICE_Y - 1.5 - k for k, net in enumerate(LINE_ORDER)}
 RAIL      = (DEVICE_Y - 7.5, DEVICE_Y - 6.5)
-TOP_BUS_Y = {"cpl": 67.25, "cnl": 68.25}
-TOP_EDGE  = 69.0
+TOP_BUS   = (3.17, 4.17)   # cpl and cnl above the MIM of the top dummies
+TOP_EDGE  = 4.92           # outline above the MIM of the top dummies
 EDGE      = 2.51          # outline beyond the MIM of the outer dummies
 
 
-def unit_type(col, row):
+def unit_type(arr, col, row):
     """Group of the unit; the right half mirrors the left with p and n swapped."""
-    if col >= COLUMNS // 2:
-        return SWAP[unit_type(COLUMNS - 1 - col, row)]
+    if col >= arr.columns // 2:
+        return SWAP[unit_type(arr, arr.columns - 1 - col, row)]
     if col == 0:
         return "A" if row % 2 == 0 else "B"
     return "C" if (row + col) % 2 == 0 else "D"
 
 
-def column_x():
+def column_x(arr):
     """MIM origin of every column, outer dummies included."""
     xs = [0.0]
-    for wires in CHANNELS:
+    for wires in arr.channels:
         xs.append(xs[-1] + (PITCH_ONE if len(wires) == 1 else PITCH_TWO))
     return xs
 
 
-def wire_x(xs):
+def wire_x(arr, xs):
     """Centre of every channel wire, as a list per channel."""
     out = []
-    for k, wires in enumerate(CHANNELS):
+    for k, wires in enumerate(arr.channels):
         left = xs[k] + UNIT - TM1_IN
         right = xs[k + 1] + TM1_IN
         if len(wires) == 1:
@@ -147,15 +159,22 @@ def switch(cell, dev, w, x0, side, drain, source, gate, taps):
 # Cell
 #==============================================================================
 def draw_integ1_caps(ly):
-    cell = ly.create_cell("integ1_caps")
+    return draw_caps(ly, "integ1_caps", INTEG1)
+
+
+def draw_caps(ly, name, arr):
+    COLUMNS, ROWS, CHANNELS = arr.columns, arr.rows, arr.channels
+    cell = ly.create_cell(name)
     cap = draw.pcell(ly, "cmim", w="9.08u", l="9.08u")
     wide = draw.pcell(ly, "nmos", w="1u", l="0.13u", ng="1")
     narrow = draw.pcell(ly, "nmos", w="0.3u", l="0.13u", ng="1")
     tap = draw.pcell(ly, "ptap1", w="1u", l="1u")
 
-    xs = column_x()
-    wx = wire_x(xs)
+    xs = column_x(arr)
+    wx = wire_x(arr, xs)
     ys = [PITCH_Y * r for r in range(ROWS + 2)]
+    TOP_BUS_Y = {"cpl": ys[-1] + UNIT + TOP_BUS[0], "cnl": ys[-1] + UNIT + TOP_BUS[1]}
+    top_edge = ys[-1] + UNIT + TOP_EDGE
     axis = (xs[0] + xs[-1] + UNIT) / 2
     left = xs[0] - EDGE
     right = xs[-1] + UNIT + EDGE
@@ -172,7 +191,7 @@ def draw_integ1_caps(ly):
         left_wires, right_wires = CHANNELS[col], CHANNELS[col + 1]
         for row in range(ROWS):
             y = ys[row + 1]
-            group = unit_type(col, row)
+            group = unit_type(arr, col, row)
             top, bottom = GROUPS[group]
             count[group] += 1
             draw.place(cell, cap, x, y)
@@ -199,11 +218,11 @@ def draw_integ1_caps(ly):
 
     # same centroid for every group
     for group in GROUPS:
-        cx = [xs[c + 1] for c in range(COLUMNS) for r in range(ROWS) if unit_type(c, r) == group]
-        cy = [ys[r + 1] for c in range(COLUMNS) for r in range(ROWS) if unit_type(c, r) == group]
+        cx = [xs[c + 1] for c in range(COLUMNS) for r in range(ROWS) if unit_type(arr, c, r) == group]
+        cy = [ys[r + 1] for c in range(COLUMNS) for r in range(ROWS) if unit_type(arr, c, r) == group]
         assert abs(sum(cx) / len(cx) + UNIT / 2 - axis) < 1e-6, group
         assert abs(sum(cy) / len(cy) - (ys[1] + ys[ROWS]) / 2) < 1e-6, group
-    assert count == {"A": 4, "B": 4, "C": 12, "D": 12}
+    assert count == arr.counts
 
     # ---- dummy ring ----------------------------------------------------------
     # Both plates go to vss. Each top plate reaches its own bottom plate
@@ -277,8 +296,11 @@ def draw_integ1_caps(ly):
     col3, col4 = xs[COLUMNS // 2], xs[COLUMNS // 2 + 1]
     pin_drop["outp"] = col3 - RIM
     pin_drop["outn"] = col4 + UNIT + RIM
-    pin_drop["vgn"] = wx[COLUMNS // 2 - 1][0]
-    pin_drop["vgp"] = wx[COLUMNS // 2 + 1][0]
+    # The virtual grounds leave from the vgn wire nearest the middle that
+    # clears the five control stubs there.
+    pin_drop["vgn"] = max(x for k in range(COLUMNS // 2 + 1) for x, net in zip(wx[k], CHANNELS[k])
+                          if net == "vgn" and x < axis - 8.0)
+    pin_drop["vgp"] = 2 * axis - pin_drop["vgn"]
     assert abs(pin_drop["outp"] + pin_drop["outn"] - 2 * axis) < 1e-6
     assert abs(pin_drop["vgn"] + pin_drop["vgp"] - 2 * axis) < 1e-6
 
@@ -335,9 +357,9 @@ def draw_integ1_caps(ly):
     for net, y in TOP_BUS_Y.items():
         hbar(cell, "Metal3", min(taps[net]) - 0.3, max(taps[net]) + 0.3, y, BUS_W)
     xp = min(taps["cpl"])
-    draw.pin(cell, "Metal3", "cpl", xp - 0.3, TOP_BUS_Y["cpl"], xp + 0.3, TOP_EDGE)
+    draw.pin(cell, "Metal3", "cpl", xp - 0.3, TOP_BUS_Y["cpl"], xp + 0.3, top_edge)
     xp = max(taps["cnl"])
-    draw.pin(cell, "Metal3", "cnl", xp - 0.3, TOP_BUS_Y["cnl"], xp + 0.3, TOP_EDGE)
+    draw.pin(cell, "Metal3", "cnl", xp - 0.3, TOP_BUS_Y["cnl"], xp + 0.3, top_edge)
 
     # origin to the lower left corner
     cell.transform(pya.Trans(-draw.nm(left), -draw.nm(RAIL[0])))

@@ -67,3 +67,46 @@ def test_file_without_subckt_fails(tmp_path):
                              str(source), str(tmp_path / "out.spice")],
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+#---- schematic names -----------------------------------------------------------
+CELLS = """\
+.subckt leaf d g s b
+xmone   d   g   s   b   sg13_lv_nmos  w=1u  l=0.5u
+.ends leaf
+.subckt top a b c vdd
+xlow    a   b   c   vdd  leaf
+xmtwin1 c   a   vdd vdd  sg13_lv_pmos  w=2u  l=2u
+xmtwin2 vdd a   c   vdd  sg13_lv_pmos  w=2u  l=2u
+xinv    b   c   vdd vss  sg13g2_inv_1
+xmlong  a   c   inner vdd  sg13_lv_pmos  w=2u  l=2u  $ inner net of its own
+.ends top
+"""
+
+
+def names(tmp_path):
+    (tmp_path / "top.sp").write_text(CELLS)
+    return reduce_netlist.schematic_names(reduce_netlist.subcircuits(str(tmp_path)), "top")
+
+
+def test_merged_device_takes_its_schematic_path(tmp_path):
+    text, _, _, _ = reduce_netlist.reduce(lines(
+        f"X7 a b c vdd sg13_lv_nmos {FINGER.replace('l=2u', 'l=0.5u')}",
+        f"X8 c b a vdd sg13_lv_nmos {FINGER.replace('l=2u', 'l=500n')}",
+        f"X9 a c inner vdd sg13_lv_pmos {FINGER}"), names(tmp_path))
+    mos = [line.split()[0] for line in text if line[0] in "Xx"]
+    assert mos == ["xlow_xmone", "xmlong"]
+
+
+def test_devices_that_share_their_nets_keep_their_numbers(tmp_path):
+    text, _, _, devices = reduce_netlist.reduce(lines(
+        f"X3 c a vdd vdd sg13_lv_pmos {FINGER}"), names(tmp_path))
+    assert devices == 1
+    assert text[1].startswith("X3 ")
+
+
+def test_other_length_or_nets_keep_their_numbers(tmp_path):
+    text, _, _, _ = reduce_netlist.reduce(lines(
+        f"X4 a b c vdd sg13_lv_nmos {FINGER}",
+        f"X5 a b vdd vdd sg13_lv_nmos {FINGER.replace('l=2u', 'l=0.5u')}"), names(tmp_path))
+    assert [line.split()[0] for line in text if line[0] in "Xx"] == ["X4", "X5"]

@@ -9,7 +9,16 @@
 # terminals on one net carries nothing and is dropped. Every other line is
 # copied as it is.
 #
-#   python3 tools/reduce_netlist.py build/extracted/integ1.spice build/extracted/integ1_sim.spice
+# LVS leaves every net of the extraction with its schematic name (x1/n as
+# x1_n), so a merged device whose model, length and nets equal those of exactly
+# one MOS of the flattened schematic takes that device's path as its name
+# (xint2/xota/xmtail as xint2_xota_xmtail), as nets are named. The
+# benches then read bias currents by name. Devices inside kit cells, and any
+# whose nets two schematic devices share, keep Magic's numbers.
+#
+#   python3 tools/reduce_netlist.py build/extracted/integ1.spice build/extracted/integ1_sim.spice [cells]
+import glob
+import os
 import re
 import sys
 
@@ -49,7 +58,7 @@ def device(line):
 def merge_key(nets, model, params):
     drain, gate, source, bulk = nets
     ends = tuple(sorted((drain, source)))
-    return (model, params["l"], gate, bulk) + ends
+    return (model, "%.4g" % number(params["l"]), gate, bulk) + ends
 
 
 def oriented(params, nets, first):
@@ -62,7 +71,65 @@ def oriented(params, nets, first):
     return turned
 
 
-def reduce(lines):
+#==============================================================================
+# Schematic names
+#==============================================================================
+def subcircuits(folder):
+    """Every subcircuit of the cell files: name -> (ports, instance lines)."""
+    found = {}
+    for path in sorted(glob.glob(os.path.join(folder, "*.sp"))):
+        current = None
+        with open(path) as handle:
+            text = re.sub(r"\n\+", " ", handle.read())
+        for line in text.splitlines():
+            words = line.split("$")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            head = words[0].lower()
+            if head == ".subckt":
+                current = words[1]
+                found[current] = (words[2:], [])
+            elif head == ".ends":
+                current = None
+            elif current and head.startswith("x"):
+                found[current][1].append(words)
+    return found
+
+
+def schematic_devices(cells, top, prefix="", nets=None):
+    """(path, nets, model, l) of every MOS under top, nets flattened as x1_n."""
+    ports, body = cells[top]
+    nets = nets or {port: port for port in ports}
+    local = lambda net: nets.get(net, prefix + net)
+    devices = []
+    for words in body:
+        terms = [word for word in words[1:] if "=" not in word]
+        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        model = terms[-1]
+        if model in MOS_MODELS:
+            devices.append((prefix + words[0], [local(net) for net in terms[:4]],
+                            model, params.get("l")))
+        elif model in cells:
+            inner = dict(zip(cells[model][0], [local(net) for net in terms[:-1]]))
+            devices += schematic_devices(cells, model, prefix + words[0] + "_", inner)
+    return devices
+
+
+def schematic_names(cells, top):
+    """Merge key -> schematic path, for keys that one schematic MOS alone holds."""
+    names, taken = {}, set()
+    for path, nets, model, l in schematic_devices(cells, top):
+        key = merge_key(nets, model, {"l": l})
+        if key in names:
+            taken.add(key)
+        names[key] = path
+    return {key: path for key, path in names.items() if key not in taken}
+
+
+#==============================================================================
+# Finger merge
+#==============================================================================
+def reduce(lines, names=None):
     out, groups, order, dropped = [], {}, [], 0
     for line in lines:
         found = device(line)
@@ -85,6 +152,9 @@ def reduce(lines):
             continue
         members = groups[item]
         name, nets, params = members[0]
+        named = (names or {}).get(item)
+        if named:
+            name = named
         merged = dict(params)
         for key in SUMMED:
             merged[key] = "%.6g" % sum(number(oriented(p, n, nets)[key]) for _, n, p in members)
@@ -96,20 +166,29 @@ def reduce(lines):
 
 
 def main():
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: reduce_netlist.py EXTRACTED OUTPUT")
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: reduce_netlist.py EXTRACTED OUTPUT [CELLS]")
     with open(sys.argv[1]) as handle:
         lines = handle.readlines()
-    if not any(line.lower().startswith(".subckt") for line in lines):
+    tops = [line.split()[1] for line in lines if line.lower().startswith(".subckt")]
+    if not tops:
         raise SystemExit(f"{sys.argv[1]}: no .subckt")
+    names = None
+    if len(sys.argv) == 4:
+        cells = subcircuits(sys.argv[3])
+        if tops[0] not in cells:
+            raise SystemExit(f"{sys.argv[1]}: no subcircuit {tops[0]} under {sys.argv[3]}")
+        names = schematic_names(cells, tops[0])
     try:
-        text, dropped, fingers, devices = reduce(lines)
+        text, dropped, fingers, devices = reduce(lines, names)
     except NetlistError as error:
         raise SystemExit(f"{sys.argv[1]}: {error}")
     with open(sys.argv[2], "w") as handle:
         handle.write(f"* {sys.argv[2]}: written by tools/reduce_netlist.py from {sys.argv[1]}\n")
         handle.writelines(text)
-    print(f"{fingers} MOS fingers into {devices} devices, {dropped} shorted dummies dropped")
+    named = sum(1 for line in text if re.match(r"x", line))
+    print(f"{fingers} MOS fingers into {devices} devices, {named} of them named from "
+          f"the schematic, {dropped} shorted dummies dropped")
 
 
 if __name__ == "__main__":
