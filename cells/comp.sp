@@ -63,15 +63,4 @@ xknqb  qb    q     vss   vss   sg13_lv_nmos  w=1u    l=0.13u  ng=1
 xcq    q     vss   cap_cmim      w=6u    l=6u             $ 57 fF, q edges of about 1 ns
 xcqb   qb    vss   cap_cmim      w=6u    l=6u
 
-*---- wire estimate -------------------------------------------------------------
-cw1   tail  vss  2f
-cw2   dp    vss  2f
-cw3   dn    vss  2f
-cw4   outm  vss  3f
-cw5   outp  vss  3f
-cw6   setq  vss  2f
-cw7   setqb vss  2f
-cw8   q     vss  3f
-cw9   qb    vss  3f
-
 .ends comp

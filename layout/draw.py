@@ -4,6 +4,8 @@
 # The kit's PCells (library SG13_dev), rectangles, via stacks and labelled pins.
 # Coordinates are in um; the database unit is 1 nm. Runs inside
 # `klayout -zz -r` with KLAYOUT_PATH set to the kit's klayout folder.
+import os
+
 import pya
 
 LAYERS = {
@@ -115,3 +117,92 @@ def write(ly, cell, path):
     opts = pya.SaveLayoutOptions()
     opts.select_cell(cell.cell_index())
     ly.write(path, opts)
+
+
+#==============================================================================
+# Devices and wiring of the hand-routed blocks
+#==============================================================================
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+STDCELL_GDS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+
+
+def hline(cell, name, x1, x2, y, width=0.2):
+    return rect(cell, name, min(x1, x2), y - width / 2, max(x1, x2), y + width / 2)
+
+
+def vline(cell, name, x, y1, y2, width=0.2):
+    return rect(cell, name, x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
+
+
+def stack(parent, bottom, top, x, y, across=False):
+    """A via stack with pads on the metals between, for their area rule."""
+    box = via(parent, bottom, top, x, y)
+    inner = METALS[METALS.index(bottom) + 1:METALS.index(top)]
+    for name in inner:
+        if name == "Metal5":
+            continue
+        if across:
+            rect(parent, name, x - 0.26, y - 0.145, x + 0.26, y + 0.145)
+        else:
+            rect(parent, name, x - 0.145, y - 0.26, x + 0.145, y + 0.26)
+    return box
+
+
+class Mos:
+    """One kit MOS placed by the lower left corner of its Activ.
+
+    Fingers under 0.3 um get the PCell's dogbone heads, so their gates sit
+    further out and the Activ spans only the 0.3 um head height.
+    """
+
+    def __init__(self, cell, kind, w, l, x, y, ng=1):
+        finger = w / ng
+        narrow = finger < 0.3
+        self.cell = cell
+        self.l = l
+        self.ng = ng
+        self.x0 = x
+        self.y0 = y
+        self.y1 = y + (0.3 if narrow else finger)
+        self.pitch = l + (0.44 if narrow else 0.38)
+        self.start = x + (0.37 if narrow else 0.34)
+        self.x1 = self.col(ng) + 0.15
+        place(cell, pcell(cell.layout(), kind, w="%gu" % w, l="%gu" % l, ng=str(ng)), x, y)
+
+    def col(self, i):
+        return self.x0 + 0.15 + i * self.pitch
+
+    def gate(self, i=0):
+        return self.start + self.l / 2 + i * self.pitch
+
+    def contact(self, i=0, top=False):
+        """A poly pad with one contact beyond the Activ; returns its centre."""
+        x = self.gate(i)
+        edge, s = (self.y1, 1) if top else (self.y0, -1)
+        rect(self.cell, "GatPoly", x - 0.15, edge + s * 0.1, x + 0.15, edge + s * 0.48)
+        y = edge + s * 0.33
+        rect(self.cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        rect(self.cell, "Metal1", x - 0.13, edge + s * 0.2, x + 0.13, edge + s * 0.56)
+        return x, y
+
+    def reach(self, i, y):
+        """Column i drawn on in Metal1 up or down to y."""
+        x = self.col(i)
+        return rect(self.cell, "Metal1", x - 0.08, min(y, self.y0 + 0.02), x + 0.08, max(y, self.y1 - 0.02))
+
+
+_stdcells = {}
+
+
+def stdcell(ly, name):
+    """A kit standard cell, read from the kit's GDS into ly once."""
+    key = (id(ly), name)
+    if key not in _stdcells:
+        found = ly.cell(name)
+        if found is None:
+            library = pya.Layout()
+            library.read(os.path.join(os.environ["PDK_ROOT"], STDCELL_GDS))
+            found = ly.create_cell(name)
+            found.copy_tree(library.cell(name))
+        _stdcells[key] = found
+    return _stdcells[key]
