@@ -67,14 +67,4 @@ xrpu    rp     qn     p2d    vdd    sg13_lv_pmos  w=0.5u   l=0.13u
 xrpd1   rp     qn     vss    vss    sg13_lv_nmos  w=0.3u   l=0.13u
 xrpd2   rp     p2b    vss    vss    sg13_lv_nmos  w=0.3u   l=0.13u  $ weak, slow rp fall
 
-*---- wire estimate -------------------------------------------------------------
-cw1   cdn    vss  2f
-cw2   clkb   vss  2f
-cw3   run    vss  3f
-cw4   runb   vss  2f
-cw5   arm    vss  1f
-cw6   p1top  vss  1f
-cw7   p2top  vss  1f
-cw8   qn     vss  2f
-
 .ends clkgen
