@@ -55,7 +55,7 @@ pending:
 klayout = mkdir -p build/tmp/$(1) && TMPDIR=$(CURDIR)/build/tmp/$(1) \
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-DRAWN := integ1 ota bootsw
+DRAWN := integ1 ota bootsw iref
 
 layout: $(DRAWN:%=build/gds/%.gds)
 

@@ -69,10 +69,4 @@ xrrmib  rmidb vicm  vss         rhigh         w=0.5u   l=12.9u  b=0
 xrrbot  vicm  rbot  vss         rhigh         w=0.5u   l=23.0u  b=0       $ 0.25
 xmrbot  rbot  pdb   vss   vss   sg13_lv_nmos  w=2u     l=0.13u
 
-*---- wire estimate -------------------------------------------------------------
-cw1     vp    vss   5f
-cw2     vn    vss   10f
-cw3     vicm  vss   20f
-cw4     vocm  vss   20f
-
 .ends iref

@@ -115,3 +115,13 @@ def write(ly, cell, path):
     opts = pya.SaveLayoutOptions()
     opts.select_cell(cell.cell_index())
     ly.write(path, opts)
+
+
+def boxes(cell, name):
+    """The boxes that a cell holds on a layer, as (x1, y1, x2, y2) in um."""
+    found = []
+    for shape in cell.shapes(layer(cell.layout(), name)).each():
+        if shape.is_box() or shape.is_polygon():
+            b = shape.bbox()
+            found.append((b.left / 1000.0, b.bottom / 1000.0, b.right / 1000.0, b.top / 1000.0))
+    return found
