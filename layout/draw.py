@@ -206,3 +206,14 @@ def stdcell(ly, name):
             found.copy_tree(library.cell(name))
         _stdcells[key] = found
     return _stdcells[key]
+
+
+
+def boxes(cell, name):
+    """The boxes that a cell holds on a layer, as (x1, y1, x2, y2) in um."""
+    found = []
+    for shape in cell.shapes(layer(cell.layout(), name)).each():
+        if shape.is_box() or shape.is_polygon():
+            b = shape.bbox()
+            found.append((b.left / 1000.0, b.bottom / 1000.0, b.right / 1000.0, b.top / 1000.0))
+    return found
