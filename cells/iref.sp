@@ -41,10 +41,10 @@ xmsu4   kick  pds   vss   vss   sg13_lv_nmos  w=0.3u   l=0.13u
 xmclp   vp    pdb   vdd   vdd   sg13_lv_pmos  w=0.3u   l=0.13u
 xmcln   vn    pds   vss   vss   sg13_lv_nmos  w=1u     l=0.13u            $ holds vn as the output switches close
 
-*---- outputs, 5 uA sinks -------------------------------------------------------
-xmout1  ib1   vn    so1   vss   sg13_lv_nmos  w=10u    l=2u               $ 2.5 x the core branch
+*---- output sinks --------------------------------------------------------------
+xmout1  ib1   vn    so1   vss   sg13_lv_nmos  w=16u    l=2u    ng=4       $ four xmna units, about 6 uA at typ
 xmso1   so1   pdf   vss   vss   sg13_lv_nmos  w=2u     l=0.13u            $ series pd switch
-xmout2  ib2   vn    so2   vss   sg13_lv_nmos  w=10u    l=2u
+xmout2  ib2   vn    so2   vss   sg13_lv_nmos  w=16u    l=2u    ng=4
 xmso2   so2   pdf   vss   vss   sg13_lv_nmos  w=2u     l=0.13u
 
 *---- common-mode divider -------------------------------------------------------

@@ -20,7 +20,7 @@ from ota import nmos, pmos
 # vicm, vocm and the running divider taps across the columns, and every port
 # but the supplies leaves on Metal4 at the right edge.
 
-WIDTH    = 161.0
+WIDTH    = 164.5
 HEIGHT   = 84.6
 STRAP    = 1.6          # vss and vdd strap height
 GAP      = 0.6          # between neighbouring PCells of a row
@@ -63,12 +63,12 @@ N1_X     = 119.5
 # columns of vn and vp up to the channel
 N1_STRAPS = {"ib1": 68.95, "ib2": 68.35, "so1": 67.75, "so2": 67.15, "vp": 66.55, "vr": 65.95}
 VN_X     = 131.0
-VP_X     = 132.5
+VP_X     = 138.0
 
 RCORE_X  = 132.0         # core resistor, left leg
 VR_Y     = 62.0          # its vr head
-PD_X     = 154.0         # pd resistor, left edge
-PD_Y     = 62.28         # its heads
+PD_X     = 149.5         # pd resistor, left edge
+PD_Y     = 62.0          # its heads
 
 
 def size(value):
@@ -411,12 +411,12 @@ def build(ly):
     #--------------------------------------------------------------------------
     # Core and output row
     #--------------------------------------------------------------------------
-    # Units in the order dummy, out1, out2, b, a, b, out2, out1, dummy, mirrored
-    # about the centre of xmna. Each output is two halves of 5 um, and xmnb two
-    # pieces of two 4 um fingers.
-    units = [("dummy", 5, 1), ("out1", 5, 1), ("out2", 5, 1), ("b", 8, 2), ("a", 4, 1),
-             ("b", 8, 2), ("out2", 5, 1), ("out1", 5, 1), ("dummy", 5, 1)]
-    nets = {"dummy": ["vss", "vss"], "out1": ["ib1", "so1"], "out2": ["ib2", "so2"],
+    # Pieces in the order dummy, out1, out2, b, a, b, out2, out1, dummy, mirrored
+    # about the centre of xmna. Every finger is a 4 um unit, and xmnb and each
+    # output are two pieces of two fingers.
+    units = [("dummy", 4, 1), ("out1", 8, 2), ("out2", 8, 2), ("b", 8, 2), ("a", 4, 1),
+             ("b", 8, 2), ("out2", 8, 2), ("out1", 8, 2), ("dummy", 4, 1)]
+    nets = {"dummy": ["vss", "vss"], "out1": ["so1", "ib1", "so1"], "out2": ["so2", "ib2", "so2"],
             "b": ["vr", "vp", "vr"], "a": ["vn", "vss"]}
     core = []
     x = N1_X
@@ -539,7 +539,7 @@ def build(ly):
     return s
 
 
-if globals().get("out"):
+if "out" in globals():
     layout = draw.new_layout()
     sheet = build(layout)
     for layer, net, other, box, near in sheet.clashes():
