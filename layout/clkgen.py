@@ -70,9 +70,9 @@ def draw_clkgen(ly):
     def m3(x, y1, y2):
         vline(cell, "Metal3", x, min(y1, y2) - 0.1, max(y1, y2) + 0.1)
 
-    def tap(x, y, bottom="Metal2"):
+    def tap(x, y):
         """Via from a Metal3 column to a Metal2 track."""
-        via(cell, bottom, "Metal3", x, y)
+        via(cell, "Metal2", "Metal3", x, y)
 
     def track(x1, x2, y):
         hline(cell, "Metal2", min(x1, x2) - 0.145, max(x1, x2) + 0.145, y)
@@ -126,13 +126,13 @@ def draw_clkgen(ly):
         3: ((1, 0.13, "p2top", "p2"), (1, 0.13, "p2", "vss"), "cd", 1),       # xp2u2 xp2d2
         4: ((0.5, 0.13, "p2b", "vdd"), (0.3, 0.13, "p2b", "vss"), "p2", 3),   # xp2bu xp2bd
         6: (None, (1, 0.13, "run", "vss"), "pd", 4),                  # xclear
+        0: (None, (1, 0.13, "vss", "p1top"), "pd", 4),                # xp1hold
     }
-    slots[0] = (None, (1, 0.13, "vss", "p1top"), "pd", 4)              # xp1hold
     devices = {}
-    cols = {}                 # net -> [(x, y) of a column's middle]
+    contacts = {}             # net -> points on the channel tracks
 
-    def column(net, x, y):
-        cols.setdefault(net, []).append((x, y))
+    def contact(net, x, y):
+        contacts.setdefault(net, []).append((x, y))
 
     for k, (p, n, gate, t) in slots.items():
         g = gx(k)
@@ -159,7 +159,7 @@ def draw_clkgen(ly):
         rect(cell, "Cont", g - 0.08, T[t] - 0.08, g + 0.08, T[t] + 0.08)
         rect(cell, "Metal1", g - 0.13, T[t] - 0.18, g + 0.13, T[t] + 0.18)
         via(cell, "Metal1", "Metal2", g, T[t])
-        column("gate:" + gate, g, T[t])
+        contact(gate, g, T[t])
 
     #--------------------------------------------------------------------------
     # Run latch at the right end
@@ -173,7 +173,7 @@ def draw_clkgen(ly):
     rect(cell, "Cont", g - 0.08, T[3] - 0.08, g + 0.08, T[3] + 0.08)
     rect(cell, "Metal1", g - 0.13, T[3] - 0.18, g + 0.13, T[3] + 0.18)
     via(cell, "Metal1", "Metal2", g, T[3])
-    column("gate:run", g, T[3])
+    contact("run", g, T[3])
     keep_p.reach(1, Y_VDD)
     keep_p.reach(0, Y_PMOS + 0.6)
 
@@ -185,7 +185,7 @@ def draw_clkgen(ly):
         rect(cell, "Cont", x - 0.08, T[t] - 0.08, x + 0.08, T[t] + 0.08)
         rect(cell, "Metal1", x - 0.13, T[t] - 0.18, x + 0.13, T[t] + 0.18)
         via(cell, "Metal1", "Metal2", x, T[t])
-        column("gate:" + net, x, T[t])
+        contact(net, x, T[t])
     for dev in (set_c, set_d):
         for i in (0, 1):
             dev.reach(i, Y_NMOS - 0.6)
@@ -327,7 +327,7 @@ def draw_clkgen(ly):
     via(cell, "Metal1", "Metal2", x_e, Y_LOW + 2.55)
     vline(cell, "Metal2", x_e, Y_LOW + 0.5, Y_LOW + 2.65)
     tap(x_clk, T[0])
-    column("feed:clk", x_clk, T[0])
+    contact("clk", x_clk, T[0])
 
     # cd: delay, delay inverter input, capacitor and the channel
     x_cd = a - 6.4
@@ -341,7 +341,7 @@ def draw_clkgen(ly):
     tap(x_cd, y_cd)
     m3(x_cd, y_cd, CAP_Y)
     tap(x_cd, T[1])
-    column("feed:cd", x_cd, T[1])
+    contact("cd", x_cd, T[1])
 
     # outputs of the inverters up to the gate row
     feeds = [("clkb", a - 2.5, y_y, 0), ("run", a, y_y, None), ("runb", a - 0.48, y_a, 2),
@@ -352,7 +352,7 @@ def draw_clkgen(ly):
             continue
         m3(x, y, T[t])
         tap(x, T[t])
-        column("feed:" + net, x, T[t])
+        contact(net, x, T[t])
 
     # run: the PMOS row track, the capacitor and the latch
     m3(a, y_y, P_RUN)
@@ -369,7 +369,7 @@ def draw_clkgen(ly):
     m3(x_clear, P_RUN, N_LOW)
     stack(cell, "Metal1", "Metal3", x_clear, N_LOW)
     tap(x_clear, T[3])
-    column("feed:run", x_clear, T[3])
+    contact("run", x_clear, T[3])
 
     # cdn also to the latch's set device, along the row's head
     y_cdn = Y_VDD - 0.38
@@ -379,14 +379,14 @@ def draw_clkgen(ly):
     tap(x_cdn, y_cdn)
     m3(x_cdn, y_cdn, T[1])
     tap(x_cdn, T[1])
-    column("feed:cdn", x_cdn, T[1])
+    contact("cdn", x_cdn, T[1])
 
     # pd from the bottom edge to the channel
     x_pd = a - 1.5
     vline(cell, "Metal3", x_pd, 0, 0.1 + T[4])
     pin(cell, "Metal3", "pd", x_pd - 0.1, 0, x_pd + 0.1, 0.6)
     tap(x_pd, T[4])
-    column("feed:pd", x_pd, T[4])
+    contact("pd", x_pd, T[4])
 
     # q from the bottom edge through its inverter to the channel
     x_q = a - 12.63
@@ -394,19 +394,24 @@ def draw_clkgen(ly):
     pin(cell, "Metal3", "q", x_q - 0.1, 0, x_q + 0.1, 0.6)
     stack(cell, "Metal1", "Metal3", x_q, y_a)
     tap(x_q, T[1])
-    column("feed:q", x_q, T[1])
+    contact("q", x_q, T[1])
 
-    # p2b down to its inverter and the reference gates, p2d up
+    # p2b down to its inverter and the reference gates
     x_p2b = a - 11.215
     stack(cell, "Metal1", "Metal3", x_p2b, y_a)
     to_line(x_p2b, y_a, "p2b")
     tap(x_p2b, T[2])
-    column("feed:p2b", x_p2b, T[2])
+    contact("p2b", x_p2b, T[2])
+    # p2d rises between the reference slots, clear of p2b. Beside the p2b
+    # column all the way up, it took 5 fF from its own inverter's input.
     x_p2d = a - 10.735
+    x_up = a - 9.3
     stack(cell, "Metal1", "Metal3", x_p2d, y_y)
-    to_line(x_p2d, y_y, "p2d")
+    m3(x_p2d, y_y, P_P2D)
     tap(x_p2d, P_P2D)
-    track(x_p2d, col(-7, "p2d", "p"), P_P2D)
+    track(x_p2d, x_up, P_P2D)
+    tap(x_up, P_P2D)
+    to_line(x_up, P_P2D, "p2d")
 
     #--------------------------------------------------------------------------
     # Latch wiring
@@ -417,29 +422,25 @@ def draw_clkgen(ly):
     stack(cell, "Metal1", "Metal3", x1, keep_p.y0 + 0.15)
     stack(cell, "Metal1", "Metal3", x2, N_LOW)
     tap(AXIS + 6.89, T[2])
-    column("feed:runb", AXIS + 6.89, T[2])
+    contact("runb", AXIS + 6.89, T[2])
     x = set_c.col(0)
     stack(cell, "Metal1", "Metal3", x, N_SHORT)
     m3(x, T[2], N_SHORT)
     tap(x, T[2])
-    column("feed:runb", x, T[2])
+    contact("runb", x, T[2])
 
     # pd to the keeper and the set device sources
     for x in (keep_n.col(1), set_d.col(1)):
         stack(cell, "Metal1", "Metal3", x, N_LOW if x == keep_n.col(1) else N_SHORT)
         m3(x, T[4], N_LOW if x == keep_n.col(1) else N_SHORT)
         tap(x, T[4])
-        column("feed:pd", x, T[4])
+        contact("pd", x, T[4])
 
     #--------------------------------------------------------------------------
     # Channel tracks
     #--------------------------------------------------------------------------
     # Each net's gates and feeds on one track, drawn between its end points.
-    nets = {}
-    for key, points in cols.items():
-        net = key.split(":")[1]
-        nets.setdefault(net, []).extend(points)
-    for net, points in nets.items():
+    for net, points in contacts.items():
         by_track = {}
         for x, y in points:
             by_track.setdefault(y, []).append(x)
