@@ -45,7 +45,7 @@ N_HIGH  = Y_NMOS - 0.25       # p1, p2 and rn
 N_LOW   = Y_NMOS - 0.75       # rp, p1top
 N_SHORT = Y_NMOS - 0.15       # short NMOS columns
 
-# phase lines: name and height, the first at LINE_Y
+# phase lines and their vss shields, from the bottom up
 LINES   = ["p1", "p1b", "vss", "p1d", "vss", "p2", "p2b", "p2d", "vss", "rp", "vss", "rn"]
 LINE_Y  = 14.8
 LINE_P  = 1.2
