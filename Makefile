@@ -55,13 +55,17 @@ pending:
 klayout = mkdir -p build/tmp/$(1) && TMPDIR=$(CURDIR)/build/tmp/$(1) \
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-DRAWN := integ1 integ2 ota bootsw comp clkgen iref
+DRAWN := integ1 integ2 ota bootsw comp clkgen iref dsm
 
-layout: $(DRAWN:%=build/gds/%.gds)
+layout: $(DRAWN:%=build/gds/%.gds) build/lef/dsm.lef
 
 build/gds/%.gds: $(wildcard layout/*.py)
 	mkdir -p build/gds
 	$(call klayout,$*) -r layout/$*.py -rd out=$@
+
+# The macro's abstract for the floorplan of the chip around it.
+build/lef/%.lef: build/gds/%.gds layout/lef.py
+	$(call klayout,lef_$*) -r layout/lef.py -rd gds=$< -rd out=$@
 
 # The benches simulate each drawn block from Magic's extraction with the
 # fingers of each device merged back, as the schematic states them, and named

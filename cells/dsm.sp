@@ -21,21 +21,4 @@ xint2   vdd   vss   pd    ib2   vicm  vocm  o1p   o1n   vrefp vrefn o2p   o2n
 * Decides at the rise of p1, while the second integrator holds.
 xcomp   vdd   vss   p1    o2p   o2n   bs    bsb   comp
 
-*---- wire estimate -------------------------------------------------------------
-cw1     p1    vss   20f
-cw2     p2    vss   20f
-cw3     p1d   vss   10f
-cw4     p2d   vss   5f
-cw5     rp    vss   15f
-cw6     rn    vss   15f
-cw7     bs    vss   5f
-cw8     vicm  vss   20f
-cw9     vocm  vss   20f
-cw10    vrefp vss   50f
-cw11    vrefn vss   50f
-cw12    inp   vss   30f
-cw13    inn   vss   30f
-cw14    clk   vss   10f
-cw15    pd    vss   10f
-
 .ends dsm
