@@ -124,35 +124,6 @@ def test_wake_worst_branch_in_either_order(tmp_path, taus):
     assert figures["bias_settle_us"][0] == pytest.approx(expected_settle(3e-6), abs=1e-6)
 
 
-def test_wake_gate_voltage_band(tmp_path):
-    # a bias gate 20 mV off at release, decaying with 2 us; at gm/Id of 20 the
-    # band is 0.5 mV, reached after about ln(40) time constants
-    columns = wake_columns([1e-6], lambda k: k % 2)
-    after = np.clip(columns["time"] - RELEASE, 0, None)
-    columns["v_gate"] = 0.6 + 0.02 * np.exp(-after / 2e-6)
-    columns["k_gate"] = np.full_like(after, 20.0)
-    write_table(tmp_path / "wake.dat", columns)
-    code, figures = run("wake.py", tmp_path)
-    assert code == 0
-    starts = np.arange(2e-6, 126e-6, 1e-6)
-    for start in starts:
-        a, b = start - RELEASE, start + 1e-6 - RELEASE
-        offset = 0.02 * 2e-6 * (np.exp(-a / 2e-6) - np.exp(-b / 2e-6)) / 1e-6
-        if offset <= 0.5e-3:
-            break
-    assert figures["bias_settle_us"][0] == pytest.approx((start - RELEASE) * 1e6, abs=1e-6)
-    assert figures["bias_settle_us"][0] > expected_settle(1e-6)
-
-
-def test_wake_gate_voltage_needs_its_weight(tmp_path):
-    columns = wake_columns([1e-6], lambda k: k % 2)
-    columns["v_gate"] = np.full_like(columns["time"], 0.6)
-    write_table(tmp_path / "wake.dat", columns)
-    code, figures = run("wake.py", tmp_path)
-    assert code != 0
-    assert "bias_settle_us" not in figures
-
-
 def test_wake_density_sign(tmp_path):
     columns = wake_columns([1e-6], lambda k: 1 if k % 5 < 3 else 0)
     columns["xinp"], columns["xinn"] = columns["xinn"], columns["xinp"]

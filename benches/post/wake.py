@@ -16,13 +16,11 @@ def cycle_means(time, series, starts):
 
 
 def bias_settle(table, release, rises):
-    """Branch currents (i_*) within 1% of final. A bias voltage v_X counts as
-    its current through gm/Id of its device, column k_X: within 1% / (gm/Id).
-    Returns the clock rise from which every branch stays in its band, and the
-    final level of each branch."""
-    branches = [name for name in table if name.startswith(("i_", "v_"))]
+    """Branch currents (i_*) within 1% of final. Returns the clock rise from
+    which every branch stays in its band, and the final level of each branch."""
+    branches = [name for name in table if name.startswith("i_")]
     if not branches:
-        raise BenchError("no bias branch currents or voltages (columns i_*, v_*)")
+        raise BenchError("no bias branch currents (columns i_*)")
     starts = rises[rises >= release]
     if len(starts) < FINAL_CYCLES + 2:
         raise BenchError("too few clock cycles after release")
@@ -30,20 +28,12 @@ def bias_settle(table, release, rises):
     settled_from = starts[0]
     finals = {}
     for name in branches:
-        current = name.startswith("i_")
-        averages = cycle_means(time, np.abs(table[name]) if current else table[name], starts)
+        averages = cycle_means(time, np.abs(table[name]), starts)
         final = np.mean(averages[-FINAL_CYCLES:])
         finals[name] = final
-        if current:
-            if final <= 0:
-                raise BenchError(f"branch {name} carries no current")
-            outside = np.nonzero(np.abs(averages / final - 1) > SETTLE_BAND)[0]
-        else:
-            weight = "k_" + name[2:]
-            if weight not in table:
-                raise BenchError(f"bias voltage {name} has no gm/Id column {weight}")
-            band = SETTLE_BAND / np.mean(cycle_means(time, table[weight], starts)[-FINAL_CYCLES:])
-            outside = np.nonzero(np.abs(averages - final) > band)[0]
+        if final <= 0:
+            raise BenchError(f"branch {name} carries no current")
+        outside = np.nonzero(np.abs(averages / final - 1) > SETTLE_BAND)[0]
         if len(outside):
             settled_from = max(settled_from, starts[outside[-1] + 1])
     return settled_from, finals
