@@ -82,6 +82,7 @@ FLOW_GDS := build/flow/results/ihp-sg13g2/sinc3_dec/base/6_final.gds
 
 plots: layout
 	$(call klayout,plot_integ1) -r layout/plot.py -rd gds=build/gds/integ1.gds -rd png=doc/integ1_layout.png
+	$(call klayout,plot_dsm) -r layout/plot.py -rd gds=build/gds/dsm.gds -rd png=doc/dsm_layout.png
 	test -f $(FLOW_GDS) || flow/run.sh
 	$(call klayout,plot_flow) -r layout/plot.py -rd gds=$(FLOW_GDS) -rd png=doc/decimator_routed.png
 
