@@ -19,7 +19,8 @@ test:
 
 # Only SIGNOFF PASS is signed off. SIGNOFF OPEN passes here while every open item
 # stands in signoff/pending. The drawn first integrator is signed off on its own
-# first, then the modulator with the extracted integ1 in place.
+# first, then the drawn modulator with its power-down current, then every row on
+# the extracted modulator.
 # The pending list is printed whatever the verdict. The second line of times
 # is the CPU of every simulation of both runs (user and system, children).
 # signoff shares its jobs among the planted faults, which run side by side, so
@@ -27,7 +28,7 @@ test:
 # then the third. One job more than cores gave each of three faults three on 8
 # cores, and stretches the other runs less than half as many again. No fault
 # reruns the model bench now, and each of the four has two (design notes, 1.2).
-CONFIGS      := signoff/integ1.toml $(CONFIG)
+CONFIGS      := signoff/integ1.toml signoff/dsm.toml $(CONFIG)
 SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 
 signoff: layout extract
@@ -155,7 +156,7 @@ demo:
 	signoff sim $(CONFIG) wake --corner typ --samples 0 --at xin=0.25
 
 probe:
-	signoff sim $(CONFIG) probe --corner typ,slow,fast
+	signoff sim runs/long.toml probe --corner typ,slow,fast -j 3
 
 # Eight wake runs at the slow corner, 106 cycles each, with the input moved in
 # steps of 3e-4. A stop is deterministic but chaotic, so one passing run shows

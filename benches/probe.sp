@@ -3,7 +3,7 @@ dsm CPU time probe over 10 clock cycles
 * probe.sp  -  simulator cost of one clock cycle of the whole modulator
 *------------------------------------------------------------------------------
 * Not behind a locked row. Run at each corner with
-*   signoff sim signoff/shudsm.toml probe --corner typ,slow,fast
+*   make probe
 * The post script divides the transient analysis time by the cycles simulated.
 .include benches/modulator.inc
 
