@@ -36,44 +36,44 @@ xmpdyn   yn    pd    vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u
 *---- bias ----------------------------------------------------------------------
 xmbias   ib    ib    vdds  vdd   sg13_lv_pmos  w=20u   l=2u     ng=10  $ 0.5 uA per 2 um finger; every ib mirror at L = 2 um
 xmpbn    vbn   ib    vdds  vdd   sg13_lv_pmos  w=4u    l=2u     ng=2
-xmbn     vbn   vbn   vss   vss   sg13_lv_nmos  w=2u    l=2u            $ density of the folded sinks
+xmbn     vbn   vbn   vss   vss   sg13_lv_nmos  w=2u    l=4u            $ one finger of the folded sinks
 xmpcn    vcn   ib    vdds  vdd   sg13_lv_pmos  w=4u    l=2u     ng=2
-xmdcn    vcn   vcn   vss   vss   sg13_lv_nmos  w=0.4u  l=2u            $ vgs of cascode plus 130 mV
+xmdcn    vcn   vcn   vss   vss   sg13_lv_nmos  w=0.3u  l=4u            $ vgs of cascode plus 180 mV
 xcvcn    vcn   vss   cap_cmim      w=6.5u  l=6.5u                  $ 65 fF, holds vcn above vss while ib falls after release
-xmncp    vcp   vbn   vss   vss   sg13_lv_nmos  w=2u    l=2u
-xmdcp    vcp   vcp   vdds  vdd   sg13_lv_pmos  w=0.5u  l=1u            $ 150 mV across the top sources
+xmncp    vcp   vbn   vss   vss   sg13_lv_nmos  w=2u    l=4u
+xmdcp    vcp   vcp   vdds  vdd   sg13_lv_pmos  w=0.3u  l=3u            $ 300 mV across the tops, 90 mV over their vdsat
 
 *---- input pair and tail -------------------------------------------------------
-xmtail   tail  ib    vdds  vdd   sg13_lv_pmos  w=28u   l=2u     ng=14  $ 7 uA, slew over compensation; L for a tail current that ignores the input common mode
-xmip     xp    inp   tail  tail  sg13_lv_pmos  w=40u   l=0.5u   ng=8   $ 20 um2 for flicker, weak inversion
-xmin     xn    inn   tail  tail  sg13_lv_pmos  w=40u   l=0.5u   ng=8
+xmtail   tail  ib    vdds  vdd   sg13_lv_pmos  w=36u   l=2u     ng=18  $ 9 uA, pair gm against sinks and tops for the thermal share; L for a tail current that ignores the input common mode
+xmip     xp    inp   tail  tail  sg13_lv_pmos  w=48u   l=0.5u   ng=8   $ 24 um2 for flicker, weak inversion
+xmin     xn    inn   tail  tail  sg13_lv_pmos  w=48u   l=0.5u   ng=8
 
 *---- folded cascode ------------------------------------------------------------
-xmfoldp  xp    vbn   vss   vss   sg13_lv_nmos  w=11u   l=2u     ng=2   $ 5.5 uA, pair plus cascode
-xmfoldn  xn    vbn   vss   vss   sg13_lv_nmos  w=11u   l=2u     ng=2
+xmfoldp  xp    vbn   vss   vss   sg13_lv_nmos  w=16u   l=4u     ng=8   $ 7.7 uA, pair plus cascode; L for flicker
+xmfoldn  xn    vbn   vss   vss   sg13_lv_nmos  w=16u   l=4u     ng=8
 xmcasnp  yp    vcn   xp    vss   sg13_lv_nmos  w=4u    l=0.5u
 xmcasnn  yn    vcn   xn    vss   sg13_lv_nmos  w=4u    l=0.5u
 xmcaspp  yp    vcp   tp    vdd   sg13_lv_pmos  w=4u    l=0.5u
 xmcaspn  yn    vcp   tn    vdd   sg13_lv_pmos  w=4u    l=0.5u
-xmtopp   tp    vtp   vdds  vdd   sg13_lv_pmos  w=4u    l=1u     ng=2   $ 2 uA, set by the CMFB
-xmtopn   tn    vtp   vdds  vdd   sg13_lv_pmos  w=4u    l=1u     ng=2
+xmtopp   tp    vtp   vdds  vdd   sg13_lv_pmos  w=4.5u  l=3u     ng=3   $ 3.2 uA, set by the CMFB; L for flicker; below 3 uA the loop lost gain margin
+xmtopn   tn    vtp   vdds  vdd   sg13_lv_pmos  w=4.5u  l=3u     ng=3
 
 *---- output stage --------------------------------------------------------------
 xmoutp   outp  yp    vss   vss   sg13_lv_nmos  w=2u    l=0.5u           $ vgs clears the cascode headroom
 xmoutn   outn  yn    vss   vss   sg13_lv_nmos  w=2u    l=0.5u
-xmloadp  outp  ib    vdds  vdd   sg13_lv_pmos  w=32u   l=2u     ng=16  $ 8 uA for 5 V/us into 1.1 pF; L so the current ignores the output swing
+xmloadp  outp  ib    vdds  vdd   sg13_lv_pmos  w=32u   l=2u     ng=16  $ 8 uA, 4.6 V/us at slow into the integrator and Cc; L so the current ignores the output swing
 xmloadn  outn  ib    vdds  vdd   sg13_lv_pmos  w=32u   l=2u     ng=16
 
 *---- cascode compensation ------------------------------------------------------
-xccp     outp  xp    cap_cmim      w=22.5u  l=22.5u                     $ 0.8 pF
-xccn     outn  xn    cap_cmim      w=22.5u  l=22.5u
+xccp     outp  xp    cap_cmim      w=27u    l=27u                       $ 1.1 pF, sets the crossover over which the thermal share is sampled
+xccn     outn  xn    cap_cmim      w=27u    l=27u
 
 *---- common-mode feedback --------------------------------------------------------
 * The control node drives the PMOS tops through an NMOS and a diode. The extra
 * inversion is needed because the output stage inverts.
-xmcm     vtp   ctrl  cms   vss   sg13_lv_nmos  w=2u    l=2u            $ copy of the vbn diode
+xmcm     vtp   ctrl  cms   vss   sg13_lv_nmos  w=2u    l=4u            $ copy of the vbn diode
 xmcms    cms   pdb   vss   vss   sg13_lv_nmos  w=2u    l=0.13u          $ series pd switch, a few mV
-xmcmd    vtp   vtp   vdds  vdd   sg13_lv_pmos  w=2u    l=1u
+xmcmd    vtp   vtp   vdds  vdd   sg13_lv_pmos  w=1.5u  l=3u             $ one finger of the tops
 
 xcsp     outp  ctrl  cap_cmim      w=8.9u   l=8.9u
 xcsn     outn  ctrl  cap_cmim      w=8.9u   l=8.9u
