@@ -1,6 +1,6 @@
 Loop-gain phase margin of both integrators, differential and common mode
 *------------------------------------------------------------------------------
-* loop.sp  -  ota loop phase margin, both integrators and phases
+* loop.sp  -  opamp loop phase margin, both integrators and phases
 *------------------------------------------------------------------------------
 * Each integrator phase is a separate ota instance with its switches held static.
 * The differential loop is broken at the ota outputs by Middlebrook's double
@@ -39,7 +39,8 @@ cwout    out   vss  10f
 .ends comparator
 
 *---- one integrator phase ------------------------------------------------------------
-* sample and hold are the gate levels of the Cs switches (p2 and p1).
+* sample and hold are the gate levels of the Cs switches (p2 and p1). phase holds
+* the first integrator's ota, phase2 the second's ota2, with the same network.
 .subckt phase vdd vss ib vicm vocm vref outp outn bop bon p1 p1b p2 p2b
 + wci=31.6u wcs=18.2u wload=15.76u
 xdut     vdd vss vss ib inp inn outp outn vocm p1 p1b p2 p2b  ota
@@ -59,6 +60,22 @@ ecm      servoc  vss   vol='max(0.1, min(0.8, 0.5*(v(outp)+v(outn)) - v(vocm) + 
 lcm      servoc  xdut.ctrl  1e9
 .ends phase
 
+.subckt phase2 vdd vss ib vicm vocm vref outp outn bop bon p1 p1b p2 p2b
++ wci=31.6u wcs=18.2u wload=15.76u
+xdut     vdd vss vss ib inp inn outp outn vocm p1 p1b p2 p2b  ota2
+xsidep   vdd vss vicm vref inp bon p2 p1  side  wci={wci} wcs={wcs}
+xsiden   vdd vss vicm vref inn bop p2 p1  side  wci={wci} wcs={wcs}
+xloadp   bop   vss   cap_cmim  w={wload}  l={wload}
+xloadn   bon   vss   cap_cmim  w={wload}  l={wload}
+
+esp      servop  vicm  vol='-0.5*(v(bop)-v(bon))'
+esn      servon  vicm  vol='0.5*(v(bop)-v(bon))'
+lsp      servop  inp   1e9
+lsn      servon  inn   1e9
+ecm      servoc  vss   vol='max(0.1, min(0.8, 0.5*(v(outp)+v(outn)) - v(vocm) + v(xdut.vbn)))'
+lcm      servoc  xdut.ctrl  1e9
+.ends phase2
+
 *---- supplies and bias -----------------------------------------------------------
 .param vz=1 iz=0 icm=0 cdead=1e-18
 vdd      vdd   0  {vdd}
@@ -77,8 +94,8 @@ iibd     ibd   0  5u
 * c: second integrator, p2     d: second integrator, p1
 xa  vdd 0 iba vicm vocm vrefp oap oan nap nan  0  hi hi 0   phase  wci=31.6u  wcs=18.2u   wload=15.76u
 xb  vdd 0 ibb vicm vocm vrefp obp obn nbp nbn  hi 0  0  hi  phase  wci=31.6u  wcs=18.2u   wload=15.76u
-xc  vdd 0 ibc vicm vocm vrefp ocp ocn ncp ncn  0  hi hi 0   phase  wci=25.77u wcs=12.85u  wload=1u
-xd  vdd 0 ibd vicm vocm vrefp odp odn ndp ndn  hi 0  0  hi  phase  wci=25.77u wcs=12.85u  wload=1u
+xc  vdd 0 ibc vicm vocm vrefp ocp ocn ncp ncn  0  hi hi 0   phase2 wci=25.77u wcs=12.85u  wload=1u
+xd  vdd 0 ibd vicm vocm vrefp odp odn ndp ndn  hi 0  0  hi  phase2 wci=25.77u wcs=12.85u  wload=1u
 
 xnextp   0 vicm nbp  nextcs
 xnextn   0 vicm nbn  nextcs

@@ -193,7 +193,19 @@ cwtop    top   vss  3f
 .ends side
 """
 
-OPAMP_AC = """
+def second_opamp(text, *names):
+    """The deck text with each named subcircuit repeated as NAME2 around ota2,
+    the second integrator's opamp."""
+    for name in names:
+        block = re.search(rf"^\.subckt {name}\s.*?^\.ends {name}\n", text, re.M | re.S).group(0)
+        copy = (block.replace(f".subckt {name} ", f".subckt {name}2 ")
+                .replace(f".ends {name}", f".ends {name}2")
+                .replace("  ota\n", "  ota2\n"))
+        text = text.replace(block, block + "\n" + copy)
+    return text
+
+
+OPAMP_AC = second_opamp("""
 *---- opamp with a DC servo -----------------------------------------------------
 * The servos sit behind large inductors, so they set the operating point and are
 * open at the measured frequencies. ecm stands for the settled CMFB charge.
@@ -247,7 +259,7 @@ iibc     ibc   0  5u
 xfirst   vdd 0 vicm vocm ib1 drive o1p o1n  0  hi hi 0  openloop
 xload1p  o1p   0  cap_cmim  w=27u     l=27u
 xload1n  o1n   0  cap_cmim  w=27u     l=27u
-xsecond  vdd 0 vicm vocm ib2 drive o2p o2n  hi 0  0  hi  openloop
+xsecond  vdd 0 vicm vocm ib2 drive o2p o2n  hi 0  0  hi  openloop2
 xload2p  o2p   0  cap_cmim  w=15.1u   l=15.1u
 xload2n  o2n   0  cap_cmim  w=15.1u   l=15.1u
 xcomp2p  0  o2p  comparator
@@ -255,7 +267,7 @@ xcomp2n  0  o2n  comparator
 
 *---- loop gain of each integrator in p2 -------------------------------------------
 xa  vdd 0 iba vicm vocm vrefp vrefp oap oan nap nan  integrating  wci=31.6u  wcs=18.2u   wload=15.76u
-xc  vdd 0 ibc vicm vocm vrefp vrefp ocp ocn ncp ncn  integrating  wci=25.77u wcs=12.85u  wload=1u
+xc  vdd 0 ibc vicm vocm vrefp vrefp ocp ocn ncp ncn  integrating2 wci=25.77u wcs=12.85u  wload=1u
 xcompcp  0 ncp  comparator
 xcompcn  0 ncn  comparator
 
@@ -306,15 +318,17 @@ setplot previous
 let noise_density = inoise_spectrum
 wrdata opamp_noise.dat noise_density
 .endc
-"""
+""", "openloop", "integrating")
 
-OPAMP_STEP = """
+OPAMP_STEP = second_opamp("""
 *---- each integrator in p2, bottom plates stepped ---------------------------------
 * A step far beyond the output range, so the output slews and then clips.
 """ + SIDE + COMPARATOR_LOAD + """
 * With the sign-off options this deck stopped at its first step at slow and
-* fast ('timestep too small' at 2 ps); a tighter reltol passes all three.
-.option reltol=1e-5
+* fast ('timestep too small' at 2 ps). reltol=1e-5 passed all three until ota2
+* came in, then stopped at slow, 0 C at its first step; 1e-6 passes typ, slow
+* and fast at 0 and 70 C.
+.option reltol=1e-6
 
 .subckt stepped vdd vss vicm vocm ib refp refn outp outn  wci=31.6u wcs=18.2u
 xdut     vdd vss vss ib inp inn outp outn vocm 0 vdd vdd 0  ota
@@ -340,7 +354,7 @@ vstepn   refn  0  pwl(0 {0.5*vdd} 20n {0.5*vdd} 21n {0.5*vdd + 2.5})
 xfirst   vdd 0 vicm vocm ib1 refp refn o1p o1n  stepped  wci=31.6u  wcs=18.2u
 xload1p  o1p   0   cap_cmim  w=15.76u  l=15.76u
 xload1n  o1n   0   cap_cmim  w=15.76u  l=15.76u
-xsecond  vdd 0 vicm vocm ib2 refp refn o2p o2n  stepped  wci=25.77u wcs=12.85u
+xsecond  vdd 0 vicm vocm ib2 refp refn o2p o2n  stepped2 wci=25.77u wcs=12.85u
 xcomp2p  0  o2p  comparator
 xcomp2n  0  o2n  comparator
 
@@ -353,9 +367,9 @@ set wr_singlescale
 set wr_vecnames
 wrdata opamp_step.dat out1 out2
 .endc
-"""
+""", "stepped")
 
-OPAMP_DC = """
+OPAMP_DC = second_opamp("""
 *---- each opamp in its integrator, output held by a DC servo ------------------------
 * The servo drives the inputs so that the differential output follows vx. The
 * input it needs is the opamp's error at that output. Each input stays within
@@ -387,7 +401,7 @@ vy       y     0  0
 etarget  target  0  vol='v(x) - v(y)'
 
 xfirst   vdd 0 vicm vocm ib1 target o1p o1n  held  wci=31.6u  wcs=18.2u
-xsecond  vdd 0 vicm vocm ib2 target o2p o2n  held  wci=25.77u wcs=12.85u
+xsecond  vdd 0 vicm vocm ib2 target o2p o2n  held2 wci=25.77u wcs=12.85u
 
 .control
 set num_threads=1
@@ -402,7 +416,7 @@ let common1 = 0.5*(v(o1p) + v(o1n)) - v(vocm)
 let common2 = 0.5*(v(o2p) + v(o2n)) - v(vocm)
 wrdata opamp_dc_{side}.dat out1 in1 out2 in2 common1 common2
 """ for side, source in (("up", "vx"), ("down", "vy"))) + """.endc
-"""
+""", "held")
 
 SWITCH = """
 *---- input switch of the first integrator ------------------------------------------

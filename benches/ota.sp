@@ -1,11 +1,11 @@
-Open-loop DC gain of the ota with the loads of both integrators
+Open-loop DC gain of ota and ota2 at the loads of their integrators
 *------------------------------------------------------------------------------
-* ota.sp  -  ota open-loop differential DC gain
+* ota.sp  -  opamp open-loop differential DC gain
 *------------------------------------------------------------------------------
-* The first instance carries the first-integrator load with p2 high, the second
-* the second-integrator load with p1 high. The gain is read at 1 Hz, well below
-* the dominant pole, with the DC servos behind large inductors and the test
-* signal coupled in through a large capacitor.
+* The first instance, ota, carries the first-integrator load with p2 high, the
+* second, ota2, the second-integrator load with p1 high. The gain is read at
+* 1 Hz, well below the dominant pole, with the DC servos behind large inductors
+* and the test signal coupled in through a large capacitor.
 
 *---- comparator input device ------------------------------------------------------
 .subckt comparator vss out
@@ -15,7 +15,7 @@ vtail    tail  vss  0.15
 cwout    out   vss  10f
 .ends comparator
 
-*---- ota under test with servos -------------------------------------------------------
+*---- each opamp under test with servos ------------------------------------------------
 .subckt bench vdd vss vicm vocm ib outp outn p1 p1b p2 p2b
 xdut     vdd vss vss ib inp inn outp outn vocm p1 p1b p2 p2b  ota
 
@@ -34,6 +34,22 @@ vtestp   test    vss   dc 0 ac 0.5
 vtestn   testn   vss   dc 0 ac -0.5
 .ends bench
 
+.subckt bench2 vdd vss vicm vocm ib outp outn p1 p1b p2 p2b
+xdut     vdd vss vss ib inp inn outp outn vocm p1 p1b p2 p2b  ota2
+
+esp      servop  vicm  vol='-0.5*(v(outp)-v(outn))'
+esn      servon  vicm  vol='0.5*(v(outp)-v(outn))'
+lsp      servop  inp   1e9
+lsn      servon  inn   1e9
+ecm      servoc  vss   vol='max(0.1, min(0.8, 0.5*(v(outp)+v(outn)) - v(vocm) + v(xdut.vbn)))'
+lcm      servoc  xdut.ctrl  1e9
+
+ctestp   test    inp   1
+ctestn   testn   inn   1
+vtestp   test    vss   dc 0 ac 0.5
+vtestn   testn   vss   dc 0 ac -0.5
+.ends bench2
+
 *---- supplies and bias ----------------------------------------------------------------
 vdd      vdd   0  {vdd}
 vocm     vocm  0  {0.53*vdd}
@@ -48,7 +64,7 @@ xload1p  o1p   0  cap_cmim  w=27u     l=27u                  $ 1.1 pF
 xload1n  o1n   0  cap_cmim  w=27u     l=27u
 
 *---- second integrator, p1 high --------------------------------------------------------
-xsecond  vdd 0 vicm vocm ibsecond  o2p o2n  hi 0  0  hi  bench
+xsecond  vdd 0 vicm vocm ibsecond  o2p o2n  hi 0  0  hi  bench2
 xload2p  o2p   0  cap_cmim  w=15.1u   l=15.1u                $ Ci2 in series with Cs2 and Cp
 xload2n  o2n   0  cap_cmim  w=15.1u   l=15.1u
 xcomp2p  0  o2p  comparator

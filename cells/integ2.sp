@@ -1,14 +1,14 @@
 *------------------------------------------------------------------------------
 * integ2.sp  -  second integrator, Cs 0.25 pF, Ci 1.0 pF
 *------------------------------------------------------------------------------
-.include ota.sp
+.include ota2.sp
 .include bootsw.sp
 
 .subckt integ2 vdd vss pd ib vicm vocm vinp vinn vrefp vrefn outp outn
 + p1 p1b p1d p2 p2b p2d rp rn
 
 *---- opamp -------------------------------------------------------------------
-xota    vdd   vss   pd    ib    vgp   vgn   outp  outn  vocm  p1  p1b  p2  p2b  ota
+xota    vdd   vss   pd    ib    vgp   vgn   outp  outn  vocm  p1  p1b  p2  p2b  ota2
 
 *---- input switches ----------------------------------------------------------
 * The input switches open on p1d, after the vicm switches, for bottom-plate sampling.
