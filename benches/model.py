@@ -143,7 +143,7 @@ def capacitance(text, ends, area, side):
 def capacitors(run):
     area, side = cap_corner(run.header)
     first = subcircuit(run.netlist, "integ1")
-    second = subcircuit(os.path.join(ROOT, "cells", "integ2.sp"), "integ2")
+    second = subcircuit(run.netlist, "integ2")
     return {"cs1": capacitance(first, ("cpr", "cpl"), area, side),
             "ci1": capacitance(first, ("vgn", "outp"), area, side),
             "cs2": capacitance(second, ("cpr", "cpl"), area, side),
@@ -153,7 +153,6 @@ def capacitors(run):
 #==============================================================================
 # Decks
 #==============================================================================
-# The cells above the listed blocks, without their includes.
 def kit_cell(header, name):
     """A standard cell that the listed blocks do not bring, from the kit's SPICE."""
     match = re.search(r"^\.lib\s+(\S+)/libs\.tech/ngspice/models/", open(header).read(), re.M | re.I)
@@ -163,12 +162,11 @@ def kit_cell(header, name):
                                    "sg13g2_stdcell.spice"), name)
 
 
-def upper_cells():
-    text = ""
-    for name in ("integ2", "dsm"):
-        with open(os.path.join(ROOT, "cells", name + ".sp")) as handle:
-            text += "".join(line for line in handle if not line.lower().startswith(".include"))
-    return text
+def load_inverter(run):
+    """The kit inverter that loads bs, unless the listed cells bring it."""
+    if re.search(r"^\.subckt\s+sg13g2_inv_1\s", open(run.netlist).read(), re.M | re.I):
+        return ""
+    return kit_cell(run.header, "sg13g2_inv_1")
 
 
 COMPARATOR_LOAD = """
@@ -535,10 +533,10 @@ end
 """
 
 
-def modulator_body(cycles):
+def modulator_body(run, cycles):
     stop = RELEASE + cycles * 1e-6 + 0.6e-6
     return f"""
-{upper_cells()}
+{load_inverter(run)}
 .param xin={XIN}
 .param vcm={{(vrefp + vrefn) / 2}}
 .param vhalf={{xin * (vrefp - vrefn) / 2}}
@@ -1173,7 +1171,7 @@ def main():
 
     # the long transistor run goes first, beside the block decks
     run.deck("modulator", "dsm ones-density at a quarter of full scale for the model bench",
-             modulator_body(WAIT + DENSITY_BITS))
+             modulator_body(run, WAIT + DENSITY_BITS))
     modulator = run.start("modulator")
     try:
         blocks = characterise(run)
