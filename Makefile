@@ -56,7 +56,7 @@ pending:
 klayout = mkdir -p build/tmp/$(1) && TMPDIR=$(CURDIR)/build/tmp/$(1) \
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-DRAWN := integ1 integ2 ota bootsw comp clkgen iref dsm
+DRAWN := integ1 integ2 ota ota2 bootsw comp clkgen iref dsm
 
 layout: $(DRAWN:%=build/gds/%.gds) build/lef/dsm.lef
 

@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw
 from integ1 import draw_integrator
 from integ1_caps import INTEG2, draw_caps
-from ota import draw_ota
+from ota2 import draw_ota2
 
 # The same switch row as the first integrator, in the same order.
 SWITCHES  = [("xsinp", "p1d", "vinp",  "cpl"), ("xsrpp", "rp", "vrefp", "cpl"),
@@ -18,7 +18,7 @@ SWITCHES  = [("xsinp", "p1d", "vinp",  "cpl"), ("xsrpp", "rp", "vrefp", "cpl"),
 
 
 def draw_integ2(ly):
-    return draw_integrator(ly, "integ2", draw_caps(ly, "integ2_caps", INTEG2), draw_ota(ly), SWITCHES)
+    return draw_integrator(ly, "integ2", draw_caps(ly, "integ2_caps", INTEG2), draw_ota2(ly), SWITCHES)
 
 
 if "out" in globals():
