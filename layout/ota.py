@@ -375,6 +375,11 @@ def mos_width(l, ng):
     return ng * (l + 0.38) + 0.3
 
 
+def twin_nets(ng, source, drain):
+    """Nets of the right twin of a device, so that its columns mirror the left's."""
+    return [drain, source] if ng % 2 else [source, drain]
+
+
 def interdigitate(order, devices, shared):
     """Runs of one diffusion: (owner, first finger, nets) for each run of gates.
 
@@ -478,7 +483,7 @@ class Opamp:
         wa = mos_width(l, ng)
         wd = mos_width(l, 1)
         self.load_p = pmos(s, w, l, ng, axis - 0.3 - wa, ROW_A, ["vdds", "outp"], "ib")
-        self.load_n = pmos(s, w, l, ng, axis + 0.3, ROW_A, ["vdds", "outn"], "ib")
+        self.load_n = pmos(s, w, l, ng, axis + 0.3, ROW_A, twin_nets(ng, "vdds", "outn"), "ib")
         f = w / ng
         dummies = [pmos(s, f, l, 1, self.load_p.x0 - GAP - wd, ROW_A, ["vdd", "vdd"], "vdd"),
                    pmos(s, f, l, 1, self.load_n.x1 + GAP, ROW_A, ["vdd", "vdd"], "vdd")]
@@ -491,9 +496,8 @@ class Opamp:
         self.row_a_ends = dummies[0].x0, dummies[1].x1
 
         self.ya_s, self.ya_d = ROW_A + 0.45, ROW_A + f - 0.45
-        for dev in (self.load_p, self.load_n):
-            dev.strap("vdds", self.ya_s)
-        s.hwire("Metal2", self.load_p.col(ng), self.load_n.col(0), self.ya_s, "vdds")
+        xs = self.load_p.strap("vdds", self.ya_s) + self.load_n.strap("vdds", self.ya_s)
+        s.hwire("Metal2", min(xs), max(xs), self.ya_s, "vdds")
         self.load_p.strap("outp", self.ya_d)
         self.load_n.strap("outn", self.ya_d)
 
@@ -526,7 +530,6 @@ class Opamp:
                 w, l, total = z[key]
                 ng = ng or total
                 dev = pmos(s, w * ng / total, l, ng, x, ROW_B, ["vdds", drain], "ib")
-            dev.key = key
             devices.append(dev)
             x = dev.x1 + GAP
         finger = z["xmbias"][0] / z["xmbias"][2]
@@ -534,7 +537,6 @@ class Opamp:
         for dev in devices:
             dev.bar("top")
         dummy_l, pbn, bias_l, tail, bias_r, pcn, dummy_r = devices
-        self.tail_dev, self.pbn, self.pcn = tail, pbn, pcn
         for dev in (dummy_l, dummy_r):
             dev.short("vdd", dev.y0)
             s.column(dev.col(0), ROW_B + 1.0, HEIGHT - 0.7, "vdd", bottom="Metal1")
@@ -718,9 +720,8 @@ class Opamp:
         s.column(self.puib.col(0), Y_LOW, IB_Y0 + 0.3, "ib", bottom=None)
         s.column(self.putp.col(0), Y_LOW, VTP_Y, "vtp", bottom=None)
 
-        # pull-ups of ib and vtp, vdd shields
+        # pdb to the pull-ups of ib and vtp and to the CMFB's series switch
         s.hwire("Metal2", self.putp.gate_center(0), self.x_pdb_right(), PDB_Y, "pdb")
-        self.shields = [(SH1_Y, self.putp.gate_center(0) - 0.5), (SH2_Y, 0.15), (SH3_Y, 0.15)]
 
         # cascodes: tp from the tops, yp down to row N
         for dev, net in ((self.cas_p, "tp"), (self.cas_n, "tn")):
@@ -742,7 +743,7 @@ class Opamp:
         wt = mos_width(l, ng)
         wd = mos_width(l, 1)
         top_p = pmos(s, w, l, ng, axis - 0.3 - wt, ROW_T, ["vdds", "tp"], "vtp")
-        top_n = pmos(s, w, l, ng, axis + 0.3, ROW_T, ["tn", "vdds"] if ng % 2 else ["vdds", "tn"], "vtp")
+        top_n = pmos(s, w, l, ng, axis + 0.3, ROW_T, twin_nets(ng, "vdds", "tn"), "vtp")
         dummy_l = pmos(s, f, l, 1, top_p.x0 - GAP - wd, ROW_T, ["vdd", "vdd"], "vdd")
         dummy_r = pmos(s, f, l, 1, top_n.x1 + GAP, ROW_T, ["vdd", "vdd"], "vdd")
         s.rect("pSD", dummy_l.x0 - 0.18, ROW_T - 0.3, dummy_r.x1 + 0.18, ROW_T + f + 0.3)
@@ -773,7 +774,7 @@ class Opamp:
         wf = mos_width(l, ng)
         wd = mos_width(l, 1)
         self.fold_p = nmos(s, w, l, ng, axis - 0.3 - wf, ROW_D, ["vss", "xp"], "vbn")
-        self.fold_n = nmos(s, w, l, ng, axis + 0.3, ROW_D, ["vss", "xn"], "vbn")
+        self.fold_n = nmos(s, w, l, ng, axis + 0.3, ROW_D, twin_nets(ng, "vss", "xn"), "vbn")
         dummy_l = nmos(s, f, l, 1, self.fold_p.x0 - GAP - wd, ROW_D, ["vss", "vss"], "vss")
         dummy_r = nmos(s, f, l, 1, self.fold_n.x1 + GAP, ROW_D, ["vss", "vss"], "vss")
         self.sink_dummies = dummy_l, dummy_r
@@ -995,7 +996,7 @@ class Opamp:
         s.hwire("Metal2", 0.35, max(ends["vcn"], self.mirror(self.x_xp)), VCN_Y, "vcn")
 
         # shields, each tied to the vdd column beside the switch
-        s.hwire("Metal2", self.shields[0][1], self.x_pdb_right() + 0.5, SH1_Y, "vdd", width=0.2)
+        s.hwire("Metal2", self.putp.gate_center(0) - 0.5, self.x_pdb_right() + 0.5, SH1_Y, "vdd", width=0.2)
         for y in (SH2_Y, SH3_Y):
             s.hwire("Metal2", 0.15, x_end, y, "vdd", width=0.2)
         for y in (SH1_Y, SH2_Y, SH3_Y):
