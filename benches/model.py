@@ -323,10 +323,11 @@ OPAMP_STEP = second_opamp("""
 * A step far beyond the output range, so the output slews and then clips.
 """ + SIDE + COMPARATOR_LOAD + """
 * With the sign-off options this deck stopped at its first step at slow and
-* fast ('timestep too small' at 2 ps). reltol=1e-5 passed all three until ota2
-* came in, then stopped at slow, 0 C at its first step; 1e-6 passes typ, slow
-* and fast at 0 and 70 C.
-.option reltol=1e-6
+* fast ('timestep too small' at 2 ps). With ota2 in it, reltol=1e-5 and 1e-6
+* alone stopped at the first time point too, at typ and at slow, 0 C, and
+* abstol=1e-14 took every stop away: typ, slow and fast at 0 and 70 C, each
+* with four step levels 0.1 mV apart.
+.option reltol=1e-5 abstol=1e-14
 
 .subckt stepped vdd vss vicm vocm ib refp refn outp outn  wci=31.6u wcs=18.2u
 xdut     vdd vss vss ib inp inn outp outn vocm 0 vdd vdd 0  ota
