@@ -16,7 +16,10 @@
 # benches then read bias currents by name. Devices inside kit cells, and any
 # whose nets two schematic devices share, keep Magic's numbers.
 #
-#   python3 tools/reduce_netlist.py build/extracted/integ1.spice build/extracted/integ1_sim.spice [cells]
+# The wire capacitors are reduced last (see the section below), because the
+# solver's factor time and the timestep control follow their count.
+#
+#   python3 tools/reduce_netlist.py build/extracted/integ1.spice build/extracted/integ1_sim.spice [cells] [--floor 0.1f]
 import glob
 import os
 import re
@@ -25,6 +28,10 @@ import sys
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 SUMMED     = ("w", "ad", "as", "pd", "ps")
 SCALE      = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+GROUND     = "vss"
+RAILS      = ("vss", "vdd")
+FLOOR      = 0.1e-15
+HOLD_DOWN  = 1e12
 
 
 class NetlistError(Exception):
@@ -127,6 +134,110 @@ def schematic_names(cells, top):
 
 
 #==============================================================================
+# Capacitor reduction
+#==============================================================================
+# Magic writes one capacitor for every pair of nets that see each other, most
+# of them under a femtofarad. Three steps keep each net's own capacitance and
+# drop most of the elements.
+#
+# A floating net (no device, no port, only Magic's hold-down resistor) is
+# removed by the star-mesh transform: each pair of its neighbours i and j gets
+# Ci Cj / sum(C) in series, which is exact for a net that holds no charge.
+# Parallel capacitors are summed, and one with both ends on a net is dropped.
+# A coupling below the floor between two nets that are not rails is replaced by
+# the same value to vss at each end, so each net keeps its total capacitance
+# and only the charge that one net kicks into the other is lost.
+def capacitor(line):
+    """(a, b, value) of a two-terminal capacitor line, or None for any other line."""
+    words = line.split()
+    if len(words) < 4 or not words[0].upper().startswith("C") or "=" in words[3]:
+        return None
+    return words[1], words[2], number(words[3])
+
+
+def element_nets(line):
+    """Nets of a device or resistor line, and whether it is a hold-down resistor."""
+    words = line.split("$")[0].split()
+    if not words or words[0][0] in "*.+":
+        return [], False
+    kind = words[0][0].upper()
+    if kind == "R":
+        hold = "0" in words[1:3] and len(words) > 3 and number(words[3]) >= HOLD_DOWN
+        return words[1:3], hold
+    if kind == "X":
+        terms = [word for word in words[1:] if "=" not in word]
+        return terms[:-1], False
+    return words[1:3], False
+
+
+def add(caps, a, b, value):
+    if a == b:
+        return
+    pair = tuple(sorted((a, b)))
+    caps[pair] = caps.get(pair, 0.0) + value
+
+
+def fold_floating(caps, floating):
+    for net in floating:
+        around = {}
+        for pair in [pair for pair in caps if net in pair]:
+            other = pair[1] if pair[0] == net else pair[0]
+            around[other] = caps.pop(pair)
+        total = sum(around.values())
+        if total <= 0:
+            continue
+        neighbours = sorted(around)
+        for index, first in enumerate(neighbours):
+            for second in neighbours[index + 1:]:
+                add(caps, first, second, around[first] * around[second] / total)
+
+
+def lump_couplings(caps, floor):
+    lumped = 0.0
+    for pair in [pair for pair, value in caps.items() if value < floor]:
+        if pair[0] in RAILS or pair[1] in RAILS:
+            continue
+        value = caps.pop(pair)
+        add(caps, pair[0], GROUND, value)
+        add(caps, pair[1], GROUND, value)
+        lumped += value
+    return lumped
+
+
+def reduce_capacitors(lines, ports, floor=FLOOR):
+    caps, kept, used, holds, first = {}, [], set(ports), {}, None
+    for line in lines:
+        found = capacitor(line)
+        if found:
+            add(caps, *found)
+            if first is None:
+                first = len(kept)
+            continue
+        nets, hold = element_nets(line)
+        if hold:
+            holds[[net for net in nets if net != "0"][0]] = len(kept)
+        else:
+            used.update(nets)
+        kept.append(line)
+    before = sum(1 for line in lines if capacitor(line))
+    if first is None:
+        return kept, {"before": 0, "after": 0, "floating": 0, "lumped": 0.0, "coupling": 0.0}
+
+    floating = sorted(net for net in {net for pair in caps for net in pair} if net not in used)
+    fold_floating(caps, floating)
+    coupling = sum(value for pair, value in caps.items()
+                   if pair[0] not in RAILS and pair[1] not in RAILS)
+    lumped = lump_couplings(caps, floor)
+
+    dropped = {holds[net] for net in floating if net in holds}
+    written = [f"Cw{index} {a} {b} {value:.6g}\n" for index, ((a, b), value) in enumerate(caps.items())]
+    text = [line for index, line in enumerate(kept[:first]) if index not in dropped] + written
+    text += [line for index, line in enumerate(kept[first:], first) if index not in dropped]
+    return text, {"before": before, "after": len(written), "floating": len(floating),
+                  "lumped": lumped, "coupling": coupling}
+
+
+#==============================================================================
 # Finger merge
 #==============================================================================
 def reduce(lines, names=None):
@@ -166,29 +277,43 @@ def reduce(lines, names=None):
 
 
 def main():
-    if len(sys.argv) not in (3, 4):
-        raise SystemExit("usage: reduce_netlist.py EXTRACTED OUTPUT [CELLS]")
-    with open(sys.argv[1]) as handle:
+    arguments = sys.argv[1:]
+    floor = FLOOR
+    if "--floor" in arguments:
+        at = arguments.index("--floor")
+        try:
+            floor = number(arguments[at + 1])
+        except (IndexError, NetlistError):
+            raise SystemExit("--floor takes a capacitance such as 0.1f")
+        del arguments[at:at + 2]
+    if len(arguments) not in (2, 3):
+        raise SystemExit("usage: reduce_netlist.py EXTRACTED OUTPUT [CELLS] [--floor FARADS]")
+    source, target = arguments[:2]
+    with open(source) as handle:
         lines = handle.readlines()
-    tops = [line.split()[1] for line in lines if line.lower().startswith(".subckt")]
+    tops = [line.split() for line in lines if line.lower().startswith(".subckt")]
     if not tops:
-        raise SystemExit(f"{sys.argv[1]}: no .subckt")
+        raise SystemExit(f"{source}: no .subckt")
     names = None
-    if len(sys.argv) == 4:
-        cells = subcircuits(sys.argv[3])
-        if tops[0] not in cells:
-            raise SystemExit(f"{sys.argv[1]}: no subcircuit {tops[0]} under {sys.argv[3]}")
-        names = schematic_names(cells, tops[0])
+    if len(arguments) == 3:
+        cells = subcircuits(arguments[2])
+        if tops[0][1] not in cells:
+            raise SystemExit(f"{source}: no subcircuit {tops[0][1]} under {arguments[2]}")
+        names = schematic_names(cells, tops[0][1])
     try:
         text, dropped, fingers, devices = reduce(lines, names)
+        text, counts = reduce_capacitors(text, tops[0][2:], floor)
     except NetlistError as error:
-        raise SystemExit(f"{sys.argv[1]}: {error}")
-    with open(sys.argv[2], "w") as handle:
-        handle.write(f"* {sys.argv[2]}: written by tools/reduce_netlist.py from {sys.argv[1]}\n")
+        raise SystemExit(f"{source}: {error}")
+    with open(target, "w") as handle:
+        handle.write(f"* {target}: written by tools/reduce_netlist.py from {source}\n")
         handle.writelines(text)
     named = sum(1 for line in text if re.match(r"x", line))
     print(f"{fingers} MOS fingers into {devices} devices, {named} of them named from "
           f"the schematic, {dropped} shorted dummies dropped")
+    print(f"{counts['before']} capacitors into {counts['after']}, {counts['floating']} floating "
+          f"nets folded into their neighbours, {counts['lumped'] * 1e15:.1f} of "
+          f"{counts['coupling'] * 1e15:.1f} fF of coupling below {floor * 1e15:g} fF lumped to {GROUND}")
 
 
 if __name__ == "__main__":
