@@ -170,6 +170,20 @@ def test_coupling_above_floor_and_rail_capacitors_stay():
                                               ("vdd", "vss"): 0.02e-15, ("b", "c"): 2e-15})
 
 
+def test_couplings_on_capacitor_plates_stay():
+    text, counts = reduce_netlist.reduce_capacitors(cell(
+        "X1 a b cap_cmim w=9u l=9u",
+        f"X2 c b inner vdd sg13_lv_pmos {FINGER}",
+        "Cw0 a c 0.05f",
+        "Cw1 b inner 0.02f",
+        "Cw2 c inner 0.03f"), PORTS, 0.1e-15)
+    caps = capacitors(text)
+    assert caps[("a", "c")] == close(0.05e-15)
+    assert caps[("b", "inner")] == close(0.02e-15)
+    assert ("c", "inner") not in caps
+    assert counts["lumped"] == close(0.03e-15)
+
+
 def test_every_net_keeps_its_total_capacitance():
     body = ["Cw0 a b 0.04f", "Cw1 a c 0.09f", "Cw2 b c 0.5f", "Cw3 c vss 3f",
             "Cw4 a vdd 0.07f", "Cw5 b vss 0.2f", "Cw6 a c 0.02f"]

@@ -17,7 +17,7 @@
 # whose nets two schematic devices share, keep Magic's numbers.
 #
 # The wire capacitors are reduced last (see the section below), because the
-# solver's factor time and the timestep control follow their count.
+# solver's factor time follows their count.
 #
 #   python3 tools/reduce_netlist.py build/extracted/integ1.spice build/extracted/integ1_sim.spice [cells] [--floor 0.1f]
 import glob
@@ -138,15 +138,18 @@ def schematic_names(cells, top):
 #==============================================================================
 # Magic writes one capacitor for every pair of nets that see each other, most
 # of them under a femtofarad. Three steps keep each net's own capacitance and
-# drop most of the elements.
+# drop many of the elements.
 #
-# A floating net (no device, no port, only Magic's hold-down resistor) is
+# A floating net (no device, no port, only the extraction's hold-down resistor) is
 # removed by the star-mesh transform: each pair of its neighbours i and j gets
 # Ci Cj / sum(C) in series, which is exact for a net that holds no charge.
 # Parallel capacitors are summed, and one with both ends on a net is dropped.
 # A coupling below the floor between two nets that are not rails is replaced by
 # the same value to vss at each end, so each net keeps its total capacitance
-# and only the charge that one net kicks into the other is lost.
+# and only the charge that one net kicks into the other is lost. Couplings on
+# the plates of a MIM capacitor always stay, because there they add to a
+# capacitor ratio: the couplings under 0.1 fF on integ1's plates moved its held
+# step by 0.08% of the step once lumped.
 def capacitor(line):
     """(a, b, value) of a two-terminal capacitor line, or None for any other line."""
     words = line.split()
@@ -155,19 +158,19 @@ def capacitor(line):
     return words[1], words[2], number(words[3])
 
 
-def element_nets(line):
-    """Nets of a device or resistor line, and whether it is a hold-down resistor."""
+def element(line):
+    """(nets, model) of a device or resistor line; the model of a hold-down resistor is None."""
     words = line.split("$")[0].split()
     if not words or words[0][0] in "*.+":
-        return [], False
+        return [], ""
     kind = words[0][0].upper()
     if kind == "R":
         hold = "0" in words[1:3] and len(words) > 3 and number(words[3]) >= HOLD_DOWN
-        return words[1:3], hold
+        return words[1:3], None if hold else "r"
     if kind == "X":
         terms = [word for word in words[1:] if "=" not in word]
-        return terms[:-1], False
-    return words[1:3], False
+        return terms[:-1], terms[-1]
+    return words[1:3], kind
 
 
 def add(caps, a, b, value):
@@ -192,10 +195,10 @@ def fold_floating(caps, floating):
                 add(caps, first, second, around[first] * around[second] / total)
 
 
-def lump_couplings(caps, floor):
+def lump_couplings(caps, floor, plates=()):
     lumped = 0.0
     for pair in [pair for pair, value in caps.items() if value < floor]:
-        if pair[0] in RAILS or pair[1] in RAILS:
+        if set(pair) & (set(RAILS) | set(plates)):
             continue
         value = caps.pop(pair)
         add(caps, pair[0], GROUND, value)
@@ -205,7 +208,7 @@ def lump_couplings(caps, floor):
 
 
 def reduce_capacitors(lines, ports, floor=FLOOR):
-    caps, kept, used, holds, first = {}, [], set(ports), {}, None
+    caps, kept, used, holds, plates, first = {}, [], set(ports), {}, set(), None
     for line in lines:
         found = capacitor(line)
         if found:
@@ -213,11 +216,13 @@ def reduce_capacitors(lines, ports, floor=FLOOR):
             if first is None:
                 first = len(kept)
             continue
-        nets, hold = element_nets(line)
-        if hold:
+        nets, model = element(line)
+        if model is None:
             holds[[net for net in nets if net != "0"][0]] = len(kept)
         else:
             used.update(nets)
+        if model and model.startswith("cap_"):
+            plates.update(nets)
         kept.append(line)
     before = sum(1 for line in lines if capacitor(line))
     if first is None:
@@ -227,7 +232,7 @@ def reduce_capacitors(lines, ports, floor=FLOOR):
     fold_floating(caps, floating)
     coupling = sum(value for pair, value in caps.items()
                    if pair[0] not in RAILS and pair[1] not in RAILS)
-    lumped = lump_couplings(caps, floor)
+    lumped = lump_couplings(caps, floor, plates)
 
     dropped = {holds[net] for net in floating if net in holds}
     written = [f"Cw{index} {a} {b} {value:.6g}\n" for index, ((a, b), value) in enumerate(caps.items())]
