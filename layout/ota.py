@@ -909,7 +909,7 @@ class Opamp:
         # inputs rise from the ctrl ties to the top edge
         for dev, net in ((pdcp, "inp"), (pdcn, "inn")):
             xi = dev.cols(net)[0]
-            s.column(xi, ROW_E + 0.15, HEIGHT, net, bottom="Metal1", top=None)
+            s.column(xi, ROW_E + 0.15, HEIGHT - WIRE / 2, net, bottom="Metal1", top=None)
             xc = dev.cols("ctrl")[0]
             s.column(xc, ROW_E + 0.15, CTRL_Y, "ctrl", bottom="Metal1")
         s.pin("Metal3", "inp", self.x_inp - 0.15, self.y_gate_hi, self.x_inp + 0.15, HEIGHT)
