@@ -56,7 +56,8 @@ class Run:
         return os.path.join(self.folder, name)
 
     def deck(self, name, title, body):
-        text = "\n".join([title, f".include {self.header}", f".include {self.netlist}",
+        kit = "".join(kit_cell(self.header, cell) for cell in kit_cells_missing(self.netlist, body))
+        text = "\n".join([title, f".include {self.header}", f".include {self.netlist}", kit,
                           body.strip(), ".end", ""])
         with open(self.path(name + ".sp"), "w") as handle:
             handle.write(text)
@@ -162,11 +163,12 @@ def kit_cell(header, name):
                                    "sg13g2_stdcell.spice"), name)
 
 
-def load_inverter(run):
-    """The kit inverter that loads bs, unless the listed cells bring it."""
-    if re.search(r"^\.subckt\s+sg13g2_inv_1\s", open(run.netlist).read(), re.M | re.I):
-        return ""
-    return kit_cell(run.header, "sg13g2_inv_1")
+def kit_cells_missing(netlist, body):
+    """Kit standard cells that a deck calls and neither the listed cells nor
+    the deck define. The extracted blocks bring none of their own."""
+    defined = set(re.findall(r"^\.subckt\s+(sg13g2_\w+)", open(netlist).read() + body, re.M | re.I))
+    called = set(re.findall(r"\s(sg13g2_\w+)\s*$", body, re.M))
+    return sorted(called - defined)
 
 
 COMPARATOR_LOAD = """
@@ -534,10 +536,9 @@ end
 """
 
 
-def modulator_body(run, cycles):
+def modulator_body(cycles):
     stop = RELEASE + cycles * 1e-6 + 0.6e-6
     return f"""
-{load_inverter(run)}
 .param xin={XIN}
 .param vcm={{(vrefp + vrefn) / 2}}
 .param vhalf={{xin * (vrefp - vrefn) / 2}}
@@ -1087,8 +1088,7 @@ def characterise(run):
     run.deck("switch", "bootsw resistance over the input range for the model bench", SWITCH)
     switch = switch_figures(run.spice("switch"))
 
-    body = kit_cell(run.header, "sg13g2_nor2_1") + "\n" + comparator_body()
-    run.deck("comparator", "comp offset and hysteresis for the model bench", body)
+    run.deck("comparator", "comp offset and hysteresis for the model bench", comparator_body())
     run.spice("comparator")
     comparator = comparator_thresholds(open(run.path("comparator.log")).read())
 
@@ -1172,7 +1172,7 @@ def main():
 
     # the long transistor run goes first, beside the block decks
     run.deck("modulator", "dsm ones-density at a quarter of full scale for the model bench",
-             modulator_body(run, WAIT + DENSITY_BITS))
+             modulator_body(WAIT + DENSITY_BITS))
     modulator = run.start("modulator")
     try:
         blocks = characterise(run)

@@ -276,3 +276,19 @@ def test_missing_curve_fails(recorded):
     run, parameters, rows = recorded
     with pytest.raises(BenchError):
         model.one_step(run, dict(parameters, curve1="absent.txt"), rows, "")
+
+
+#---- kit cells for the extracted blocks ------------------------------------------
+def test_kit_cells_that_no_listed_cell_defines(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dsm vdd vss\n.ends dsm\n.subckt sg13g2_inv_2 Y A VDD VSS\n.ends\n")
+    body = ("xa  y  a  vdd  0  sg13g2_inv_1\nxb  y  a  vdd  0  sg13g2_inv_2\n"
+            "xc  y  a  b  vdd  0  sg13g2_nor2_1\nxd  vdd 0 dsm\n")
+    assert model.kit_cells_missing(str(netlist), body) == ["sg13g2_inv_1", "sg13g2_nor2_1"]
+
+
+def test_kit_cell_in_the_deck_itself_is_not_added_again(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dsm vdd vss\n.ends dsm\n")
+    body = ".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\nxa  y  a  vdd  0  sg13g2_inv_1\n"
+    assert model.kit_cells_missing(str(netlist), body) == []
