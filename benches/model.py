@@ -56,7 +56,7 @@ class Run:
         return os.path.join(self.folder, name)
 
     def deck(self, name, title, body):
-        kit = "".join(kit_cell(self.header, cell) for cell in kit_cells_missing(self.netlist, body))
+        kit = "\n".join(kit_cell(self.header, cell) for cell in kit_cells_missing(self.netlist, body))
         text = "\n".join([title, f".include {self.header}", f".include {self.netlist}", kit,
                           body.strip(), ".end", ""])
         with open(self.path(name + ".sp"), "w") as handle:
