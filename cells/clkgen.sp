@@ -41,9 +41,11 @@ xp1bd   p1b    p1     vss    vss    sg13_lv_nmos  w=0.3u   l=0.13u
 xp1du   p1d    p1b    vdd    vdd    sg13_lv_pmos  w=0.5u   l=0.13u  $ weak, 1.5 to 2 ns p1d edges
 xp1dd   p1d    p1b    vss    vss    sg13_lv_nmos  w=0.3u   l=0.13u
 
-* In power-down run is low and p1top floats, and the falling clkb and cdn edges
-* kicked it 0.44 V below vss at every cycle of a running clock.
-xp1hold p1top  pd     vss    vss    sg13_lv_nmos  w=1u     l=0.13u  $ holds p1top within a few mV
+* Whenever run is low p1top floats: the falling clkb and cdn edges kicked it
+* 0.44 V below vss at every cycle of a running clock in power-down, and on the
+* extracted layout 91 mV below at the first clock rise after the release,
+* before run is set. It is held while runb is high.
+xp1hold p1top  runb   vss    vss    sg13_lv_nmos  w=1u     l=0.13u  $ holds p1top within a few mV
 
 *---- phase 2 -------------------------------------------------------------------
 xp2u1   p2top  clk    run    vdd    sg13_lv_pmos  w=3u     l=0.13u

@@ -126,7 +126,7 @@ def draw_clkgen(ly):
         3: ((1, 0.13, "p2top", "p2"), (1, 0.13, "p2", "vss"), "cd", 1),       # xp2u2 xp2d2
         4: ((0.5, 0.13, "p2b", "vdd"), (0.3, 0.13, "p2b", "vss"), "p2", 3),   # xp2bu xp2bd
         6: (None, (1, 0.13, "run", "vss"), "pd", 4),                  # xclear
-        0: (None, (1, 0.13, "vss", "p1top"), "pd", 4),                # xp1hold
+        0: (None, (1, 0.13, "vss", "p1top"), "runb", 2),              # xp1hold
     }
     devices = {}
     contacts = {}             # net -> points on the channel tracks
