@@ -155,7 +155,7 @@ def draw_dsm(ly):
 
     # ---- columns of each gap, left to right --------------------------------
     left_gap = ["ib1", "ib2", "vicm", "vocm", "pd", "vss", "o1n", "inn"]
-    middle = ["p2d", "vss", "rn", "vss", "rp", "vss", "p1d", "vss", "p2", "vss", "p1", "p1b", "vss", "p2b",
+    middle = ["p2d", "vss", "rn", "vss", "rp", "vss", "p1d", "vss", "p2", "vss", "p1", "vss", "p1b", "vss", "p2b",
               "vss", "vrefp", "vrefn", "inp", "vss", "vicm", "vocm", "pd", "o1p", "o2p", "vss"]
     right_phases = ["vss", "p1", "vss", "p2", "vss", "p1d", "vss", "rp", "vss", "rn", "vss", "p2d"]
     right_gap = ["vss", "o1n", "o2n", "o2p", "vss"]
