@@ -157,10 +157,6 @@ and opamp noise, and the shaped quantisation noise rises above the band
 
 .. image:: spectrum.png
 
-The drawn first integrator measures 164 by 182 um.
-
-.. image:: integ1_layout.png
-
 The decimator's response follows sinc3 with nulls at multiples of 31.25 kHz
 (impulse response read from the RTL by the dec bench).
 
@@ -223,15 +219,55 @@ The views below are delivered and kept in the repository.
 view                         files
 ===========================  =====================================================
 schematics                   ``cells/*.sp``
-layout of integ1             ``layout/*.py`` (the GDS is built by ``make layout``)
+layout of every block        ``layout/*.py`` (the GDS and LEF are built by ``make layout``)
 decimator RTL                rtl/sinc3_dec.sv
 decimator flow               flow/
 model                        model/dsm_model.sv
 benches and sign-off         benches/, signoff/
 ===========================  =====================================================
 
-9. Open items
-=============
+9. Layout
+=========
+
+The macro dsm measures 648.3 by 255.4 um (0.165 mm2) with every block drawn
+with the kit's PCells and joined by straight wires on Metal3 and Metal4 with
+vss shields. Its abstract for the chip's floorplan is build/lef/dsm.lef, made
+by ``make layout``. Metal5 and TopMetal1 are used inside the capacitor arrays;
+the LEF blocks every metal over the whole macro.
+
+.. image:: dsm_layout.png
+
+The ports lie on the outline as below (x from the left edge, y from the
+bottom edge, um).
+
+=======  =======  ======  ================  ==============
+port     metal    edge    x                 y
+=======  =======  ======  ================  ==============
+vdd      Metal4   left    0 to 2            2.0 to 5.0
+vss      Metal4   left    0 to 2            6.0 to 9.0
+pd       Metal3   bottom  176.35 to 176.65  0 to 1
+clk      Metal3   bottom  391.35 to 391.65  0 to 1
+bs       Metal4   right   647.3 to 648.3    12.35 to 12.85
+inn      Metal3   top     179.35 to 179.65  254.4 to 255.4
+vrefp    Metal3   top     365.35 to 365.65  254.4 to 255.4
+vrefn    Metal3   top     366.35 to 366.65  254.4 to 255.4
+inp      Metal3   top     367.35 to 367.65  254.4 to 255.4
+=======  =======  ======  ================  ==============
+
+The blocks take the areas below (signoff's figures, AREA_RUN).
+
+==========  ==============  ===========
+block       size (um)       area (um2)
+==========  ==============  ===========
+AREA_TABLE
+==========  ==============  ===========
+
+The drawn first integrator is shown below.
+
+.. image:: integ1_layout.png
+
+10. Open items
+==============
 
 The open items stand in signoff/pending with their figures. The device stress
 row misses 0 mV by 8.5 to 10.2 mV, about the floor of the benches' edges. The

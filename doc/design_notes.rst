@@ -5,9 +5,11 @@ shudsm design notes
 Each note records a failure met during design, with its cause and fix, or a
 budget figure with the run that measured it. Until integ1 was drawn on
 2026-12-23, figures came from schematic simulations (kit devices with
-estimated wire capacitors). From then on the modulator benches simulate the
-extracted integ1 (Magic, capacitance only) with the other blocks from their
-schematics, and each figure says which it is. Where a note names
+estimated wire capacitors). From then until every block was drawn on
+2026-12-24 the modulator benches simulated the extracted integ1 (Magic,
+capacitance only) with the other blocks from their schematics; since then
+they simulate the extracted top level with every block in it (section 6), and
+each figure says which it is. Where a note names
 only a bench and a corner, the run is ``signoff sim signoff/shudsm.toml BENCH
 --corner CORNER`` on the date given.
 
@@ -787,6 +789,125 @@ of the bench called model, so a fault on a model figure reruns the whole
 bench. The specification's circuit fault that moves a figure of the model is
 listed in signoff/pending until a short bench can carry it.
 
+2.32 Opamps resized for their noise shares and for integ2
+---------------------------------------------------------
+
+The first opamp missed both noise shares (5.1 below). Its tail went from 7 to
+9 uA (xmtail 36u/2u), its pair from 20 to 24 um2 (48u/0.5u), the folded sinks
+to 16u/4u in eight fingers and the tops to 4.5u/3u in three, with the bias
+diodes of vbn, vcn and vcp lengthened to match, and the compensation grew to
+1.1 pF. The second integrator got an opamp of its own, cells/ota2.sp, with
+the same bias branches, power-down and common-mode feedback and the signal
+branches at the same current a finger: 3 uA tail, 8u/0.5u pair, 3.9 uA sinks,
+2.4 uA tops, a 3 uA output stage and 0.5 pF of compensation. Its current is
+57% of the first opamp's (23.1 against 40.7 uA at typ, ib included), because
+the bias branches are shared overhead. Failures met on the way:
+
+- Raising the tail with the sinks unchanged left the tops 1.4 to 1.8 uA. The
+  NMOS cascode's gm fell and the loop gain peaked near 100 MHz, and in the
+  first integrator's hold phase the gain margin fell from 7.5 to 1.8 dB at
+  typ. Eight sink fingers keep the tops at 3.2 uA against the 9 uA tail, for
+  6.5 dB at worst (fast, 0 C).
+- Sinks drawn as two 7 um fingers against a 2 um diode carried 8.1 uA where
+  the 7:1 ratio gives 7.1 uA. Every sink and top now uses fingers of its
+  diode's width.
+- In the first resize the sinks and tops sat at about 0.10 V across, below
+  their vdsat. The vcn and vcp diodes (0.3u/4u and 0.3u/3u) now give about
+  180 and 300 mV.
+- Tops of 4u/4u put 56 um2 of gate on vtp and the CMFB margin fell to 44.9
+  degrees at fast, 70 C. Fingers of 1.5 um by 3 um bring it to 58.7 degrees
+  for 0.07e-10 V2 more flicker.
+- A 4 uA tail in ota2 with 2.8 uA tops took its CMFB margin to 37 degrees at
+  fast, 70 C. The 3 uA tail and 2.4 uA tops give at least 8.9 dB of gain margin
+  and 51.6 degrees.
+- The model bench's opamp step deck then stopped at its first time point at
+  typ and at slow, 0 C, with reltol of 1e-5 or 1e-6. abstol=1e-14 removed every
+  stop at the six corner and temperature pairs.
+
+On the schematics (``signoff sim signoff/shudsm.toml BENCH --corner
+typ,slow,fast --schematic``, 2026-12-24) the worst opamp_gain, loop_pm and
+cmfb_pm were 74.8 dB, 75.0 and 59.9 degrees for the first opamp and 70.5 dB,
+78.7 and 51.6 degrees for ota2. The first opamp slews 4.6 V/us at slow and
+4.9 V/us at typ, under the plan's 5 V/us, because its output stage now also
+drives the larger Cc; the settle row keeps a wide margin (6.1 below). Its CMFB
+capacitors are 0.12 pF against Cc/2, as before the resize.
+
+2.33 Current reference drawn
+----------------------------
+
+With the output sinks drawn as two 5 um fingers beside the core, the extracted
+reference gave 4.26 uA against the schematic's 5.70 uA (typ, 0 C): the
+schematic's single 10 um finger had a threshold 17 mV below a 5 um finger in
+the kit's model, so the width ratio of 2.5 came out as 4.5 in current. Each
+sink is now four 4 um units like xmnb, in one common-centroid row with the
+core, and extracted and schematic agree within 0.2% at every corner. The sinks
+now carry 6.1 to 8.6 uA over the corners at 0 and 70 C, against the 5 uA of the
+plan, and the wake bench reads 6.38 uA at typ; three units would give about
+4.8 uA but cannot be drawn on one centroid with the core. DRC found the
+blocking and implant layers of neighbouring rhigh strings too close: each
+resistor PCell draws them 0.2 um beyond its poly, so different resistors now
+stand 0.85 um apart. Transistors under 0.3 um wide, whose PCell widens the
+diffusion at each contact, are drawn with their own gate strap and columns.
+
+2.34 Comparator and clock generator drawn
+-----------------------------------------
+
+The comparator's reset PMOS left pSD gaps under 0.31 um between PCells 0.4 um
+apart, and one pSD rectangle over the row closed them. An ntap 0.2 um above a
+latch PMOS made LVS find a parasitic pnp; it now lies clear of every PMOS.
+Source and drain columns of 0.3 um fell under the Metal1 area rule and are now
+0.6 um long. In the clock generator the p2d and p2b Metal3 columns ran 0.48 um
+apart for 19 um, which put 5.2 fF from the inverter's input onto its output
+and slowed p2 to p2d by 29%; p2d now rises between the reference slots, with
+2.7 fF. Against their schematics the extracted blocks resolve 6 to 7.5% slower
+(comparator, 6.6 ns at slow) and delay p1 to p1d and p2 to p2d 23 to 27% more,
+from 10 to 14 fF a phase line that the estimates left out; the non-overlap
+gaps moved by -2.3 to +1.5% (``signoff sim signoff/shudsm.toml comp`` and
+``clkgen``, typ, slow and fast, 2026-12-24). In power-down the held-low rn
+rises to 3.4 mV (0.64 mV on the schematic) through 0.54 fF to cdn, which keeps
+toggling with the clock.
+
+2.35 Opamps redrawn
+-------------------
+
+layout/ota.py draws both opamps from one floorplan and a table of sizes each
+(layout/ota2.py runs it for ota2). The resized sinks, 35 um wide each, no
+longer fitted the NMOS signal row and now take a row of their own under the
+cascodes, output devices and bias diodes; the cell grew 2.95 um in height and
+the compensation MIMs moved down over the rows. The vbn and vcn lines moved to
+Metal4, where their Metal3 via stacks had landed on the CMFB switch columns.
+With one finger per half, ota2's interdigitated pair has drain columns at both
+ends, so its four dummy fingers are shorted to xp and none to xn (3.6 um2 of
+drain area on xp), left as it is. The planted cascode-bias fault now widens
+xmdcn of the first opamp only, in the schematic and in its size table; on a
+patched copy opamp_gain reads 59.31 to 59.57 dB at 70 C, a narrow catch below
+60 dB, and passes at 0 C.
+
+2.36 Wire capacitors of the extracted netlists
+----------------------------------------------
+
+With every block extracted a cycle of the modulator took 571.6 time points and
+1969 Newton iterations at typ, against 507.4 and 1811 with every block a
+schematic (10-cycle probe, paired runs, 2026-12-24). The extra points come
+from the 24 wire capacitors to the rails of the twelve clock and control nets
+(p1, p1b, p1d, p2, p2b, p2d, rp, rn, clk, bs, bsb, pd), 10 to 80 fF each: with
+only those the probe took 568 points, with every other rail capacitor but not
+those 498, and with each split into ten parallel pieces, the same circuit, 523.
+ngspice's truncation check judges each capacitor's charge against an absolute
+floor, so it limits the step more for one large capacitor; removing those
+points means loosening that check, which brought stops back before (1.1), so
+it was not done. The top level's 2057 wire capacitors, most of them couplings
+under a femtofarad, also double the matrix factor time per iteration.
+tools/reduce_netlist.py therefore folds each floating net into its neighbours
+(star-mesh, exact), merges parallel capacitors and lumps couplings under
+0.1 fF to vss at both ends, except between rails and on a MIM capacitor's
+plates. Without the plate exemption the first integrator's held-step error
+moved from 0.632 to 0.554%. On dsm this leaves 1702 capacitors and 179 nets
+and keeps 3662 of Magic's 3825 fF; 9.2 of 1233 fF of coupling moved to vss.
+The factor time fell by 13 to 24%, the CPU a cycle by 1 to 6%, within the
+machine's spread, and the wake bench's 106 bits at typ were identical. Floors
+above 0.1 fF added points through the same truncation check.
+
 3. Device stress
 ================
 
@@ -1007,10 +1128,7 @@ configuration, 2026-12-23.
 Not done: density rules (the kit's deck runs them only on cells marked dense)
 and antenna rules are not run, and wire resistance is not extracted. Every bootsw of the modulator benches and of the ron bench is simulated from
 the extraction of the drawn switch (ron 1.64 kOhm at slow, against 1.41 kOhm
-on the schematic without wire estimates). The opamp of integ2 and of the opamp
-benches stays schematic, because the wake bench reads integ2's branch currents
-by name, and it no longer carries wire estimates, so it misses the few fF on
-its inner nodes that the drawn copy in integ1 shows.
+on the schematic without wire estimates). Since section 6 the opamp benches simulate the extracted opamps too.
 
 5. Model
 ========
@@ -1049,8 +1167,20 @@ total                                        7.6e-10
 
 The total predicts 80.7 dB at -3 dBFS, where the model gave 80.4 dB. The
 opamp's flicker noise is twice its budget and the largest term, with a corner
-of 123 kHz, and its thermal noise is 1.4 times its budget. Both shares stay in
-the pending list (opamp_noise).
+of 123 kHz, and its thermal noise is 1.4 times its budget.
+
+After the resize of note 2.32 the shares are met at typ and at slow, and
+exceeded by 1% and 2% at fast, 70 C, as below (model bench on the extracted
+opamps, CI run of d696a39, 2026-12-24). The plan states its budgets at typ.
+
+======  ==================  ==================  ==================
+corner  kT/C of Cs1 (V2)    opamp thermal (V2)  opamp flicker (V2)
+======  ==================  ==================  ==================
+typ     NOISE_TYP
+slow    NOISE_SLOW
+fast    NOISE_FAST
+======  ==================  ==================  ==================
+
 
 A .noise run of the first opamp at its integrator load, tt at 27 C, split the
 input-referred noise by device (ngspice's summary of each device's integrated
@@ -1294,3 +1424,89 @@ At the SNDR peak the noisy model's residual, -82.5 dBFS, is the one that
 counts, and the transistors' -81.7 and -82.4 dBFS equal it within its
 spread. The first integrator's outputs stay 190 mV from either rail at the
 slow corner after section 3 (186 and 182 mV before it).
+
+6. Layout of the modulator
+==========================
+
+Every analog block is drawn with the kit's PCells by a short script under
+layout/, and layout/dsm.py places them and joins them with straight wires.
+``make layout`` writes every GDS under build/gds and the LEF abstract
+build/lef/dsm.lef (layout/lef.py: each labelled pin shape a port of its net,
+every metal layer blocked over its extent), and ``make plots`` renders
+doc/dsm_layout.png. The macro measures 648.3 by 255.4 um. The block sizes
+below are those of the build of d696a39 (2026-12-24); the areas are signoff's
+figures of the CI run of 6.1.
+
+==========  ==============  ===========  ==============================================
+block       size (um)       area (um2)   arrangement
+==========  ==============  ===========  ==============================================
+iref        164.5 x 84.6    13917        vicm capacitor (one 72 um plate) at the left,
+                                         divider strings over the vocm capacitor, the
+                                         core and both sinks in one common-centroid
+                                         row of 4 um units, rppd core with end dummies
+integ1      164.0 x 184.4   see 6.1      as in section 4, with the resized opamp
+integ2      186.0 x 162.4   see 6.1      the same script, 20 units of 9.08 um in 10
+                                         columns by 2 rows within a dummy ring, Cs in
+                                         the end columns, Ci in a checkerboard
+ota         101.1 x 38.1    see 6.1      sinks in a row of their own (2.35)
+ota2        79.4 x 38.1     see 6.1      the same floorplan and code, its own sizes
+comp        21.5 x 21.5     462          input pair in one common-centroid row
+                                         (inp inn inn inp), latch, reset devices and
+                                         capacitors mirrored about its axis
+clkgen      30.3 x 29.0     879          kit inverters in a standard-cell row at the
+                                         foot, p1 and p2 gates mirrored, phase lines
+                                         through the cell with pins on both edges
+bootsw      26.0 x 23.2     603          as in section 4
+==========  ==============  ===========  ==============================================
+
+Both integrators face the middle of the macro with their port edges: integ1 is
+placed mirrored at the left, integ2 as drawn at the right, and clkgen stands
+in the gap between them above the integrators, so the phase columns to the two
+switch rows are of equal kind. Each net in the gap runs on a Metal3 column of
+its own at a 1 um pitch, with vss columns between the phase groups and between
+the phases and the reference and virtual-ground columns, and reaches its pins
+on Metal4 stubs. A column whose stubs go left lies left of every column whose
+stubs go right at the same height, so no two stubs cross. Everything that must
+pass under a block (ib1, ib2, vicm, vocm and pd from iref, o1n to integ2's far
+side, o2p to the comparator, p1b, p2b, p1, clk and bs) runs on Metal4 tracks at
+a 1.2 um pitch in a channel under all blocks, with vss tracks between the
+groups, and the supplies run on two 3 um Metal4 rails below it. iref's vdd
+strap along its top comes down beside its left side. o1n and o2p are longer
+than o1p and o2n, because each integrator has its outputs on opposite edges.
+
+The ports lie on the outline as below (LEF of the same build; x from the left
+edge, y from the bottom edge, um).
+
+=======  =======  ======  ================  ==============
+port     metal    edge    x                 y
+=======  =======  ======  ================  ==============
+vdd      Metal4   left    0 to 2            2.0 to 5.0
+vss      Metal4   left    0 to 2            6.0 to 9.0
+pd       Metal3   bottom  176.35 to 176.65  0 to 1
+clk      Metal3   bottom  391.35 to 391.65  0 to 1
+bs       Metal4   right   647.3 to 648.3    12.35 to 12.85
+inn      Metal3   top     179.35 to 179.65  254.4 to 255.4
+vrefp    Metal3   top     365.35 to 365.65  254.4 to 255.4
+vrefn    Metal3   top     366.35 to 366.65  254.4 to 255.4
+inp      Metal3   top     367.35 to 367.65  254.4 to 255.4
+=======  =======  ======  ================  ==============
+
+tools/reduce_netlist.py merges each device's fingers and names each merged
+device after the schematic device whose model, length and nets it has, where
+one schematic device alone has them: LVS leaves every net of the extraction
+with its schematic name (x1/n as x1_n), so the nets decide. Of the 330 devices
+of the extracted dsm, 315 carry their schematic paths (xint2_xota_xmtail for
+xint2/xota/xmtail); the rest lie inside kit inverters, which the schematic
+does not open, or are dummies with nets of their own. The wake bench reads the
+tail, sinks, tops and output loads of both opamps and both reference outputs
+by these names, so the gm/Id weighting of integ1's gate voltages is gone. The
+row cannot see a bias branch that the bench does not list (the ib mirrors, vbn
+and vcn diodes). The unit tests name a merged device, leave devices that share
+their nets or differ in length with Magic's numbers, and keep parallel
+schematic devices unnamed.
+
+The planted fault tests/faults/dsm_o1n_column.patch joins integ2's negative
+input to the column of its own negative output instead of o1n; only the top
+level's LVS sees it, and ``signoff run signoff/dsm.toml --only faults,lvs``
+caught it (2026-12-24). LVS of the top level cannot see a wire that joins the
+right nets the wrong way, such as o1n run longer than o1p, nor any coupling.

@@ -349,11 +349,11 @@ and the datasheet raised the cases below.
        sinks carry 57% of the flicker and 55% of the white floor, and the
        opamp's noise is 2.0 and 1.4 times its two shares.
      - minor
-     - None in the drawn opamp (design notes, section 5): longer tops and
-       sinks met the flicker share on the schematic, the thermal share needs
-       more tail current; the peak SNDR clears 72 dB by 7.7 dB.
-     - the model bench's noise figures at each corner; signoff/pending
-       (opamp_noise)
+     - The first opamp was resized: a 9 uA tail, a 24 um2 pair, sinks and
+       tops at L = 4 and 3 um, 1.1 pF compensation (design notes, 2.32).
+       Both shares are met at typ and at slow, and exceeded by 1 to 2% at
+       fast, 70 C (design notes, section 5).
+     - the model bench's noise figures at each corner in the CI run
 
 
 7. Review of the built specification
@@ -448,17 +448,22 @@ and the low-power mode, and were fixed in the plan before that work starts.
        180 core-minutes, and the split model bench would leave the
        reference-switch fault uncaught.
      - serious
-     - The model-moving fault becomes a slip that the block figures see, on
-       the short bench, and a probe of the extracted modulator sets the plan.
-     - not built yet: signoff/pending (dsm_drawn, cpu_budget)
+     - The modulator is drawn and every modulator bench runs its
+       extraction; a probe measured the cycle, the probe left CI, the faults
+       remake only what their rows read and the wire capacitors are reduced.
+       The split model bench cannot hold the locked rows, and the summed CPU
+       stays over its budget.
+     - the CI run's summed CPU (design notes, 1.2); signoff/pending
+       (cpu_budget, model_fault)
    * - 43
      - The wake bench reads integ2's opamp and iref by device name and
        weighs integ1's gate voltages by the same device in integ2, so it
        cannot run once every block is extracted.
      - serious
-     - The finger merge carries the schematic's device names from the LVS
-       correspondence, and the wake bench reads every current by name.
-     - not built yet: signoff/pending (dsm_drawn)
+     - The finger merge names each merged device after the schematic device
+       whose nets LVS gave it, and the wake bench reads every current by
+       name on the extracted top level (design notes, section 6).
+     - the wake bench in CI; tests/test_reduce_netlist.py
    * - 44
      - The low-power goal of 80 uW does not follow from halving the p1
        currents, and sinks left fixed would step the tops at every p1 and
@@ -482,3 +487,10 @@ and the low-power mode, and were fixed in the plan before that work starts.
      - the CI run's summed CPU (design notes, 1.2 and 2.31); the planted
        fault integ1_ref_switch; tests/test_post.py; signoff/pending
        (model_fault)
+   * - 46
+     - A wire of the top level joined to the wrong column passes every block's
+       own LVS.
+     - serious
+     - signoff/dsm.toml checks the whole macro's LVS, and a planted slip
+       joins integ2's negative input to the column of its own output.
+     - the planted fault dsm_o1n_column of signoff/dsm.toml

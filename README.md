@@ -33,13 +33,16 @@ Each block is one hand-written SPICE subcircuit under `cells/`.
 | Cell   | Contents |
 |--------|----------|
 | iref   | Beta multiplier with rppd resistor, start-up, power-down switches, rhigh divider for vicm and vocm |
-| ota    | PMOS-input folded cascode, class-A output stage, cascode compensation, switched-capacitor CMFB |
+| ota    | First opamp: PMOS-input folded cascode, class-A output stage, cascode compensation, switched-capacitor CMFB, 9 uA tail for its noise shares |
+| ota2   | Second opamp: the same circuit with the signal branches at about half the current |
 | bootsw | Bootstrapped NMOS switch, 11 MOS, gate pulled down to the boost capacitor's bottom plate, slow gate rise through an rhigh feed |
 | comp   | StrongARM latch with a set-reset latch written as transistors, no series stack |
 | clkgen | Non-overlapping phases from kit inverters and transistor gates, one run latch, one RC of a MOS pair and cap_cmim, 40 MOS, restart after power-down |
-| integ1 | First integrator, Cs 0.5 pF, Ci 1.5 pF, six bootsw, drawn (`layout/integ1.py`) |
-| integ2 | Second integrator, Cs 0.25 pF, Ci 1.0 pF, six bootsw |
-| dsm    | Top level |
+| integ1 | First integrator, Cs 0.5 pF, Ci 1.5 pF, six bootsw, ota |
+| integ2 | Second integrator, Cs 0.25 pF, Ci 1.0 pF, six bootsw, ota2 |
+| dsm    | Top level, 648.3 by 255.4 um |
+
+Every block and the top level are drawn (`layout/`).
 
 The sinc3 decimator by 32, `rtl/sinc3_dec.sv`, turns the bit stream into
 16-bit words at 31.25 kS/s. The timed real-number model of the modulator is
@@ -128,10 +131,12 @@ make demo
 make check
 ```
 
-`make check` runs the unit tests of the bench scripts, draws integ1
-(`make layout`), then runs `signoff run signoff/integ1.toml` (DRC, LVS and the
-settle row of the drawn first integrator) and `signoff run signoff/shudsm.toml`
-whole, then prints `signoff/pending`. `make sim BENCH=ota CORNER=slow` runs one
+`make check` runs the unit tests of the bench scripts, draws and extracts
+every block and the top level (`make layout extract`), then runs `signoff run`
+on `signoff/integ1.toml` (DRC, LVS and the settle row of the drawn first
+integrator), `signoff/dsm.toml` (DRC, LVS and extraction of every block and
+the top level, the LEF abstract, and the power-down current of the extracted
+modulator) and `signoff/shudsm.toml` whole, then prints `signoff/pending`. `make sim BENCH=ota CORNER=slow` runs one
 bench at one corner while designing.
 
 ## 5 Simulation
@@ -143,8 +148,8 @@ opamp in its own integrator (gain, bandwidth, loop margin, slew, .noise, and
 the input it needs against its output from a DC sweep, which the model uses in
 its charge transfer), the bootstrapped switch, the comparator (offset and
 hysteresis by bisection to 31 nV) and the clock generator's phase width, reads
-the capacitors from the netlist, runs dsm on transistors for 206 cycles at +1/4
-full scale, and then runs the SystemVerilog model `model/dsm_model.sv` in
+the capacitors from both integrators' extracted netlists, runs the extracted
+dsm on transistors for 206 cycles at +1/4 full scale, and then runs the SystemVerilog model `model/dsm_model.sv` in
 Icarus with those figures. It prints the peak SNDR over eleven levels from -40
 to 0 dBFS (65536 bits each, `benches/post/spectrum.py`), the ones-density of
 the model against the transistors, and the model's integrator outputs one
@@ -167,7 +172,8 @@ reference, the project's row integ1_step (`benches/post/settle.py`).
 steps of 3e-4 and prints how many stopped. A stop is deterministic but chaotic,
 so one passing run shows nothing.
 
-`make probe` runs the 10-cycle CPU probe of the whole modulator at each corner.
+`make probe` runs the 10-cycle CPU probe of the whole modulator at each
+corner, from `runs/long.toml`; it is not part of CI.
 
 `make sine` runs the whole modulator at the slow corner with a 500 Hz sine at
 -3 dBFS for 3066 cycles (about 4 CPU hours), and the model with the same input
@@ -194,18 +200,21 @@ Verilog around the model.
 
 ## 6 Layout
 
-The first integrator is drawn by `layout/integ1.py`, which places the kit's
-PCells through one script a block (`bootsw.py`, `integ1_caps.py`, `ota.py`,
-sharing `draw.py`) and draws the wires between them. `make layout` writes
-`build/gds/integ1.gds` (and the opamp and the switch alone), which is not
-committed, and `make plots` renders `doc/integ1_layout.png` from it. `make
-extract` extracts them and merges each device's fingers back
+Every analog block is drawn by a short script under `layout/` that places the
+kit's PCells and draws the wires between them (`iref.py`, `ota.py` and
+`ota2.py`, `bootsw.py`, `comp.py`, `clkgen.py`, `integ1.py` with
+`integ1_caps.py`, and `integ2.py`, sharing `draw.py`). `layout/dsm.py` places
+the blocks, both integrators facing the middle gap with the clock generator,
+and joins them with straight Metal3 columns and Metal4 stubs and tracks, with
+vss shields. `make layout` writes every GDS under `build/gds/` and the LEF
+abstract `build/lef/dsm.lef`, none of which is committed, and `make plots`
+renders `doc/dsm_layout.png` and `doc/integ1_layout.png`. `make extract`
+extracts each of them, merges each device's fingers back, names each merged
+device after its schematic device and reduces the wire capacitors
 (`tools/reduce_netlist.py`). Every modulator bench simulates the extracted
-integ1 and bootsw, and the other blocks from their schematics; the opamp stays
-schematic outside integ1, because the wake bench reads integ2's branch
-currents by device name.
+top level, and every block bench the block's own extraction.
 
-![integ1 layout](doc/integ1_layout.png)
+![dsm layout](doc/dsm_layout.png)
 
 ## 7 Tools
 
