@@ -77,44 +77,48 @@ benches also at 0 and 70 C on every corner.
 =============================
 
 The table below gives the worst figure over the corners that each row names,
-from the CI run of 9123015 on 2026-12-24. The source column says whether a
-figure comes from the model, from schematics alone, or from benches that
-simulate the extracted layouts of integ1 and bootsw with the other blocks from
-their schematics.
+from the CI run of d696a39 on 2026-12-24. Every block and the top level are
+drawn; the modulator benches simulate the extracted top level with every block
+in it, and the block benches each block's own extraction. The source column
+says whether a figure comes from the model or from extracted layouts.
 
 =====================================================  ==============  ============  ==========================
 characteristic                                         limit           worst         source, corner
 =====================================================  ==============  ============  ==========================
-peak SNDR, 300 to 3400 Hz                              >= 72 dB        79.7 dB       model, fast
+peak SNDR, 300 to 3400 Hz                              >= 72 dB        81.1 dB       model, fast
 ones-density, model against transistors, 200 cycles    <= 0.02         0             model and extracted
-one-step outputs, model against transistors (RMS)      <= 0.5%         0.084%        model and extracted, typ
-bias within 1% after power-down release                <= 20 us        2.75 us       extracted, slow
+one-step outputs, model against transistors (RMS)      <= 0.5%         0.132%        model and extracted, fast
+bias within 1% after power-down release                <= 20 us        4.75 us       extracted, slow
 ones-density at +1/4 full scale                        0.595 to 0.655  0.62 to 0.63  extracted, every corner
-the same over 5 mismatch samples                       0.595 to 0.655  0.61 to 0.63  extracted, typ
+the same over 5 mismatch samples                       0.595 to 0.655  0.62          extracted, typ
 DC transfer error, xin -0.5, 0, 0.5                    <= 0.03         0.01          extracted, typ
-power without decimator                                <= 350 uW       118.2 uW      extracted, typ
-power-down current, clock held                         <= 2 uA         1.41 uA       extracted, fast
-integ1 settling to 0.1%                                <= 400 ns       125.6 ns      extracted, slow, 70 C
-integ1 step against Cs1/Ci1                            <= 1%           0.68%         extracted, fast, 0 C
-opamp DC gain                                          >= 60 dB        68.4 dB       schematic, fast, 70 C
-loop phase margin                                      >= 60 deg       79.4 deg      schematic, fast, 70 C
-CMFB phase margin                                      >= 45 deg       94.1 deg      schematic, fast, 0 C
-reference start-up                                     <= 20 us        2.02 us       schematic, slow, 70 C
+power without decimator                                <= 350 uW       109.4 uW      extracted, typ
+power-down current, clock held                         <= 2 uA         1.39 uA       extracted, fast
+integ1 settling to 0.1%                                <= 400 ns       145.2 ns      extracted, slow, 70 C
+integ1 step against Cs1/Ci1                            <= 1%           0.71%         extracted, fast, 70 C
+opamp DC gain                                          >= 60 dB        70.5 dB       extracted ota2, fast, 70 C
+loop phase margin                                      >= 60 deg       74.6 deg      extracted, fast, 70 C
+CMFB phase margin                                      >= 45 deg       48.7 deg      extracted, fast, 70 C
+reference start-up                                     <= 20 us        2.03 us       extracted, slow, 70 C
 switch resistance, 0 V to supply                       <= 10 kOhm      1.65 kOhm     extracted, slow
 the same at 1.26 V                                     <= 10 kOhm      1.24 kOhm     extracted, slow, 1.26 V
-device stress margin                                   >= 0 mV         -10.2 mV      extracted, slow (missed)
+device stress margin                                   >= 0 mV         -61.7 mV      extracted, slow (missed)
 decimator droop at 3.4 kHz                             0.50 to 0.52    0.509 dB      RTL
 decimator setup and hold slack, 5% derate              >= 0 ns         0.121 ns      routed, fast library hold
 =====================================================  ==============  ============  ==========================
 
-The device stress row misses 0 mV by 8.5 to 10.2 mV over the corners, about
-the floor that the benches' 2 ns edges set for any CMOS stage that follows
-another: a chain of two kit inverters judged the same way reads -7.2 to
--12.0 mV (design notes, section 3).
+signoff labels the modulator rows "on the schematic" because the benches load
+bs with a kit inverter, which has no layout of the project's. The device
+stress row misses 0 mV by 34.8 to 61.7 mV over the corners, in the clock
+generator: its node p1top is kicked below vss as run is set at the first
+clock rise after the release (design notes, 6.2). With only integ1 extracted
+the row read -8.5 to -10.2 mV, about the floor that the benches' 2 ns edges
+set for any CMOS stage that follows another.
 
 Distortion at the SNDR peak, slow corner (1.14 V, 0 C), a 500 Hz sine at
 -3 dBFS, 2200 cycles fitted after 866 (``make sine``; transistors with the
-extracted integ1 and bootsw, run ended 2026-12-24; model with the block
+extracted integ1 and bootsw and the first opamp before its resize, the other
+blocks schematic, run ended 2026-12-24, not repeated on the drawn modulator; model with the block
 figures of the same corner, 24 records each, median and standard deviation,
 2026-12-23):
 
@@ -138,16 +142,15 @@ distortion mechanism beyond the model's was found (design notes, 5.3).
 5. Typical curves
 =================
 
-The bias currents of the reference and of the second integrator's opamp settle
-within 3 us of the release of power-down, and the bit stream starts at the
-first clock cycle (wake bench, typ, xin 0.25, extracted integ1, CI run of
-9123015).
+The bias currents of the reference and of both opamps settle within 3 us of
+the release of power-down, and the bit stream starts at the first clock cycle
+(wake bench, typ, xin 0.25, extracted modulator, CI run of d696a39).
 
 .. image:: wake.png
 
-The model's SNDR peaks at 80.0 dB at -2 and -3 dBFS at typ and falls to
-75.4 dB at -1 dBFS and 48.2 dB at 0 dBFS, where the loop overloads (model
-bench, typ, CI run of 9123015, 2026-12-24).
+The model's SNDR peaks at 81.3 dB at -4 dBFS at typ (81.0 and 81.1 dB at -3
+and -2 dBFS) and falls to 75.4 dB at -1 dBFS and 48.2 dB at 0 dBFS, where the
+loop overloads (model bench, typ, CI run of d696a39, 2026-12-24).
 
 .. image:: sndr_levels.png
 
@@ -254,13 +257,24 @@ vrefn    Metal3   top     366.35 to 366.65  254.4 to 255.4
 inp      Metal3   top     367.35 to 367.65  254.4 to 255.4
 =======  =======  ======  ================  ==============
 
-The blocks take the areas below (signoff's figures, AREA_RUN).
+The blocks take the areas below (signoff's figures, CI run of d696a39).
 
 ==========  ==============  ===========
 block       size (um)       area (um2)
 ==========  ==============  ===========
-AREA_TABLE
+iref        164.5 x 84.6    13917
+integ1      164.0 x 184.4   30242
+integ2      186.0 x 162.4   30206
+ota         101.1 x 38.1    3852
+ota2        79.4 x 38.1     3025
+bootsw      26.0 x 23.2     603
+comp        21.5 x 21.5     462
+clkgen      30.3 x 29.0     879
+dsm         648.3 x 255.4   165580
 ==========  ==============  ===========
+
+The opamps and the bootstrapped switches lie inside the integrators, six
+switches each. The blocks take 46% of the macro, and the gaps and channels between them the rest.
 
 The drawn first integrator is shown below.
 
@@ -270,8 +284,10 @@ The drawn first integrator is shown below.
 ==============
 
 The open items stand in signoff/pending with their figures. The device stress
-row misses 0 mV by 8.5 to 10.2 mV, about the floor of the benches' edges. The
-CPU of one simulated clock cycle of the whole modulator is nearly twice its
-budget of 2 s. The opamp's flicker noise is twice its share of the noise
-budget. No planted circuit fault moves a figure of the model. The blocks other
-than integ1 are not drawn yet, and the low-power mode is not built.
+row misses 0 mV by 34.8 to 61.7 mV, in the clock generator. The CPU of one
+simulated clock cycle of the whole modulator is more than twice its budget of
+2 s, and the sign-off run's summed CPU sits at its limit of 180 core-minutes.
+No planted circuit fault moves a figure of the model. The reference's sinks
+carry 6.4 uA against the plan's 5 uA, the first opamp slews 4.5 V/us at slow
+against 5 V/us, and the CMFB capacitors are smaller than half the
+compensation. The low-power mode is not built.

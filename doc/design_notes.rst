@@ -109,6 +109,15 @@ release order and edges of section 3 the same command gave 3.46, 3.54 and
 3.17 s a cycle (571, 592 and 536 points), with five simulations running at
 once (2026-12-23).
 
+With every block and the top level extracted (section 6) the probe measured
+5.98, 4.40 and 4.10 s a cycle at typ, slow and fast, with 572, 595 and 528
+points a cycle (``make probe``, three at once, 2026-12-24, before the
+capacitor reduction of note 2.36). Paired runs side by side gave 4.42, 4.45
+and 4.87 s before that reduction and 4.17, 4.41 and 4.79 s after it, against
+4.58 s at typ with every block a schematic in the same session, so the
+extraction costs about a tenth more a cycle, mostly in time points at the
+clock lines (note 2.36). The probe now runs from runs/long.toml, outside CI.
+
 1.2 CI time and summed CPU
 --------------------------
 
@@ -131,6 +140,8 @@ ae559c9    12        1870 s    1040 s         715 s        171.7 core-minutes
 466cc8b    9         1830 s    1005 s         697 s        172.0 core-minutes
 120c77b    9         1716 s    912 s          692 s        158.6 core-minutes
 9123015    9         1606 s    1274 s         182 s        156.2 core-minutes
+3838eef    9         2166 s    1581 s         245 s        209.1 core-minutes
+d696a39    9         1790 s    1282 s         205 s        180.6 core-minutes
 =========  ========  ========  =============  ===========  ==================
 
 Runs: 2026-12-23 (9123015 on 2026-12-24), every transient complete, and
@@ -160,7 +171,45 @@ the settle bench's step row; one long simulation of ``make sine`` ran beside it
 on one of the 8 cores. Its benches took 1274 s, their critical path the model
 bench at slow, and its faults 182 s, since none reruns the model bench now.
 
-The summed CPU stays under the budget of 180 core-minutes, so CI fits its 120
+3838eef and d696a39 run every modulator bench on the extracted top level with
+every block drawn, and also sign off signoff/dsm.toml (DRC, LVS, extraction
+and the LEF of every block and the top level, the power-down current and a
+planted wiring slip). 3838eef ran with one model bench run of its own beside
+it and its stress row before note 6.2; d696a39 ran alone on the machine, and
+its figures are those of README and datasheet. The model bench printed 1119.7,
+1136.5 and 1040.4 s at typ, slow and fast in d696a39 (946.7, 1026.9 and
+885.8 s in 9123015), since its transistor record now runs the extracted
+modulator. The wall time of each bench's runs, from the times of the files in
+each run folder of d696a39 (``python3 tools/run_times.py
+build/signoff/shudsm/spec``; nine jobs on eight cores, so somewhat more than
+the CPU), is below.
+
+======  ====  ==========  ============
+bench   runs  minutes     longest run
+======  ====  ==========  ============
+wake    11    102.6       10.2
+model   3     53.5        18.7
+settle  6     8.1         1.7
+stress  3     5.4         1.9
+power   1     3.3         3.3
+flow    1     2.4         2.4
+loop    6     1.8         0.3
+ron     2     0.7         0.4
+pd      1     0.4         0.4
+iref    6     0.3         0.1
+ota     6     0.2         0.0
+dec     1     0.2         0.2
+======  ====  ==========  ============
+
+The summed CPU of d696a39, 180.6 core-minutes, lies 0.6 above the budget of
+180, so the item stays in the pending list (cpu_budget). After that run the
+two layout faults of signoff/integ1.toml and signoff/dsm.toml remake only the
+GDS that their patch touches instead of every layout (aea901a); a full
+``make -B layout`` took 40.6 s of user CPU, the integ1 and dsm GDS alone 4.3
+and 5.9 s (``/usr/bin/time``, 2026-12-24), so about 1.2 core-minutes less is
+expected, not measured in a CI run. Both faults were still caught
+(``signoff run CONFIG --only faults``, 2026-12-24). Before the drawn
+modulator, the summed CPU stayed under the budget, so CI fitted its 120
 minutes on a machine with two cores. The model bench cost about 13
 core-minutes a corner (744, 773 and 676 s printed at typ, slow and fast in the
 CI run of 120c77b; 820, 855 and 762 s in that of 466cc8b), twice over with its
@@ -1176,9 +1225,9 @@ opamps, CI run of d696a39, 2026-12-24). The plan states its budgets at typ.
 ======  ==================  ==================  ==================
 corner  kT/C of Cs1 (V2)    opamp thermal (V2)  opamp flicker (V2)
 ======  ==================  ==================  ==================
-typ     NOISE_TYP
-slow    NOISE_SLOW
-fast    NOISE_FAST
+typ     2.05e-10            7.92e-11            1.34e-10
+slow    1.70e-10            6.47e-11            1.24e-10
+fast    2.61e-10            1.01e-10            1.53e-10
 ======  ==================  ==================  ==================
 
 
@@ -1510,3 +1559,67 @@ input to the column of its own negative output instead of o1n; only the top
 level's LVS sees it, and ``signoff run signoff/dsm.toml --only faults,lvs``
 caught it (2026-12-24). LVS of the top level cannot see a wire that joins the
 right nets the wrong way, such as o1n run longer than o1p, nor any coupling.
+
+6.1 Figures on the drawn modulator
+----------------------------------
+
+The CI run of d696a39 (design notes 1.2, 2026-12-24) signed off
+signoff/integ1.toml and signoff/dsm.toml with SIGNOFF PASS and
+signoff/shudsm.toml with SIGNOFF OPEN, every row met at every corner but the
+device stress row (6.2). The modulator figures on the extracted top level
+against those of the CI run of 9123015, where only integ1 and bootsw were
+extracted, are below.
+
+=============================  ===================  ===================
+figure                         9123015              d696a39
+=============================  ===================  ===================
+peak SNDR, worst corner        79.7 dB              81.1 dB
+one-step agreement, worst      0.084%               0.132%
+bias settling, worst           2.75 us              4.75 us (slow)
+ones-density at +1/4 FS        0.62 to 0.63         0.62 to 0.63
+power at typ                   118.2 uW             109.4 uW
+power-down current at fast     1.41 uA              1.39 uA
+integ1 settling, worst         125.6 ns             145.2 ns
+integ1 step, worst             0.68%                0.71%
+opamp gain, worst              68.4 dB              70.5 dB (ota2)
+loop margin, worst             79.4 deg             74.6 deg
+CMFB margin, worst             94.1 deg             48.7 deg
+stress margin, worst           -10.2 mV             -61.7 mV
+=============================  ===================  ===================
+
+The SNDR rose with the first opamp's lower noise (2.32). The bias now settles
+in 4.75 us at slow, against 2.75 us before; the cause was not traced. That is
+the longest settling the wake deck can judge with 100 bits left before it
+ends, so a slower one would fail the bench, not pass it. The CMFB margin is
+lowest at fast and 70 C (51.6 degrees for ota2 on its schematic, note 2.32).
+The power fell by 8.8 uW; the opamps and the reference were not split branch
+by branch. The dsm power-down
+current is 1.39 uA in both configurations. Not repeated on the drawn
+modulator: the sine record of 5.3 (about 4 CPU hours).
+
+``make crossings`` and ``make robust`` ran once on the drawn modulator at
+aea901a (2026-12-24, beside each other, four jobs each); their figures are
+in 1.3 and 1.5.
+
+6.2 Device stress on the drawn modulator
+----------------------------------------
+
+On the fully extracted modulator the stress row fell from about -10 mV to
+-60.9, -92.0 and -47.0 mV at typ, slow and fast (CI run of 3838eef), all in the
+clock generator:
+
+- p1top, the node between the p1 pull-up's two PMOS, floats while run is low.
+  It was held only in power-down, and at the first clock rise after the
+  release, before run is set, clkb kicked it 91 mV below vss through the
+  drawn gate and wiring overlap (xp1u2 gate-drain 1.232 V at slow). The hold
+  device now takes runb instead of pd, so p1top is held whenever run is low.
+- p1b, driven by a weak inverter, dipped below vss as p1 fell on the column
+  beside it, 200 um long in the top level's middle gap (xp1bu drain-source
+  1.20 V at slow). A vss column now lies between p1 and p1b.
+
+With both, the row reads -34.9, -61.7 and -34.8 mV at typ, slow and fast (CI
+run of d696a39). p1top is still kicked as run is set at the first rise (xp1u2
+gate-drain 1.202 V at slow), and at fast p1d's pull-up sees its gate p1b
+above p1d by 1.295 V (xp1du). Not done: a hold of p1top that lets go only
+after run has risen, and shields between p1b and p1d inside the clock
+generator's phase lines. The row stays in the pending list.

@@ -55,7 +55,7 @@ def wake(folder, path):
     top.axhline(0.99, color="grey", lw=0.5, ls="--")
     top.set_ylim(0, 1.3)
     top.set_ylabel("cycle mean / final")
-    top.set_title("Bias currents of iref and integ2 after power-down release", fontsize=9)
+    top.set_title("Bias currents of iref and both opamps after power-down release", fontsize=9)
     top.legend(fontsize=6, ncol=3)
 
     bits = np.interp(falls, time, column(table, "bs")) > np.interp(falls, time, column(table, "vdd")) / 2

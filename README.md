@@ -62,36 +62,36 @@ The top-level ports of dsm are listed below.
 ## 3 Results
 
 The table below is copied from `build/signoff/shudsm/spec/table.md` of the CI
-run (`bash .ci/run` on a clean clone of 9123015, whose `make check` runs
-`signoff run` on signoff/integ1.toml and signoff/shudsm.toml) on 2026-12-24.
-signoff marks a status "on the schematic" whenever some block of a bench is a
-schematic, which holds for every modulator bench while iref, comp, clkgen and
-integ2 are schematics. The wake, power, pd, settle, ron, stress and
-first-integrator step rows come from benches that simulate the extracted
-layouts of integ1 and bootsw with the other blocks from their schematics; the
-opamp, gain and phase-margin rows come from schematics alone; the SNDR rows
-come from the model with block figures of the same corner, and the two
-agreement rows compare it with a transistor run that uses the extracted integ1
-and bootsw. The decimator rows come from the RTL and its routed layout.
+run (`bash .ci/run` on a clean clone of d696a39, whose `make check` runs
+`signoff run` on signoff/integ1.toml, signoff/dsm.toml and
+signoff/shudsm.toml) on 2026-12-24. Every block and the top level are drawn.
+The wake, power, pd, stress, transfer and agreement rows come from benches
+that simulate the extracted top level with every block in it; the settle,
+step, opamp, phase-margin, reference and switch rows from each block's own
+extraction; the SNDR rows from the model with block figures of the same
+corner; the decimator rows from the RTL and its routed layout. signoff marks a
+row "on the schematic" when some cell of its bench has no layout, which here
+is only a kit standard cell of the bench around the circuit, such as the
+inverter that loads bs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Peak SNDR, 300 to 3400 Hz, model with block figures of the same corner | at least 72 | 79.696 | dB | fast | 79.696 | 80.391 | met on the schematic |
-| Peak SNDR stretch goal, model | at least 78 | 79.696 | dB | fast | 79.696 | 80.391 | met on the schematic (stretch) |
-| Ones-density over 200 cycles, DC at +1/4 full scale: model against transistors | at most 0.02 | 0 |  | typ | 0 | 0 | met on the schematic |
-| Bias currents within 1% of final after power-down release, clock running | at most 20 | 2.75 | us | slow | 1.75 | 2.75 | met on the schematic |
-| Ones-density over the 100 cycles after the bias settles, DC at +1/4 full scale | at least 0.595, at most 0.655 | 0.63 |  | typ | 0.62 | 0.63 | met on the schematic |
-| Ones-density as above, mismatch samples at the typical corner | at least 0.595, at most 0.655 | 0.61 |  | typ sample 3 | 0.61 | 0.63 | met on the schematic |
-| Ones-density error against (1 + xin)/2 at DC inputs across the range | at most 0.03 | 0.01 |  | typ xin=0.0 | 0 | 0.01 | met on the schematic |
-| Modulator power with drivers and clock generator, without decimator | at most 350 | 118.16 | uW | typ | 118.16 | 118.16 | met on the schematic |
-| Power-down supply current, clock held | at most 2 | 1.4067 | uA | fast | 1.3984 | 1.4067 | met on the schematic |
-| First integrator settles to 0.1% of its step, extracted layout | at most 400 | 125.57 | ns | slow temp=70 | 73.12 | 125.57 | met on the schematic |
-| Opamp DC gain, each opamp | at least 60 | 68.391 | dB | fast temp=70 | 68.391 | 71.607 | met on the schematic |
-| Differential loop phase margin of each integrator in both phases | at least 60 | 79.448 | deg | fast temp=70 | 79.448 | 86.343 | met on the schematic |
-| Common-mode loop phase margin of each opamp | at least 45 | 94.084 | deg | fast temp=0 | 94.084 | 99.457 | met on the schematic |
-| Current reference within 1% of final after a supply ramp | at most 20 | 2.0197 | us | slow temp=70 | 1.9902 | 2.0197 | met on the schematic |
+| Peak SNDR, 300 to 3400 Hz, model with block figures of the same corner | at least 72 | 81.079 | dB | fast | 81.079 | 82.003 | met |
+| Peak SNDR stretch goal, model | at least 78 | 81.079 | dB | fast | 81.079 | 82.003 | met (stretch) |
+| Ones-density over 200 cycles, DC at +1/4 full scale: model against transistors | at most 0.02 | 0 |  | typ | 0 | 0 | met |
+| Bias currents within 1% of final after power-down release, clock running | at most 20 | 4.75 | us | slow | 1.75 | 4.75 | met on the schematic |
+| Ones-density over the 100 cycles after the bias settles, DC at +1/4 full scale | at least 0.595, at most 0.655 | 0.62 |  | typ | 0.62 | 0.63 | met on the schematic |
+| Ones-density as above, mismatch samples at the typical corner | at least 0.595, at most 0.655 | 0.62 |  | typ sample 1 | 0.62 | 0.62 | met on the schematic |
+| Ones-density error against (1 + xin)/2 at DC inputs across the range | at most 0.03 | 0.01 |  | typ xin=0.5 | 0 | 0.01 | met on the schematic |
+| Modulator power with drivers and clock generator, without decimator | at most 350 | 109.42 | uW | typ | 109.42 | 109.42 | met on the schematic |
+| Power-down supply current, clock held | at most 2 | 1.3928 | uA | fast | 1.3843 | 1.3928 | met on the schematic |
+| First integrator settles to 0.1% of its step, extracted layout | at most 400 | 145.19 | ns | slow temp=70 | 82.308 | 145.19 | met |
+| Opamp DC gain, each opamp | at least 60 | 70.465 | dB | fast temp=70 | 70.465 | 83.563 | met |
+| Differential loop phase margin of each integrator in both phases | at least 60 | 74.564 | deg | fast temp=70 | 74.564 | 86.018 | met |
+| Common-mode loop phase margin of each opamp | at least 45 | 48.672 | deg | fast temp=70 | 48.672 | 67.265 | met |
+| Current reference within 1% of final after a supply ramp | at most 20 | 2.0296 | us | slow temp=70 | 1.9918 | 2.0296 | met |
 | Bootstrapped switch resistance, input from ground to the supply | at most 10 | 1.6473 | kOhm | slow | 1.6472 | 1.6473 | met on the schematic |
-| Supply minus the largest gate-source, gate-drain or drain-source voltage of any MOS, through power-down, wake and full-scale input | at least 0 | -10.232 | mV | slow | -10.232 | -8.4676 | missed on the schematic |
+| Supply minus the largest gate-source, gate-drain or drain-source voltage of any MOS, through power-down, wake and full-scale input | at least 0 | -61.72 | mV | slow | -61.72 | -34.777 | missed on the schematic |
 | Self-checking decimator bench around the modulator model | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Decimator droop at 3.4 kHz | at least 0.5, at most 0.52 | 0.5089 | dB | typ | 0.5089 | 0.5089 | met |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
@@ -100,24 +100,25 @@ and bootsw. The decimator rows come from the RTL and its routed layout.
 | Hold slack, slow library, 5% derate | at least 0 | 0.362 | ns | typ | 0.362 | 0.362 | met |
 | Setup slack, fast library, 5% derate | at least 0 | 9.846 | ns | typ | 9.846 | 9.846 | met |
 | Hold slack, fast library, 5% derate | at least 0 | 0.121 | ns | typ | 0.121 | 0.121 | met |
-| Integrator outputs one cycle ahead from the transistors' own state, model against transistors, RMS share of full scale | at most 0.5 | 0.084109 | % | typ | 0.066147 | 0.084109 | met on the schematic |
-| First integrator's step in a held integrating phase against Cs1/Ci1 times the full-scale sample less the opposite reference, extracted layout | at most 1 | 0.68105 | % | fast temp=0 | 0.30393 | 0.68105 | met on the schematic |
-| Bootstrapped switch resistance as in switch_ron, slow corner at 1.26 V | at most 10 | 1.2386 | kOhm | slow vdd=1.26 | 1.2386 | 1.2386 | met on the schematic |
+| Integrator outputs one cycle ahead from the transistors' own state, model against transistors, RMS share of full scale | at most 0.5 | 0.13218 | % | fast | 0.053549 | 0.13218 | met |
+| First integrator's step in a held integrating phase against Cs1/Ci1 times the full-scale sample less the opposite reference, extracted layout | at most 1 | 0.70937 | % | fast temp=70 | 0.51744 | 0.70937 | met |
+| Bootstrapped switch resistance as in switch_ron, slow corner at 1.26 V | at most 10 | 1.2385 | kOhm | slow vdd=1.26 | 1.2385 | 1.2385 | met on the schematic |
 
-signoff/integ1.toml ended in SIGNOFF PASS: no DRC error and an LVS match for
-integ1 (179 devices), ota and bootsw, the settle row on the extracted integ1 at
-every corner, and its layout fault caught. signoff/shudsm.toml ended in SIGNOFF
-OPEN: every row is met at every corner but the device stress row, which misses
-0 mV by 8.5 to 10.2 mV, about the floor of any CMOS stage that follows another
-at the benches' edges (design notes, section 3). Its four planted faults were
-caught: the opamp's cascode bias (opamp_gain, 56.3 dB), integ1's fourth
-reference switch on the wrong reference (integ1_step, 51%), a comb delay in the
-decimator and the comb delays left out of its reset (decimator_bench, 3041 and
-6 failures). CI took 1606 s on 8 cores, with every transient complete, within
-the 30 minutes aimed at (design notes, 1.2), and the simulations of both runs
-took 155 min 11 s of user and 1 min 0 s of system CPU, about 156.2
-core-minutes of the 180 allowed. `signoff/pending` lists every open item with
-its figures and corners, and every CI run prints it.
+signoff/integ1.toml and signoff/dsm.toml ended in SIGNOFF PASS: no DRC error
+and an LVS match for every block and the top level (9 cells), the LEF
+abstract true of the layout, the settle row on the extracted integ1, the
+power-down current of the extracted modulator (1.39 uA at fast), and both
+planted layout faults caught. signoff/shudsm.toml ended in SIGNOFF OPEN: every
+row is met at every corner but the device stress row, which misses 0 mV by
+34.8 to 61.7 mV in the clock generator (design notes, 6.2). Its four planted
+faults were caught: the first opamp's cascode bias (opamp_gain, 59.3 dB),
+integ1's fourth reference switch on the wrong reference (integ1_step, 51%), a
+comb delay in the decimator and the comb delays left out of its reset
+(decimator_bench, 3041 and 6 failures). CI took 1790 s on 8 cores, and the
+simulations of the three runs took 179 min 25 s of user and 1 min 8 s of
+system CPU, 180.6 core-minutes against the 180 allowed (design notes, 1.2).
+`signoff/pending` lists every open item with its figures and corners, and
+every CI run prints it.
 
 ## 4 Use
 
