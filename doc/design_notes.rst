@@ -308,6 +308,32 @@ Every block works and every row holds. The one run that failed, a stop of the
 ron bench at the first crossing (note 2.19), is kept as the project's own row
 switch_ron_high_supply in signoff/shudsm.toml.
 
+On the drawn modulator, with every block and the top level extracted (block
+benches on each block's own extraction, the wake bench on the extracted top
+level), ``make crossings CROSSING_JOBS=4`` at aea901a on 2026-12-24 gave the
+figures below, with ``make robust`` running beside it. Every run completed and
+every row holds at every crossing.
+
+==========================  ==============  ==============  ==============  ==============
+figure (limit)              ss, 0 C,        ff, 70 C,       ss, 0 C,        ff, 70 C,
+                            1.26 V,         1.14 V,         1.14 V,         1.26 V,
+                            passives wcs    passives bcs    passives bcs    passives wcs
+==========================  ==============  ==============  ==============  ==============
+iref start-up (20 us)       2.03 us         2.03 us         2.02 us         2.03 us
+opamp gain (60 dB)          76.9 dB         70.2 dB         76.3 dB         70.5 dB
+loop phase margin (60)      80.2 deg        75.1 deg        79.4 deg        75.4 deg
+CMFB phase margin (45)      56.7 deg        48.9 deg        49.4 deg        54.0 deg
+switch ron (10 kOhm)        1.24 kOhm       1.41 kOhm       1.82 kOhm       1.10 kOhm
+comp resolve, 16 of 16      5.10 ns         3.73 ns         5.84 ns         3.63 ns
+clkgen smallest gap         2.40 ns         1.57 ns         2.57 ns         1.66 ns
+settle (400 ns)             131.5 ns        95.8 ns         113.8 ns        118.4 ns
+wake bias settle (20 us)    3.75 us         1.75 us         4.75 us         1.75 us
+wake ones-density           0.63            0.62            0.63            0.62
+==========================  ==============  ==============  ==============  ==============
+
+The CMFB margin comes within 4 degrees of its limit where fast devices run
+hot at the lowest supply, and where slow devices meet fast passives.
+
 2. Design failures
 ==================
 
