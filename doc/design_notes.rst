@@ -242,12 +242,17 @@ the same at slow, xin 0.2524 to 0.2545          1 of 8       49 ns after the
                                                              release of pd
 extracted integ1, 10 ns step, 106 cycles,       0 of 8
 xin 0.2524 to 0.2545 (kept)
+drawn modulator, every block and the top        0 of 8
+level extracted, xin 0.25 to 0.2521
 ==============================================  ===========  ==================
 
 Runs: ``make robust`` (the first landing with the same ``signoff sim`` line in a
 checkout of its commit), 2026-12-22 and 2026-12-23, schematic; the rows with
 the extracted integ1 are the same ``signoff sim`` line with the corners and
-inputs named, 2026-12-23. The trtol=3 run
+inputs named, 2026-12-23; the drawn modulator's row is ``make robust
+ROBUST_JOBS=4`` at aea901a, 2026-12-24, beside ``make crossings``. Each of its
+eight runs settled its bias in 4.75 us and gave a density of 0.62 or 0.63.
+The trtol=3 run
 was stopped by hand after its first four decks. Zero stops in 1016 cycles
 bounds the rate only below about one in 340 cycles, so the stops of every
 sign-off run are watched as well: a stopped run leaves its row unmeasured and
@@ -1624,8 +1629,8 @@ current is 1.39 uA in both configurations. Not repeated on the drawn
 modulator: the sine record of 5.3 (about 4 CPU hours).
 
 ``make crossings`` and ``make robust`` ran once on the drawn modulator at
-aea901a (2026-12-24, beside each other, four jobs each); their figures are
-in 1.3 and 1.5.
+aea901a (2026-12-24, beside each other, four jobs each): no run stopped, and
+every row held at every crossing (1.3 and 1.5).
 
 6.2 Device stress on the drawn modulator
 ----------------------------------------
