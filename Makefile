@@ -22,7 +22,7 @@ test:
 # first, then the drawn modulator with its power-down current, then every row on
 # the extracted modulator.
 # The pending list is printed whatever the verdict. The second line of times
-# is the CPU of every simulation of both runs (user and system, children).
+# is the CPU of every simulation of the three runs (user and system, children).
 # signoff shares its jobs among the planted faults, which run side by side, so
 # with one job a core (8) the model bench under its fault ran two corners and
 # then the third. One job more than cores gave each of three faults three on 8

@@ -142,6 +142,7 @@ ae559c9    12        1870 s    1040 s         715 s        171.7 core-minutes
 9123015    9         1606 s    1274 s         182 s        156.2 core-minutes
 3838eef    9         2166 s    1581 s         245 s        209.1 core-minutes
 d696a39    9         1790 s    1282 s         205 s        180.6 core-minutes
+e111917    9         1517 s    1137 s         166 s        158.1 core-minutes
 =========  ========  ========  =============  ===========  ==================
 
 Runs: 2026-12-23 (9123015 on 2026-12-24), every transient complete, and
@@ -201,16 +202,18 @@ ota     6     0.2         0.0
 dec     1     0.2         0.2
 ======  ====  ==========  ============
 
-The summed CPU of d696a39, 180.6 core-minutes, lies 0.6 above the budget of
-180, so the item stays in the pending list (cpu_budget). After that run the
-two layout faults of signoff/integ1.toml and signoff/dsm.toml remake only the
-GDS that their patch touches instead of every layout (aea901a); a full
-``make -B layout`` took 40.6 s of user CPU, the integ1 and dsm GDS alone 4.3
-and 5.9 s (``/usr/bin/time``, 2026-12-24), so about 1.2 core-minutes less is
-expected, not measured in a CI run. Both faults were still caught
-(``signoff run CONFIG --only faults``, 2026-12-24). Before the drawn
-modulator, the summed CPU stayed under the budget, so CI fitted its 120
-minutes on a machine with two cores. The model bench cost about 13
+The summed CPU of d696a39, 180.6 core-minutes, lay 0.6 above the budget of
+180. After that run the two layout faults of signoff/integ1.toml and
+signoff/dsm.toml remake only the GDS that their patch touches instead of every
+layout (aea901a); a full ``make -B layout`` took 40.6 s of user CPU, the
+integ1 and dsm GDS alone 4.3 and 5.9 s (``/usr/bin/time``, 2026-12-24). The CI
+run of e111917, the same circuit and benches with that change and the
+renewed documents, alone on the machine, took 158.1 core-minutes and 1517 s,
+every figure equal to those of d696a39; its model bench printed 967.8, 1015.8
+and 919.9 s at typ, slow and fast. The two runs differ by 22 core-minutes for
+the same simulations, far more than the faults' builds, so the summed CPU of a
+run on this machine varies by more than a tenth, and the drawn modulator sits
+between 158 and 181 core-minutes of the 180 allowed. The model bench cost about 13
 core-minutes a corner (744, 773 and 676 s printed at typ, slow and fast in the
 CI run of 120c77b; 820, 855 and 762 s in that of 466cc8b), twice over with its
 fault, and about 16 in that of 9123015, once. Earlier runs: b81f683

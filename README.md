@@ -116,7 +116,10 @@ integ1's fourth reference switch on the wrong reference (integ1_step, 51%), a
 comb delay in the decimator and the comb delays left out of its reset
 (decimator_bench, 3041 and 6 failures). CI took 1790 s on 8 cores, and the
 simulations of the three runs took 179 min 25 s of user and 1 min 8 s of
-system CPU, 180.6 core-minutes against the 180 allowed (design notes, 1.2).
+system CPU, 180.6 core-minutes against the 180 allowed. The CI run of e111917
+(the same circuit, with the layout faults remaking only their own GDS and the
+documents renewed) gave every figure the same, took 1517 s and 157 min 8 s of
+user and 56 s of system CPU, 158.1 core-minutes (design notes, 1.2).
 `signoff/pending` lists every open item with its figures and corners, and
 every CI run prints it.
 
