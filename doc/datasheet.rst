@@ -286,7 +286,7 @@ The drawn first integrator is shown below.
 The open items stand in signoff/pending with their figures. The device stress
 row misses 0 mV by 34.8 to 61.7 mV, in the clock generator. The CPU of one
 simulated clock cycle of the whole modulator is more than twice its budget of
-2 s, and the sign-off run's summed CPU sits at its limit of 180 core-minutes.
+2 s, and the sign-off run's summed CPU lies between 158 and 181 of its 180 core-minutes.
 No planted circuit fault moves a figure of the model. The reference's sinks
 carry 6.4 uA against the plan's 5 uA, the first opamp slews 4.5 V/us at slow
 against 5 V/us, and the CMFB capacitors are smaller than half the
