@@ -233,8 +233,8 @@ benches and sign-off         benches/, signoff/
 =========
 
 The macro dsm measures 648.3 by 255.4 um (0.165 mm2) with every block drawn
-with the kit's PCells and joined by straight wires on Metal3 and Metal4 with
-vss shields. Its abstract for the chip's floorplan is build/lef/dsm.lef, made
+with the kit's PCells and joined by straight wires on Metal3 and Metal4, with
+one vss shield column in each gap between the blocks. Its abstract for the chip's floorplan is build/lef/dsm.lef, made
 by ``make layout``. Metal5 and TopMetal1 are used inside the capacitor arrays;
 the LEF blocks every metal over the whole macro.
 

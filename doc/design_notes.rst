@@ -1546,14 +1546,20 @@ Both integrators face the middle of the macro with their port edges: integ1 is
 placed mirrored at the left, integ2 as drawn at the right, and clkgen stands
 in the gap between them above the integrators, so the phase columns to the two
 switch rows are of equal kind. Each net in the gap runs on a Metal3 column of
-its own at a 1 um pitch, with vss columns between the phase groups and between
-the phases and the reference and virtual-ground columns, and reaches its pins
-on Metal4 stubs. A column whose stubs go left lies left of every column whose
+its own at a 1 um pitch and reaches its pins on Metal4 stubs. The column
+lists of layout/dsm.py put a vss shield between the phase groups and between
+the phases and the reference and virtual-ground columns, but the script keeps
+one column a net and gap, so only the first vss column of each gap is drawn and
+tied to the vss rail; the other vss slots are empty columns, which leave 2 um
+between their neighbours instead of 1 um. The channel's vss tracks are not
+drawn at all, for the same reason. Every figure of this section and of the CI
+runs comes from that layout; drawing every shield changes the extracted
+wiring and was not done (signoff/pending, dsm_shields). A column whose stubs go left lies left of every column whose
 stubs go right at the same height, so no two stubs cross. Everything that must
 pass under a block (ib1, ib2, vicm, vocm and pd from iref, o1n to integ2's far
 side, o2p to the comparator, p1b, p2b, p1, clk and bs) runs on Metal4 tracks at
-a 1.2 um pitch in a channel under all blocks, with vss tracks between the
-groups, and the supplies run on two 3 um Metal4 rails below it. iref's vdd
+a 1.2 um pitch in a channel under all blocks, with empty tracks where vss
+tracks were meant between the groups, and the supplies run on two 3 um Metal4 rails below it. iref's vdd
 strap along its top comes down beside its left side. o1n and o2p are longer
 than o1p and o2n, because each integrator has its outputs on opposite edges.
 
@@ -1649,7 +1655,9 @@ clock generator:
   device now takes runb instead of pd, so p1top is held whenever run is low.
 - p1b, driven by a weak inverter, dipped below vss as p1 fell on the column
   beside it, 200 um long in the top level's middle gap (xp1bu drain-source
-  1.20 V at slow). A vss column now lies between p1 and p1b.
+  1.20 V at slow). An empty column now lies between p1 and p1b, which doubles
+  their spacing to 2 um; the vss shield meant for that slot is not drawn (6,
+  dsm_shields).
 
 With both, the row reads -34.9, -61.7 and -34.8 mV at typ, slow and fast (CI
 run of d696a39). p1top is still kicked as run is set at the first rise (xp1u2

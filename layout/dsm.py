@@ -326,7 +326,8 @@ def draw_dsm(ly):
             wire.column(x, rails[net], top - 0.2, width=width)
             draw.via(cell, "Metal3", "Metal4", x, rails[net], rows=2)
 
-    # vss shields between the columns, tied to the vss rail
+    # One column a net and gap, so only the first vss slot of each gap is drawn
+    # and tied to the vss rail; the later vss slots stay empty.
     for (gap, net), x in cols.items():
         if net == "vss":
             wire.column(x, vss_y, top_edge - 2.0)

@@ -209,8 +209,9 @@ kit's PCells and draws the wires between them (`iref.py`, `ota.py` and
 `ota2.py`, `bootsw.py`, `comp.py`, `clkgen.py`, `integ1.py` with
 `integ1_caps.py`, and `integ2.py`, sharing `draw.py`). `layout/dsm.py` places
 the blocks, both integrators facing the middle gap with the clock generator,
-and joins them with straight Metal3 columns and Metal4 stubs and tracks, with
-vss shields. `make layout` writes every GDS under `build/gds/` and the LEF
+and joins them with straight Metal3 columns and Metal4 stubs and tracks; of
+the vss shields meant between them only the first of each gap is drawn
+(design notes, section 6). `make layout` writes every GDS under `build/gds/` and the LEF
 abstract `build/lef/dsm.lef`, none of which is committed, and `make plots`
 renders `doc/dsm_layout.png` and `doc/integ1_layout.png`. `make extract`
 extracts each of them, merges each device's fingers back, names each merged
