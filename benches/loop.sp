@@ -84,10 +84,10 @@ vicm     vicm  0  {0.25*vdd}
 vrefp    vrefp 0  {vrefp}
 vhi      hi    0  {vdd}
 
-iiba     iba   0  5u
-iibb     ibb   0  5u
-iibc     ibc   0  5u
-iibd     ibd   0  5u
+* Two references, as the modulator's one feeds one ota and one ota2: the first
+* biases both phases of the first opamp, the second both of ota2.
+xrefa    vdd   0  0  iba  ibb  icma  ocma  iref
+xrefc    vdd   0  0  ibc  ibd  icmc  ocmc  iref
 
 *---- integrator phases -------------------------------------------------------------
 * a: first integrator, p2      b: first integrator, p1

@@ -250,10 +250,8 @@ vicm     vicm  0  {0.25*vdd}
 vrefp    vrefp 0  {vrefp}
 vhi      hi    0  {vdd}
 vdrive   drive 0  dc 0 ac 1
-iib1     ib1   0  5u
-iib2     ib2   0  5u
-iiba     iba   0  5u
-iibc     ibc   0  5u
+xref1    vdd   0  0  ib1  ib2  refcm1  refocm1  iref
+xref2    vdd   0  0  iba  ibc  refcm2  refocm2  iref
 
 *---- open loop at each integrator load ------------------------------------------
 xfirst   vdd 0 vicm vocm ib1 drive o1p o1n  0  hi hi 0  openloop
@@ -346,8 +344,7 @@ lcm      servoc  xdut.ctrl  1e9
 vdd      vdd   0  {vdd}
 vocm     vocm  0  {0.53*vdd}
 vicm     vicm  0  {0.25*vdd}
-iib1     ib1   0  5u
-iib2     ib2   0  5u
+xref     vdd   0  0  ib1  ib2  refcm  refocm  iref
 vstepp   refp  0  pwl(0 {0.5*vdd} 20n {0.5*vdd} 21n {0.5*vdd - 2.5})
 vstepn   refn  0  pwl(0 {0.5*vdd} 20n {0.5*vdd} 21n {0.5*vdd + 2.5})
 
@@ -395,8 +392,7 @@ rcm      servoc  xdut.ctrl  1
 vdd      vdd   0  {vdd}
 vocm     vocm  0  {0.53*vdd}
 vicm     vicm  0  {0.25*vdd}
-iib1     ib1   0  5u
-iib2     ib2   0  5u
+xref     vdd   0  0  ib1  ib2  refcm  refocm  iref
 vx       x     0  0
 vy       y     0  0
 etarget  target  0  vol='v(x) - v(y)'

@@ -55,8 +55,7 @@ vdd      vdd   0  {vdd}
 vocm     vocm  0  {0.53*vdd}
 vicm     vicm  0  {0.25*vdd}
 vhi      hi    0  {vdd}
-iibfirst   ibfirst   0  5u
-iibsecond  ibsecond  0  5u
+xref     vdd   0  0  ibfirst  ibsecond  refcm  refocm  iref
 
 *---- first integrator, p2 high ---------------------------------------------------------
 xfirst   vdd 0 vicm vocm ibfirst   o1p o1n  0  hi hi 0   bench
@@ -72,6 +71,11 @@ xcomp2n  0  o2n  comparator
 
 *---- measures ---------------------------------------------------------------------------
 .control
+op
+let ib_first_ua = 1e6*abs(@n.xref.xmout1.nsg13_lv_nmos[ids])
+let ib_second_ua = 1e6*abs(@n.xref.xmout2.nsg13_lv_nmos[ids])
+echo "ib_first_ua = $&ib_first_ua"
+echo "ib_second_ua = $&ib_second_ua"
 ac dec 5 0.1 10
 let first = v(o1p) - v(o1n)
 let second = v(o2p) - v(o2n)

@@ -104,6 +104,13 @@ inverter that loads bs.
 | First integrator's step in a held integrating phase against Cs1/Ci1 times the full-scale sample less the opposite reference, extracted layout | at most 1 | 0.70937 | % | fast temp=70 | 0.51744 | 0.70937 | met |
 | Bootstrapped switch resistance as in switch_ron, slow corner at 1.26 V | at most 10 | 1.2385 | kOhm | slow vdd=1.26 | 1.2385 | 1.2385 | met on the schematic |
 
+The opamp benches of that run biased each opamp from an ideal 5 uA source.
+Biased by the extracted reference, as in the modulator, the worst opamp gain
+is 66.7 dB, the worst loop margin 64.8 degrees, and the common-mode margin of
+ota2 in its integrating phase misses 45 degrees at fast, 70 C with 40.9
+degrees (`signoff sim signoff/shudsm.toml ota loop --corner typ,slow,fast`,
+2026-12-24).
+
 signoff/integ1.toml and signoff/dsm.toml ended in SIGNOFF PASS: no DRC error
 and an LVS match for every block and the top level (9 cells), the LEF
 abstract true of the layout, the settle row on the extracted integ1, the
@@ -148,9 +155,10 @@ bench at one corner while designing.
 Every bench but one is a plain ngspice deck under `benches/`, and
 `signoff/shudsm.toml` lists them. The model bench is a command,
 `benches/model.py`. At each corner it writes and runs its own decks for each
-opamp in its own integrator (gain, bandwidth, loop margin, slew, .noise, and
-the input it needs against its output from a DC sweep, which the model uses in
-its charge transfer), the bootstrapped switch, the comparator (offset and
+opamp in its own integrator, biased by the extracted reference (gain,
+bandwidth, loop margin, slew, .noise, and the input it needs against its
+output from a DC sweep, which the model uses in its charge transfer), the
+bootstrapped switch, the comparator (offset and
 hysteresis by bisection to 31 nV) and the clock generator's phase width, reads
 the capacitors from both integrators' extracted netlists, runs the extracted
 dsm on transistors for 206 cycles at +1/4 full scale, and then runs the SystemVerilog model `model/dsm_model.sv` in
