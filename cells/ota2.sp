@@ -1,7 +1,8 @@
 *------------------------------------------------------------------------------
 * ota2.sp  -  second integrator's opamp, ota at about half the current
 *------------------------------------------------------------------------------
-* The topology, the bias branches, power-down and the CMFB are those of ota.
+* The topology, the bias branches, power-down and the CMFB are those of ota,
+* but for a wider vtp diode.
 * Every signal branch is cut in fingers, not in current density, so its devices
 * sit at the gate voltages and gm/Id of their namesakes in ota.
 .subckt ota2 vdd vss pd ib inp inn outp outn vocm p1 p1b p2 p2b
@@ -56,9 +57,11 @@ xccp     outp  xp    cap_cmim      w=18.2u  l=18.2u                     $ 0.5 pF
 xccn     outn  xn    cap_cmim      w=18.2u  l=18.2u
 
 *---- common-mode feedback --------------------------------------------------------
-xmcm     vtp   ctrl  cms   vss   sg13_lv_nmos  w=2u    l=4u
+* The vtp diode carries 1.5 times a top's current, so the pole at vtp lies well
+* above the common-mode crossover at the reference's fast-corner current.
+xmcm     vtp   ctrl  cms   vss   sg13_lv_nmos  w=5u    l=4u            $ 2.5 vbn diodes, output common mode within 16 mV of vocm
 xmcms    cms   pdb   vss   vss   sg13_lv_nmos  w=2u    l=0.13u
-xmcmd    vtp   vtp   vdds  vdd   sg13_lv_pmos  w=1.5u  l=3u
+xmcmd    vtp   vtp   vdds  vdd   sg13_lv_pmos  w=4.5u  l=3u            $ three top fingers
 
 xcsp     outp  ctrl  cap_cmim      w=8.9u   l=8.9u
 xcsn     outn  ctrl  cap_cmim      w=8.9u   l=8.9u

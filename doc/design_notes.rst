@@ -991,6 +991,82 @@ The factor time fell by 13 to 24%, the CPU a cycle by 1 to 6%, within the
 machine's spread, and the wake bench's 106 bits at typ were identical. Floors
 above 0.1 fF added points through the same truncation check.
 
+2.37 Second opamp's common-mode loop on the reference's current
+----------------------------------------------------------------
+
+The ota and loop benches and the model bench's opamp decks biased each opamp
+from an ideal 5 uA source, while dsm feeds them from the reference's sinks,
+which carry 6.38 uA at typ, 5.39 uA at slow and 8.86 uA at fast (iref_current).
+Every opamp current scales with ib, and with the sinks as the bias the row
+cmfb_pm read 40.9 degrees for ota2 in p2 at fast, 70 C (42.6 degrees at ff,
+1.14 V, 70 C), against 48.7 degrees with the ideal source. The benches now
+take their bias from extracted iref instances, as the modulator does.
+
+Cause: the common-mode loop runs from ctrl through xmcm into the vtp diode
+xmcmd and on to the tops. The diode was one top finger (1.5u/3u) carrying half
+a top's current, so the pole at vtp lay close to the loop's crossover, near
+10 MHz with the 0.5 pF compensation of ota2 (schematic, fast, 70 C), where
+the phase already fell by about 3 degrees a MHz.
+Fix: xmcmd is one 4.5u/3u device carrying 1.5 times a top's current and xmcm
+is 5u/4u, 2.5 vbn diodes, so ctrl stays within 16 mV of vbn and the output
+common mode within 16 mV of vocm (loop bench operating points, schematic, every
+corner). In weak inversion the loop gain stays about the same, while the
+diode's transconductance, and with it the pole at vtp, triples.
+
+Attempts on the schematic of ota2, loop bench at fast, 70 C, with the
+reference's bias (2026-12-24):
+
+=================================================  =============  =============
+ota2 CMFB devices                                  ota2 in p2     ota2 in p1
+=================================================  =============  =============
+before: xmcm 2u/4u, xmcmd 1.5u/3u                  43.3 deg       49.4 deg
+xmcmd 3u/3u in two fingers                         60.9 deg       66.6 deg
+0.4 pF from ctrl to vss                            59.5 deg       71.2 deg
+xmcm and xmcmd doubled in two fingers              56.0 deg       64.4 deg
+xmcm 4u/4u, xmcmd 3u/3u, one finger each           54.5 deg       63.0 deg
+xmcm 6u/4u, xmcmd 4.5u/3u                          61.2 deg       70.6 deg
+xmcm 5u/4u, xmcmd 4.5u/3u (kept)                   62.1 deg       70.7 deg
+=================================================  =============  =============
+
+A diode widened alone left xmcm short of the current that it must sink, so
+ctrl sat 61 to 98 mV above vbn, and with it the output common mode above
+vocm; a capacitor on ctrl costs a 0.4 pF MIM. 6u/4u put the output common mode
+18 mV below vocm at slow, 0 C. One wide finger of each device keeps the layout
+of both opamps in one script and one floorplan, where added fingers would have
+needed new straps on both rows.
+
+On the extracted ota2 (signoff sim signoff/shudsm.toml loop --corner
+typ,slow,fast, 2026-12-24) the common-mode margin of ota2 is now as below,
+and the first opamp's, which did not change, is the worst of the row at
+51.8 degrees (fast, 70 C, p2). ota2 at ff, 1.14 V, 70 C reads 61.8 and
+70.1 degrees. The differential margins and the gains did not move by more
+than 0.03 degrees and 0.05 dB (ota bench, the same corners).
+
+======  =================  =================  =================  =================
+corner  p2, 0 C            p1, 0 C            p2, 70 C           p1, 70 C
+======  =================  =================  =================  =================
+typ     71.2 (52.3) deg    77.2 (56.8) deg    70.6 (51.8) deg    76.6 (56.4) deg
+slow    72.0 (54.8) deg    80.3 (60.8) deg    73.8 (56.2) deg    80.5 (61.5) deg
+fast    68.0 (48.4) deg    73.7 (52.4) deg    60.2 (40.9) deg    68.8 (47.3) deg
+======  =================  =================  =================  =================
+
+In brackets are the figures before the change, on the same bias. At typ the
+modulator's power rose from 109.4 to 112.7 uW (power bench), the stress row
+read -61.1 mV at slow against -61.7 mV before (stress bench, slow), and the
+settle row 111.5 ns at typ (settle bench), all on the extracted dsm or integ1
+with the new ota2, 2026-12-24.
+
+tests/test_bias.py follows the ib port of every opamp of the ota and loop
+benches and of the model bench's opamp decks up to the top level and fails
+where it is not a sink of an iref instance or where a current source shares
+it; the former decks fail it. It cannot see a reference instance that is
+itself wrong (its sizes or power-down) nor a deck that the listed ones do not
+name. The planted fault tests/faults/ota2_cmfb_diode.patch puts xmcm and xmcmd
+of ota2 back at the first opamp's sizes in schematic and layout and fails
+cmfb_pm at fast, 70 C. The row cannot see a margin lost at a crossing outside
+the locked corners, nor the loop's large-signal behaviour: the loop bench is
+an AC analysis about the operating point with the CMFB switches held.
+
 3. Device stress
 ================
 
@@ -1631,7 +1707,8 @@ The SNDR rose with the first opamp's lower noise (2.32). The bias now settles
 in 4.75 us at slow, against 2.75 us before; the cause was not traced. That is
 the longest settling the wake deck can judge with 100 bits left before it
 ends, so a slower one would fail the bench, not pass it. The CMFB margin is
-lowest at fast and 70 C (51.6 degrees for ota2 on its schematic, note 2.32).
+lowest at fast and 70 C (51.8 degrees for the first opamp in p2, on the
+reference's bias, note 2.37).
 The power fell by 8.8 uW; the opamps and the reference were not split branch
 by branch. The dsm power-down
 current is 1.39 uA in both configurations. Not repeated on the drawn

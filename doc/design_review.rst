@@ -494,3 +494,9 @@ and the low-power mode, and were fixed in the plan before that work starts.
      - signoff/dsm.toml checks the whole macro's LVS, and a planted slip
        joins integ2's negative input to the column of its own output.
      - the planted fault dsm_o1n_column of signoff/dsm.toml
+   * - 47
+     - On the reference's 8.9 uA at fast, ota2's common-mode margin is
+       40.9 degrees; the benches used 5 uA.
+     - minor
+     - Benches take iref's sinks; ota2's vtp diode carries 1.5 times a top.
+     - loop bench (cmfb_pm); tests/test_bias.py; fault ota2_cmfb_diode

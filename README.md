@@ -34,7 +34,7 @@ Each block is one hand-written SPICE subcircuit under `cells/`.
 |--------|----------|
 | iref   | Beta multiplier with rppd resistor, start-up, power-down switches, rhigh divider for vicm and vocm |
 | ota    | First opamp: PMOS-input folded cascode, class-A output stage, cascode compensation, switched-capacitor CMFB, 9 uA tail for its noise shares |
-| ota2   | Second opamp: the same circuit with the signal branches at about half the current |
+| ota2   | Second opamp: the same circuit with the signal branches at about half the current and a vtp diode of three top fingers |
 | bootsw | Bootstrapped NMOS switch, 11 MOS, gate pulled down to the boost capacitor's bottom plate, slow gate rise through an rhigh feed |
 | comp   | StrongARM latch with a set-reset latch written as transistors, no series stack |
 | clkgen | Non-overlapping phases from kit inverters and transistor gates, one run latch, one RC of a MOS pair and cap_cmim, 40 MOS, restart after power-down |
@@ -106,10 +106,10 @@ inverter that loads bs.
 
 The opamp benches of that run biased each opamp from an ideal 5 uA source.
 Biased by the extracted reference, as in the modulator, the worst opamp gain
-is 66.7 dB, the worst loop margin 64.8 degrees, and the common-mode margin of
-ota2 in its integrating phase misses 45 degrees at fast, 70 C with 40.9
-degrees (`signoff sim signoff/shudsm.toml ota loop --corner typ,slow,fast`,
-2026-12-24).
+is 66.7 dB, the worst loop margin 64.8 degrees and the worst common-mode
+margin 51.8 degrees, all at fast, 70 C (`signoff sim signoff/shudsm.toml ota
+loop --corner typ,slow,fast`, 2026-12-24, the second opamp with its present
+CMFB devices).
 
 signoff/integ1.toml and signoff/dsm.toml ended in SIGNOFF PASS: no DRC error
 and an LVS match for every block and the top level (9 cells), the LEF
