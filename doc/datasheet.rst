@@ -77,9 +77,10 @@ benches also at 0 and 70 C on every corner.
 =============================
 
 The table below gives the worst figure over the corners that each row names,
-from the CI run of d696a39 on 2026-12-24. Every block and the top level are
+from the CI run of 1f15982 on 2026-12-24. Every block and the top level are
 drawn; the modulator benches simulate the extracted top level with every block
-in it, and the block benches each block's own extraction. The source column
+in it, and the block benches each block's own extraction, with each opamp
+biased by the extracted reference as in the modulator. The source column
 says whether a figure comes from the model or from extracted layouts.
 
 =====================================================  ==============  ============  ==========================
@@ -87,36 +88,33 @@ characteristic                                         limit           worst    
 =====================================================  ==============  ============  ==========================
 peak SNDR, 300 to 3400 Hz                              >= 72 dB        81.1 dB       model, fast
 ones-density, model against transistors, 200 cycles    <= 0.02         0             model and extracted
-one-step outputs, model against transistors (RMS)      <= 0.5%         0.132%        model and extracted, fast
+one-step outputs, model against transistors (RMS)      <= 0.5%         0.129%        model and extracted, fast
 bias within 1% after power-down release                <= 20 us        4.75 us       extracted, slow
 ones-density at +1/4 full scale                        0.595 to 0.655  0.62 to 0.63  extracted, every corner
-the same over 5 mismatch samples                       0.595 to 0.655  0.62          extracted, typ
+the same over 5 mismatch samples                       0.595 to 0.655  0.62 to 0.63  extracted, typ
 DC transfer error, xin -0.5, 0, 0.5                    <= 0.03         0.01          extracted, typ
-power without decimator                                <= 350 uW       109.4 uW      extracted, typ
+power without decimator                                <= 350 uW       112.7 uW      extracted, typ
 power-down current, clock held                         <= 2 uA         1.39 uA       extracted, fast
-integ1 settling to 0.1%                                <= 400 ns       145.2 ns      extracted, slow, 70 C
-integ1 step against Cs1/Ci1                            <= 1%           0.71%         extracted, fast, 70 C
+integ1 settling to 0.1%                                <= 400 ns       144.0 ns      extracted, slow, 70 C
+integ1 step against Cs1/Ci1                            <= 1%           0.72%         extracted, fast, 70 C
 opamp DC gain                                          >= 60 dB        66.7 dB       extracted ota2, fast, 70 C
 loop phase margin                                      >= 60 deg       64.8 deg      extracted, fast, 70 C
 CMFB phase margin                                      >= 45 deg       51.8 deg      extracted ota, fast, 70 C
 reference start-up                                     <= 20 us        2.03 us       extracted, slow, 70 C
 switch resistance, 0 V to supply                       <= 10 kOhm      1.65 kOhm     extracted, slow
 the same at 1.26 V                                     <= 10 kOhm      1.24 kOhm     extracted, slow, 1.26 V
-device stress margin                                   >= 0 mV         -61.7 mV      extracted, slow (missed)
+device stress margin                                   >= 0 mV         -61.1 mV      extracted, slow (missed)
 decimator droop at 3.4 kHz                             0.50 to 0.52    0.509 dB      RTL
 decimator setup and hold slack, 5% derate              >= 0 ns         0.121 ns      routed, fast library hold
 =====================================================  ==============  ============  ==========================
 
-The three opamp rows come from the ota and loop benches with each opamp
-biased by the extracted reference, as in the modulator (``signoff sim
-signoff/shudsm.toml ota loop --corner typ,slow,fast``, 2026-12-24), where the
-reference's sinks carry 5.4 to 8.9 uA. ota2's CMFB margin is 60.2 degrees at
-worst. The model's figures in this datasheet come from the CI run above, whose
-opamp decks were biased by an ideal 5 uA.
+The reference's sinks carry 5.4 to 8.9 uA over the corners, and every opamp
+current scales with them. The second opamp's CMFB margin is 60.2 degrees at
+worst, at fast, 70 C.
 
 signoff labels the modulator rows "on the schematic" because the benches load
 bs with a kit inverter, which has no layout of the project's. The device
-stress row misses 0 mV by 34.8 to 61.7 mV over the corners, in the clock
+stress row misses 0 mV by 34.8 to 61.1 mV over the corners, in the clock
 generator: its node p1top is kicked below vss as run is set at the first
 clock rise after the release (design notes, 6.2). With only integ1 extracted
 the row read -8.5 to -10.2 mV, about the floor that the benches' 2 ns edges
@@ -151,13 +149,13 @@ distortion mechanism beyond the model's was found (design notes, 5.3).
 
 The bias currents of the reference and of both opamps settle within 3 us of
 the release of power-down, and the bit stream starts at the first clock cycle
-(wake bench, typ, xin 0.25, extracted modulator, CI run of d696a39).
+(wake bench, typ, xin 0.25, extracted modulator, CI run of 1f15982).
 
 .. image:: wake.png
 
-The model's SNDR peaks at 81.3 dB at -4 dBFS at typ (81.0 and 81.1 dB at -3
-and -2 dBFS) and falls to 75.4 dB at -1 dBFS and 48.2 dB at 0 dBFS, where the
-loop overloads (model bench, typ, CI run of d696a39, 2026-12-24).
+The model's SNDR peaks at 81.7 dB at -3 dBFS at typ (81.5 and 80.7 dB at -4
+and -2 dBFS) and falls to 75.6 dB at -1 dBFS and 48.0 dB at 0 dBFS, where the
+loop overloads (model bench, typ, CI run of 1f15982, 2026-12-24).
 
 .. image:: sndr_levels.png
 
@@ -179,7 +177,7 @@ While pd is high every bias branch is open, every phase and the comparator
 clock are low, and the integrators hold their virtual grounds at vicm and their
 outputs at vocm. The vicm and vocm divider stays alive, so neither has to
 recover. The phases restart at the first rising edge of clk after pd falls,
-with no runt phase. The bias is within 1% of final after at most 2.75 us, and
+with no runt phase. The bias is within 1% of final after at most 4.75 us, and
 the ones-density over the 100 cycles that follow is within its limits at every
 corner.
 
@@ -264,7 +262,7 @@ vrefn    Metal3   top     366.35 to 366.65  254.4 to 255.4
 inp      Metal3   top     367.35 to 367.65  254.4 to 255.4
 =======  =======  ======  ================  ==============
 
-The blocks take the areas below (signoff's figures, CI run of d696a39).
+The blocks take the areas below (signoff's figures, CI run of 1f15982).
 
 ==========  ==============  ===========
 block       size (um)       area (um2)
@@ -291,10 +289,11 @@ The drawn first integrator is shown below.
 ==============
 
 The open items stand in signoff/pending with their figures. The device stress
-row misses 0 mV by 34.8 to 61.7 mV, in the clock generator. The CPU of one
+row misses 0 mV by 34.8 to 61.1 mV, in the clock generator. The CPU of one
 simulated clock cycle of the whole modulator is more than twice its budget of
-2 s, and the sign-off run's summed CPU lies between 158 and 181 of its 180 core-minutes.
+2 s, and the sign-off run's summed CPU, 158 to 181 core-minutes on the
+earlier machines, was 354.5 on 2.0 GHz cores against 180.
 No planted circuit fault moves a figure of the model. The reference's sinks
-carry 6.4 uA against the plan's 5 uA, the first opamp slews 4.5 V/us at slow
+carry 6.4 uA against the plan's 5 uA, the first opamp slews 4.8 V/us at slow
 against 5 V/us, and the CMFB capacitors are smaller than half the
 compensation. The low-power mode is not built.

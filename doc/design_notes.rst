@@ -143,6 +143,8 @@ ae559c9    12        1870 s    1040 s         715 s        171.7 core-minutes
 3838eef    9         2166 s    1581 s         245 s        209.1 core-minutes
 d696a39    9         1790 s    1282 s         205 s        180.6 core-minutes
 e111917    9         1517 s    1137 s         166 s        158.1 core-minutes
+45a46bc    9         4140 s    2798 s         886 s        320.9 core-minutes
+1f15982    9         3596 s    2567 s         685 s        354.5 core-minutes
 =========  ========  ========  =============  ===========  ==================
 
 Runs: 2026-12-23 (9123015 on 2026-12-24), every transient complete, and
@@ -176,8 +178,7 @@ bench at slow, and its faults 182 s, since none reruns the model bench now.
 every block drawn, and also sign off signoff/dsm.toml (DRC, LVS, extraction
 and the LEF of every block and the top level, the power-down current and a
 planted wiring slip). 3838eef ran with one model bench run of its own beside
-it and its stress row before note 6.2; d696a39 ran alone on the machine, and
-its figures are those of README and datasheet. The model bench printed 1119.7,
+it and its stress row before note 6.2; d696a39 ran alone on the machine. The model bench printed 1119.7,
 1136.5 and 1040.4 s at typ, slow and fast in d696a39 (946.7, 1026.9 and
 885.8 s in 9123015), since its transistor record now runs the extracted
 modulator. The wall time of each bench's runs, from the times of the files in
@@ -202,6 +203,12 @@ ota     6     0.2         0.0
 dec     1     0.2         0.2
 ======  ====  ==========  ============
 
+The same command on the run folders of 1f15982 (2.0 GHz cores, 2026-12-24)
+gave 205.6 minutes for the wake bench (longest run 19.7), 107.6 for the model
+bench (37.6), 16.2 for settle (3.2), 11.6 for stress (4.1), 7.0 for power,
+4.8 for the flow, 3.5 for loop (0.7) and under 2 minutes for each of the
+rest, 359.8 minutes in all.
+
 The summed CPU of d696a39, 180.6 core-minutes, lay 0.6 above the budget of
 180. After that run the two layout faults of signoff/integ1.toml and
 signoff/dsm.toml remake only the GDS that their patch touches instead of every
@@ -219,6 +226,23 @@ CI run of 120c77b; 820, 855 and 762 s in that of 466cc8b), twice over with its
 fault, and about 16 in that of 9123015, once. Earlier runs: b81f683
 (extracted integ1, Magic's netlist, no model) 1324 s and 133 core-minutes;
 a749cdb (schematic) 779 s and 82.5 core-minutes.
+
+45a46bc and 1f15982 ran on a machine of 8 cores of an Intel Xeon at 2.0 GHz,
+alone, on 2026-12-24. There the 10-cycle probe at typ (``signoff sim
+runs/long.toml probe --corner typ``) cost 7.16 s a cycle on 45a46bc and 7.68 s
+on 58789ca, whose circuit is that of e111917, with 578.6 and 577.5 time points
+a cycle, against 4.2 to 4.8 s in the probes of 1.1: the cores are about 1.6
+times slower, not the circuit. On 45a46bc the model bench at typ passed its
+40 minutes and the wake decks their 20, so eight rows had no value and the
+run failed (its CPU counts the killed runs up to their time-out).
+signoff/shudsm.toml now doubles every time-out (patience = 2), and 1f15982,
+the same circuit and benches, passed. Its model bench printed 2186.2, 2227.4
+and 2051.3 s of CPU at typ, slow and fast, and its longest run took 37.6
+minutes, the wake decks 19.7, against the former time-outs of 40 and 20.
+Its 354.5 core-minutes would take about three hours on two such cores, past
+the 120 minutes allowed (signoff/pending, cpu_budget). Besides the machine, the
+run holds a fifth fault (six loop runs of under a minute each and the build of
+ota2) and the opamp benches biased by two references, a few core-minutes.
 
 1.3 Robustness of long transients
 ---------------------------------
@@ -339,8 +363,23 @@ wake bias settle (20 us)    3.75 us         1.75 us         4.75 us         1.75
 wake ones-density           0.63            0.62            0.63            0.62
 ==========================  ==============  ==============  ==============  ==============
 
-The CMFB margin comes within 4 degrees of its limit where fast devices run
-hot at the lowest supply, and where slow devices meet fast passives.
+The CMFB margin came within 4 degrees of its limit where fast devices run
+hot at the lowest supply, and where slow devices meet fast passives. Those
+opamp rows were taken with an ideal 5 uA bias. With each opamp biased by the
+extracted reference and ota2's CMFB devices of note 2.37, ``make crossings
+CROSSING_BENCHES="ota loop settle" CROSSING_JOBS=8`` at 1f15982 (2026-12-24)
+gave the figures below, in the columns above. Every row holds.
+
+==========================  ==============  ==============  ==============  ==============
+figure (limit)              ss, 0 C,        ff, 70 C,       ss, 0 C,        ff, 70 C,
+                            1.26 V,         1.14 V,         1.14 V,         1.26 V,
+                            passives wcs    passives bcs    passives bcs    passives wcs
+==========================  ==============  ==============  ==============  ==============
+opamp gain (60 dB)          77.0 dB         67.2 dB         76.3 dB         68.3 dB
+loop phase margin (60)      79.3 deg        67.7 deg        78.1 deg        70.1 deg
+CMFB phase margin (45)      61.3 deg        52.9 deg        55.0 deg        58.9 deg
+settle (400 ns)             131.6 ns        95.6 ns         114.0 ns        116.5 ns
+==========================  ==============  ==============  ==============  ==============
 
 2. Design failures
 ==================
@@ -1054,7 +1093,11 @@ In brackets are the figures before the change, on the same bias. At typ the
 modulator's power rose from 109.4 to 112.7 uW (power bench), the stress row
 read -61.1 mV at slow against -61.7 mV before (stress bench, slow), and the
 settle row 111.5 ns at typ (settle bench), all on the extracted dsm or integ1
-with the new ota2, 2026-12-24.
+with the new ota2, 2026-12-24. The CI run of 1f15982 gave the same figures and
+every other row met where it was met before (6.1). There the model bench,
+whose opamp decks now take the reference's bias too, read the first opamp's
+slew as 4.83, 6.19 and 9.82 V/us at slow, typ and fast (4.47 and 4.78 V/us at
+slow and typ with the ideal source), and the noise shares of section 5.
 
 tests/test_bias.py follows the ib port of every opamp of the ota and loop
 benches and of the model bench's opamp decks up to the top level and fails
@@ -1328,16 +1371,19 @@ The total predicts 80.7 dB at -3 dBFS, where the model gave 80.4 dB. The
 opamp's flicker noise is twice its budget and the largest term, with a corner
 of 123 kHz, and its thermal noise is 1.4 times its budget.
 
-After the resize of note 2.32 the shares are met at typ and at slow, and
-exceeded by 1% and 2% at fast, 70 C, as below (model bench on the extracted
-opamps, CI run of d696a39, 2026-12-24). The plan states its budgets at typ.
+After the resize of note 2.32, with each opamp biased by the extracted
+reference as in the modulator, the shares are met at every corner, as below
+(model bench on the extracted opamps, CI run of 1f15982, 2026-12-24). With an
+ideal 5 uA bias they were exceeded by 1% and 2% at fast, 70 C (CI run of
+d696a39), where the reference gives 8.9 uA. The plan states its budgets at
+typ.
 
 ======  ==================  ==================  ==================
 corner  kT/C of Cs1 (V2)    opamp thermal (V2)  opamp flicker (V2)
 ======  ==================  ==================  ==================
-typ     2.05e-10            7.92e-11            1.34e-10
-slow    1.70e-10            6.47e-11            1.24e-10
-fast    2.61e-10            1.01e-10            1.53e-10
+typ     2.05e-10            7.83e-11            1.32e-10
+slow    1.70e-10            6.46e-11            1.24e-10
+fast    2.61e-10            9.66e-11            1.48e-10
 ======  ==================  ==================  ==================
 
 
@@ -1684,39 +1730,43 @@ signoff/integ1.toml and signoff/dsm.toml with SIGNOFF PASS and
 signoff/shudsm.toml with SIGNOFF OPEN, every row met at every corner but the
 device stress row (6.2). The modulator figures on the extracted top level
 against those of the CI run of 9123015, where only integ1 and bootsw were
-extracted, are below.
+extracted, are below, with those of the CI run of 1f15982, whose opamp
+benches take their bias from the extracted reference and whose ota2 has the
+CMFB devices of note 2.37. It ended the same way.
 
-=============================  ===================  ===================
-figure                         9123015              d696a39
-=============================  ===================  ===================
-peak SNDR, worst corner        79.7 dB              81.1 dB
-one-step agreement, worst      0.084%               0.132%
-bias settling, worst           2.75 us              4.75 us (slow)
-ones-density at +1/4 FS        0.62 to 0.63         0.62 to 0.63
-power at typ                   118.2 uW             109.4 uW
-power-down current at fast     1.41 uA              1.39 uA
-integ1 settling, worst         125.6 ns             145.2 ns
-integ1 step, worst             0.68%                0.71%
-opamp gain, worst              68.4 dB              70.5 dB (ota2)
-loop margin, worst             79.4 deg             74.6 deg
-CMFB margin, worst             94.1 deg             48.7 deg
-stress margin, worst           -10.2 mV             -61.7 mV
-=============================  ===================  ===================
+=============================  ==============  ==================  ==================
+figure                         9123015         d696a39             1f15982
+=============================  ==============  ==================  ==================
+peak SNDR, worst corner        79.7 dB         81.1 dB             81.1 dB
+one-step agreement, worst      0.084%          0.132%              0.129%
+bias settling, worst           2.75 us         4.75 us (slow)      4.75 us (slow)
+ones-density at +1/4 FS        0.62 to 0.63    0.62 to 0.63        0.62 to 0.63
+power at typ                   118.2 uW        109.4 uW            112.7 uW
+power-down current at fast     1.41 uA         1.39 uA             1.39 uA
+integ1 settling, worst         125.6 ns        145.2 ns            144.0 ns
+integ1 step, worst             0.68%           0.71%               0.72%
+opamp gain, worst              68.4 dB         70.5 dB (ota2)      66.7 dB (ota2)
+loop margin, worst             79.4 deg        74.6 deg            64.8 deg
+CMFB margin, worst             94.1 deg        48.7 deg            51.8 deg (ota)
+stress margin, worst           -10.2 mV        -61.7 mV            -61.1 mV
+=============================  ==============  ==================  ==================
 
 The SNDR rose with the first opamp's lower noise (2.32). The bias now settles
 in 4.75 us at slow, against 2.75 us before; the cause was not traced. That is
 the longest settling the wake deck can judge with 100 bits left before it
-ends, so a slower one would fail the bench, not pass it. The CMFB margin is
-lowest at fast and 70 C (51.8 degrees for the first opamp in p2, on the
-reference's bias, note 2.37).
-The power fell by 8.8 uW; the opamps and the reference were not split branch
-by branch. The dsm power-down
-current is 1.39 uA in both configurations. Not repeated on the drawn
+ends, so a slower one would fail the bench, not pass it. The opamp gain and
+loop margin of 1f15982 are lower because the reference gives 8.9 uA at fast,
+70 C, where the ideal source of d696a39 gave 5 uA (note 2.37).
+The power fell by 8.8 uW, and rose by 3.3 uW with ota2's wider CMFB devices;
+the opamps and the reference were not split branch by branch. The dsm
+power-down current is 1.39 uA in every configuration. Not repeated on the drawn
 modulator: the sine record of 5.3 (about 4 CPU hours).
 
 ``make crossings`` and ``make robust`` ran once on the drawn modulator at
 aea901a (2026-12-24, beside each other, four jobs each): no run stopped, and
-every row held at every crossing (1.3 and 1.5).
+every row held at every crossing (1.3 and 1.5). On 1f15982 only the ota,
+loop and settle benches ran again at the crossings (1.5), and ``make robust``
+did not run.
 
 6.2 Device stress on the drawn modulator
 ----------------------------------------
@@ -1737,7 +1787,8 @@ clock generator:
   dsm_shields).
 
 With both, the row reads -34.9, -61.7 and -34.8 mV at typ, slow and fast (CI
-run of d696a39). p1top is still kicked as run is set at the first rise (xp1u2
+run of d696a39), and -35.0, -61.1 and -34.8 mV with ota2's CMFB devices of
+note 2.37 (CI run of 1f15982). p1top is still kicked as run is set at the first rise (xp1u2
 gate-drain 1.202 V at slow), and at fast p1d's pull-up sees its gate p1b
 above p1d by 1.295 V (xp1du). Not done: a hold of p1top that lets go only
 after run has risen, and shields between p1b and p1d inside the clock

@@ -62,36 +62,37 @@ The top-level ports of dsm are listed below.
 ## 3 Results
 
 The table below is copied from `build/signoff/shudsm/spec/table.md` of the CI
-run (`bash .ci/run` on a clean clone of d696a39, whose `make check` runs
+run (`bash .ci/run` on a clean clone of 1f15982, whose `make check` runs
 `signoff run` on signoff/integ1.toml, signoff/dsm.toml and
 signoff/shudsm.toml) on 2026-12-24. Every block and the top level are drawn.
 The wake, power, pd, stress, transfer and agreement rows come from benches
 that simulate the extracted top level with every block in it; the settle,
 step, opamp, phase-margin, reference and switch rows from each block's own
-extraction; the SNDR rows from the model with block figures of the same
-corner; the decimator rows from the RTL and its routed layout. signoff marks a
-row "on the schematic" when some cell of its bench has no layout, which here
-is only a kit standard cell of the bench around the circuit, such as the
-inverter that loads bs.
+extraction, each opamp biased by the extracted reference as in the modulator;
+the SNDR rows from the model with block figures of the same corner; the
+decimator rows from the RTL and its routed layout. signoff marks a row "on the
+schematic" when some cell of its bench has no layout, which here is only a kit
+standard cell of the bench around the circuit, such as the inverter that loads
+bs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Peak SNDR, 300 to 3400 Hz, model with block figures of the same corner | at least 72 | 81.079 | dB | fast | 81.079 | 82.003 | met |
-| Peak SNDR stretch goal, model | at least 78 | 81.079 | dB | fast | 81.079 | 82.003 | met (stretch) |
+| Peak SNDR, 300 to 3400 Hz, model with block figures of the same corner | at least 72 | 81.119 | dB | fast | 81.119 | 82.339 | met |
+| Peak SNDR stretch goal, model | at least 78 | 81.119 | dB | fast | 81.119 | 82.339 | met (stretch) |
 | Ones-density over 200 cycles, DC at +1/4 full scale: model against transistors | at most 0.02 | 0 |  | typ | 0 | 0 | met |
 | Bias currents within 1% of final after power-down release, clock running | at most 20 | 4.75 | us | slow | 1.75 | 4.75 | met on the schematic |
 | Ones-density over the 100 cycles after the bias settles, DC at +1/4 full scale | at least 0.595, at most 0.655 | 0.62 |  | typ | 0.62 | 0.63 | met on the schematic |
-| Ones-density as above, mismatch samples at the typical corner | at least 0.595, at most 0.655 | 0.62 |  | typ sample 1 | 0.62 | 0.62 | met on the schematic |
+| Ones-density as above, mismatch samples at the typical corner | at least 0.595, at most 0.655 | 0.62 |  | typ sample 1 | 0.62 | 0.63 | met on the schematic |
 | Ones-density error against (1 + xin)/2 at DC inputs across the range | at most 0.03 | 0.01 |  | typ xin=0.5 | 0 | 0.01 | met on the schematic |
-| Modulator power with drivers and clock generator, without decimator | at most 350 | 109.42 | uW | typ | 109.42 | 109.42 | met on the schematic |
-| Power-down supply current, clock held | at most 2 | 1.3928 | uA | fast | 1.3843 | 1.3928 | met on the schematic |
-| First integrator settles to 0.1% of its step, extracted layout | at most 400 | 145.19 | ns | slow temp=70 | 82.308 | 145.19 | met |
-| Opamp DC gain, each opamp | at least 60 | 70.465 | dB | fast temp=70 | 70.465 | 83.563 | met |
-| Differential loop phase margin of each integrator in both phases | at least 60 | 74.564 | deg | fast temp=70 | 74.564 | 86.018 | met |
-| Common-mode loop phase margin of each opamp | at least 45 | 48.672 | deg | fast temp=70 | 48.672 | 67.265 | met |
+| Modulator power with drivers and clock generator, without decimator | at most 350 | 112.72 | uW | typ | 112.72 | 112.72 | met on the schematic |
+| Power-down supply current, clock held | at most 2 | 1.3929 | uA | fast | 1.3844 | 1.3929 | met on the schematic |
+| First integrator settles to 0.1% of its step, extracted layout | at most 400 | 144 | ns | slow temp=70 | 82.846 | 144 | met |
+| Opamp DC gain, each opamp | at least 60 | 66.73 | dB | fast temp=70 | 66.73 | 83.607 | met |
+| Differential loop phase margin of each integrator in both phases | at least 60 | 64.766 | deg | fast temp=70 | 64.766 | 86.049 | met |
+| Common-mode loop phase margin of each opamp | at least 45 | 51.773 | deg | fast temp=70 | 51.773 | 80.514 | met |
 | Current reference within 1% of final after a supply ramp | at most 20 | 2.0296 | us | slow temp=70 | 1.9918 | 2.0296 | met |
 | Bootstrapped switch resistance, input from ground to the supply | at most 10 | 1.6473 | kOhm | slow | 1.6472 | 1.6473 | met on the schematic |
-| Supply minus the largest gate-source, gate-drain or drain-source voltage of any MOS, through power-down, wake and full-scale input | at least 0 | -61.72 | mV | slow | -61.72 | -34.777 | missed on the schematic |
+| Supply minus the largest gate-source, gate-drain or drain-source voltage of any MOS, through power-down, wake and full-scale input | at least 0 | -61.109 | mV | slow | -61.109 | -34.773 | missed on the schematic |
 | Self-checking decimator bench around the modulator model | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Decimator droop at 3.4 kHz | at least 0.5, at most 0.52 | 0.5089 | dB | typ | 0.5089 | 0.5089 | met |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
@@ -100,16 +101,9 @@ inverter that loads bs.
 | Hold slack, slow library, 5% derate | at least 0 | 0.362 | ns | typ | 0.362 | 0.362 | met |
 | Setup slack, fast library, 5% derate | at least 0 | 9.846 | ns | typ | 9.846 | 9.846 | met |
 | Hold slack, fast library, 5% derate | at least 0 | 0.121 | ns | typ | 0.121 | 0.121 | met |
-| Integrator outputs one cycle ahead from the transistors' own state, model against transistors, RMS share of full scale | at most 0.5 | 0.13218 | % | fast | 0.053549 | 0.13218 | met |
-| First integrator's step in a held integrating phase against Cs1/Ci1 times the full-scale sample less the opposite reference, extracted layout | at most 1 | 0.70937 | % | fast temp=70 | 0.51744 | 0.70937 | met |
+| Integrator outputs one cycle ahead from the transistors' own state, model against transistors, RMS share of full scale | at most 0.5 | 0.12933 | % | fast | 0.047821 | 0.12933 | met |
+| First integrator's step in a held integrating phase against Cs1/Ci1 times the full-scale sample less the opposite reference, extracted layout | at most 1 | 0.71559 | % | fast temp=70 | 0.51916 | 0.71559 | met |
 | Bootstrapped switch resistance as in switch_ron, slow corner at 1.26 V | at most 10 | 1.2385 | kOhm | slow vdd=1.26 | 1.2385 | 1.2385 | met on the schematic |
-
-The opamp benches of that run biased each opamp from an ideal 5 uA source.
-Biased by the extracted reference, as in the modulator, the worst opamp gain
-is 66.7 dB, the worst loop margin 64.8 degrees and the worst common-mode
-margin 51.8 degrees, all at fast, 70 C (`signoff sim signoff/shudsm.toml ota
-loop --corner typ,slow,fast`, 2026-12-24, the second opamp with its present
-CMFB devices).
 
 signoff/integ1.toml and signoff/dsm.toml ended in SIGNOFF PASS: no DRC error
 and an LVS match for every block and the top level (9 cells), the LEF
@@ -117,16 +111,18 @@ abstract true of the layout, the settle row on the extracted integ1, the
 power-down current of the extracted modulator (1.39 uA at fast), and both
 planted layout faults caught. signoff/shudsm.toml ended in SIGNOFF OPEN: every
 row is met at every corner but the device stress row, which misses 0 mV by
-34.8 to 61.7 mV in the clock generator (design notes, 6.2). Its four planted
-faults were caught: the first opamp's cascode bias (opamp_gain, 59.3 dB),
+34.8 to 61.1 mV in the clock generator (design notes, 6.2). Its five planted
+faults were caught: the first opamp's cascode bias (opamp_gain, 59.6 dB),
+ota2's CMFB devices at the first opamp's sizes (cmfb_pm, 40.9 degrees),
 integ1's fourth reference switch on the wrong reference (integ1_step, 51%), a
 comb delay in the decimator and the comb delays left out of its reset
-(decimator_bench, 3041 and 6 failures). CI took 1790 s on 8 cores, and the
-simulations of the three runs took 179 min 25 s of user and 1 min 8 s of
-system CPU, 180.6 core-minutes against the 180 allowed. The CI run of e111917
-(the same circuit, with the layout faults remaking only their own GDS and the
-documents renewed) gave every figure the same, took 1517 s and 157 min 8 s of
-user and 56 s of system CPU, 158.1 core-minutes (design notes, 1.2).
+(decimator_bench, 3041 and 6 failures). CI took 3596 s on 8 cores of a 2.0 GHz
+Xeon, and the simulations of the three runs took 352 min 44 s of user and
+1 min 45 s of system CPU, 354.5 core-minutes against the 180 allowed. On these
+cores a modulator cycle costs 7.2 to 7.7 s of CPU against 4.2 to 4.8 s on the
+machines of the earlier runs, which took 158.1 to 180.6 core-minutes with the
+same simulations but for the opamp benches' bias and the fifth fault (design
+notes, 1.2).
 `signoff/pending` lists every open item with its figures and corners, and
 every CI run prints it.
 
