@@ -1045,7 +1045,7 @@ Cause: the common-mode loop runs from ctrl through xmcm into the vtp diode
 xmcmd and on to the tops. The diode was one top finger (1.5u/3u) carrying half
 a top's current, so the pole at vtp lay close to the loop's crossover, near
 10 MHz with the 0.5 pF compensation of ota2 (schematic, fast, 70 C), where
-the phase already fell by about 3 degrees a MHz.
+the loop's phase fell from -97 degrees at 1 MHz to -137 degrees at 10 MHz.
 Fix: xmcmd is one 4.5u/3u device carrying 1.5 times a top's current and xmcm
 is 5u/4u, 2.5 vbn diodes, so ctrl stays within 16 mV of vbn and the output
 common mode within 16 mV of vocm (loop bench operating points, schematic, every
