@@ -1493,7 +1493,10 @@ every corner. With the comparator capacitors of section 3 they lie within
 0.1 uV: the CI run of 9123015 printed an offset of -15, 0 and -15 nV and a
 hysteresis of 61, 92 and 61 nV at typ, slow and fast, two and three steps of
 the 31 nV resolution, so the hysteresis is resolved to about a third and the
-offset only as under 31 nV. More halvings were not tried.
+offset only as under 31 nV. More halvings were not tried. On the drawn
+comparator the CI run of 1f15982 printed an offset of -94.8, -56.8 and
+-75.8 uV and a hysteresis of 15.9, 4.9 and 22.2 uV at typ, slow and fast; the
+cause, presumably the extracted wiring of the input pair, was not traced.
 
 5.2 Agreement one step ahead
 ----------------------------
