@@ -71,12 +71,11 @@ xcomp2n  0  o2n  comparator
 
 *---- measures ---------------------------------------------------------------------------
 .control
-op
+ac dec 5 0.1 10
 let ib_first_ua = 1e6*abs(@n.xref.xmout1.nsg13_lv_nmos[ids])
 let ib_second_ua = 1e6*abs(@n.xref.xmout2.nsg13_lv_nmos[ids])
 echo "ib_first_ua = $&ib_first_ua"
 echo "ib_second_ua = $&ib_second_ua"
-ac dec 5 0.1 10
 let first = v(o1p) - v(o1n)
 let second = v(o2p) - v(o2n)
 meas ac gain_first find vdb(first) at=1

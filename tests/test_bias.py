@@ -14,8 +14,10 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 import model                                         # noqa: E402
+from reduce_netlist import deck_lines                # noqa: E402
 
 OPAMPS = {"ota", "ota2"}
 IB_PORT = 3                                          # vdd vss pd ib ...
@@ -27,49 +29,12 @@ class DeckError(Exception):
 
 
 #---- deck reading ----------------------------------------------------------------
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
-
 def instance(tokens):
     """Nodes and subcircuit of an x line."""
     words = [word for word in tokens[1:] if "=" not in word]
     if len(words) < 2:
         raise DeckError(f"instance {tokens[0]} names no nodes")
     return words[:-1], words[-1]
-
-
-def parse(text):
-    """The top level's lines and each subcircuit's ports and lines."""
-    top, subcircuits, current = [], {}, None
-    for line in logical_lines(text):
-        tokens = line.split()
-        keyword = tokens[0].lower()
-        if keyword == ".subckt":
-            current = tokens[1]
-            subcircuits[current] = ([word for word in tokens[2:] if "=" not in word], [])
-        elif keyword == ".ends":
-            current = None
-        elif keyword == ".control":
-            current = "control"
-        elif keyword == ".endc":
-            current = None
-        elif current == "control":
-            continue
-        elif current is None:
-            top.append(tokens)
-        else:
-            subcircuits[current][1].append(tokens)
-    return top, subcircuits
 
 
 def opamp_bias_nets(lines, subcircuits, nets=None, depth=0):
@@ -90,9 +55,7 @@ def opamp_bias_nets(lines, subcircuits, nets=None, depth=0):
             ports, body = subcircuits[name]
             if len(ports) != len(nodes):
                 raise DeckError(f"{tokens[0]} gives {len(nodes)} nodes to {name} of {len(ports)}")
-            mapping = dict(zip(ports, nodes))
-            inner = opamp_bias_nets(body, subcircuits, mapping, depth + 1)
-            found.extend(inner)
+            found += opamp_bias_nets(body, subcircuits, dict(zip(ports, nodes)), depth + 1)
     return found
 
 
@@ -100,7 +63,7 @@ def unbiased(text):
     """Opamps whose ib is not a sink of an iref instance at the top level, or
     whose ib net also carries an independent current source. Raises DeckError
     for a deck with no opamp."""
-    top, subcircuits = parse(text)
+    top, subcircuits = deck_lines(text)
     opamps = opamp_bias_nets(top, subcircuits)
     if not opamps:
         raise DeckError("no opamp in the deck")
@@ -136,7 +99,7 @@ DECKS = {
 def test_every_opamp_on_the_reference(deck):
     text = DECKS[deck]()
     assert unbiased(text) == []
-    top, subcircuits = parse(text)
+    top, subcircuits = deck_lines(text)
     names = {net for _, net in opamp_bias_nets(top, subcircuits)}
     assert len(names) >= 2
 

@@ -94,6 +94,30 @@ def names(tmp_path):
     return reduce_netlist.schematic_names(reduce_netlist.subcircuits(str(tmp_path)), "top")
 
 
+DECK = """title
+.subckt side vdd vg feedback  wci=31.6u
+xci feedback vg cap_cmim w={wci} l={wci}  $ integrating capacitor
+rboot vg vdd 3k
+.ends side
+* a comment line
+xa vdd 0 ib
++ side wci=25u
+iib ib 0 5u
+.control
+xnot a control line
+.endc
+.end
+"""
+
+
+def test_deck_lines_join_continuations_and_drop_control_and_parameters():
+    top, found = reduce_netlist.deck_lines(DECK)
+    assert found == {"side": (["vdd", "vg", "feedback"],
+                              [["xci", "feedback", "vg", "cap_cmim", "w={wci}", "l={wci}"]])}
+    assert top == [["title"], ["xa", "vdd", "0", "ib", "side", "wci=25u"],
+                   ["iib", "ib", "0", "5u"], [".end"]]
+
+
 def test_merged_device_takes_its_schematic_path(tmp_path):
     text, _, _, _ = reduce_netlist.reduce(lines(
         f"X7 a b c vdd sg13_lv_nmos {FINGER.replace('l=2u', 'l=0.5u')}",

@@ -81,25 +81,39 @@ def oriented(params, nets, first):
 #==============================================================================
 # Schematic names
 #==============================================================================
+def deck_lines(text):
+    """The words of each top-level line of a deck, and each subcircuit's ports
+    and instance lines: name -> (ports, instance lines). Continuations are
+    joined, and comments, parameters of .subckt lines and .control blocks
+    dropped."""
+    top, found, current, control = [], {}, None, False
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head in (".control", ".endc"):
+            control = head == ".control"
+        elif control:
+            continue
+        elif head == ".subckt":
+            current = words[1]
+            found[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif head == ".ends":
+            current = None
+        elif current is None:
+            top.append(words)
+        elif head.startswith("x"):
+            found[current][1].append(words)
+    return top, found
+
+
 def subcircuits(folder):
     """Every subcircuit of the cell files: name -> (ports, instance lines)."""
     found = {}
     for path in sorted(glob.glob(os.path.join(folder, "*.sp"))):
-        current = None
         with open(path) as handle:
-            text = re.sub(r"\n\+", " ", handle.read())
-        for line in text.splitlines():
-            words = line.split("$")[0].split()
-            if not words or words[0].startswith("*"):
-                continue
-            head = words[0].lower()
-            if head == ".subckt":
-                current = words[1]
-                found[current] = (words[2:], [])
-            elif head == ".ends":
-                current = None
-            elif current and head.startswith("x"):
-                found[current][1].append(words)
+            found.update(deck_lines(handle.read())[1])
     return found
 
 
