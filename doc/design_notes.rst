@@ -145,6 +145,7 @@ d696a39    9         1790 s    1282 s         205 s        180.6 core-minutes
 e111917    9         1517 s    1137 s         166 s        158.1 core-minutes
 45a46bc    9         4140 s    2798 s         886 s        320.9 core-minutes
 1f15982    9         3596 s    2567 s         685 s        354.5 core-minutes
+1397fdc    9         3602 s    2516 s         684 s        346.5 core-minutes
 =========  ========  ========  =============  ===========  ==================
 
 Runs: 2026-12-23 (9123015 on 2026-12-24), every transient complete, and
@@ -240,7 +241,10 @@ the same circuit and benches, passed. Its model bench printed 2186.2, 2227.4
 and 2051.3 s of CPU at typ, slow and fast, and its longest run took 37.6
 minutes, the wake decks 19.7, against the former time-outs of 40 and 20.
 Its 354.5 core-minutes would take about three hours on two such cores, past
-the 120 minutes allowed (signoff/pending, cpu_budget). Besides the machine, the
+the 120 minutes allowed (signoff/pending, cpu_budget). 1397fdc, which reads
+the opamp decks with the cell reader of tools/reduce_netlist.py and drops one
+operating point of the ota bench, gave every row and fault figure of 1f15982
+on the same machine. Besides the machine, the
 run holds a fifth fault (six loop runs of under a minute each and the build of
 ota2) and the opamp benches biased by two references, a few core-minutes.
 
